@@ -1,0 +1,42 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/frontend.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM := build/cosim/cal_sar_cosim.so
+RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+
+.PHONY: all cosim test check channel op-point clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# vlnggen names its library after the first .v file it is given
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/cal_sar_cosim.sv build/cosim/cal_sar_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv cal_sar_cosim.v ../../rtl/cal_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+channel: all
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
+
+op-point: all
+	for corner in ss_hot ss_cold; do \
+		$(SIGNOFF) sim $(CONFIG) op_allpass --corner $$corner; \
+		$(SIGNOFF) sim $(CONFIG) op_slicer --corner $$corner --samples 10; \
+	done | tee doc/op_point.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* calibration logic around the front end: cal_sar through d_cosim, kit buffers as its output cells
+
+* 50 MHz calibration clock, 200 ps edges
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+
+abridge_in [clk_src rst_src req_src dnow dlate] [dclk drst dreq dcmp_a dcmp_b] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+
+acal_sar [dclk drst dreq dcmp_a dcmp_b] [scal sa5 sa4 sa3 sa2 sa1 sa0 sb5 sb4 sb3 sb2 sb1 sb0 sdone] cal_sar
+.model cal_sar d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so"
+
+* the bridges stand for the logic's register outputs; kit buffers drive the analog pins
+abridge_out [qcal qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0 sdone]
++ [lcal la5 la4 la3 la2 la1 la0 lb5 lb4 lb3 lb2 lb1 lb0 cal_done] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
+
+xbcal lcal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xba5 la5 0 0 vdd vdd trim_a5 sky130_fd_sc_hd__buf_2
+xba4 la4 0 0 vdd vdd trim_a4 sky130_fd_sc_hd__buf_2
+xba3 la3 0 0 vdd vdd trim_a3 sky130_fd_sc_hd__buf_2
+xba2 la2 0 0 vdd vdd trim_a2 sky130_fd_sc_hd__buf_2
+xba1 la1 0 0 vdd vdd trim_a1 sky130_fd_sc_hd__buf_2
+xba0 la0 0 0 vdd vdd trim_a0 sky130_fd_sc_hd__buf_2
+xbb5 lb5 0 0 vdd vdd trim_b5 sky130_fd_sc_hd__buf_2
+xbb4 lb4 0 0 vdd vdd trim_b4 sky130_fd_sc_hd__buf_2
+xbb3 lb3 0 0 vdd vdd trim_b3 sky130_fd_sc_hd__buf_2
+xbb2 lb2 0 0 vdd vdd trim_b2 sky130_fd_sc_hd__buf_2
+xbb1 lb1 0 0 vdd vdd trim_b1 sky130_fd_sc_hd__buf_2
+xbb0 lb0 0 0 vdd vdd trim_b0 sky130_fd_sc_hd__buf_2
+
+* fuse register bits of the delay trim, static during a run
+xbd3 ldt3 0 0 vdd vdd dtrim3 sky130_fd_sc_hd__buf_2
+xbd2 ldt2 0 0 vdd vdd dtrim2 sky130_fd_sc_hd__buf_2
+xbd1 ldt1 0 0 vdd vdd dtrim1 sky130_fd_sc_hd__buf_2
+xbd0 ldt0 0 0 vdd vdd dtrim0 sky130_fd_sc_hd__buf_2
+vdt3 ldt3 0 {vdd*floor(dtrim_code/8)}
+vdt2 ldt2 0 {vdd*(floor(dtrim_code/4)-2*floor(dtrim_code/8))}
+vdt1 ldt1 0 {vdd*(floor(dtrim_code/2)-2*floor(dtrim_code/4))}
+vdt0 ldt0 0 {vdd*(dtrim_code-2*floor(dtrim_code/2))}
+
+* the front end with its output loads: one xor2_1 input each and 20 fF of wire
+xfe vdd 0 inp inn dtrim3 dtrim2 dtrim1 dtrim0 cal
++ trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate frontend
+cw_dnow dnow 0 20f
+cw_dlate dlate 0 20f
+xxor dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
+xload pulse 0 0 vdd vdd pulse_b sky130_fd_sc_hd__inv_1
+cw_pulse pulse 0 10f

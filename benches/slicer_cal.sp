@@ -1,0 +1,57 @@
+offset of both decision paths before and after calibration, referred to the input
+.include ../cells/frontend.spice
+.include logic.inc
+
+.param dtrim_code=8
+
+vsup vdd 0 {vdd}
+
+* slow ramps about zero: untrimmed at code 32, then after the search
+* the up and down ramps take the same time, so the paths' delays cancel in their mean
+vsig_p src_p 0 pwl(0 1.2 20n 1.18 220n 1.22 420n 1.18 1320n 1.197 1520n 1.203 1720n 1.197)
+vsig_n src_n 0 pwl(0 1.2 20n 1.22 220n 1.18 420n 1.22 1320n 1.203 1520n 1.197 1720n 1.203)
+rsrc_p src_p inp 50
+rsrc_n src_n inn 50
+
+* reset held while the untrimmed offset is taken; the bench holds cal low meanwhile
+vrst rst_src 0 pwl(0 0 440n 0 440.2n {vdd})
+vreq req_src 0 0
+vhold hold_src 0 pwl(0 {vdd} 430n {vdd} 430.2n 0)
+abridge_hold [hold_src] [dhold] logic_in
+ahold_n dhold dhold_n logic_inv
+ahold [scal dhold_n] qcal hold_gate
+.model logic_inv d_inverter rise_delay=1p fall_delay=1p
+.model hold_gate d_and rise_delay=1p fall_delay=1p
+abuf_trim [sa5 sa4 sa3 sa2 sa1 sa0 sb5 sb4 sb3 sb2 sb1 sb0]
++ [qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0] logic_wire
+.model logic_wire d_buffer rise_delay=1p fall_delay=1p
+
+.tran 50p 1730n
+
+.control
+run
+let vin = v(inp) - v(inn)
+meas tran a_up find vin when v(dnow)={vdd/2} rise=1 from=20n to=222n
+meas tran a_down find vin when v(dnow)={vdd/2} fall=1 from=222n to=425n
+meas tran b_up find vin when v(dlate)={vdd/2} rise=1 from=20n to=222n
+meas tran b_down find vin when v(dlate)={vdd/2} fall=1 from=222n to=425n
+meas tran cal_done_ns when v(cal_done)={vdd/2} rise=1 from=450n
+meas tran a_up_cal find vin when v(dnow)={vdd/2} rise=1 from=1320n to=1522n
+meas tran a_down_cal find vin when v(dnow)={vdd/2} fall=1 from=1522n to=1725n
+meas tran b_up_cal find vin when v(dlate)={vdd/2} rise=1 from=1320n to=1522n
+meas tran b_down_cal find vin when v(dlate)={vdd/2} fall=1 from=1522n to=1725n
+let code_a = (v(trim_a5)*32+v(trim_a4)*16+v(trim_a3)*8+v(trim_a2)*4+v(trim_a1)*2+v(trim_a0))/v(vdd)
+let code_b = (v(trim_b5)*32+v(trim_b4)*16+v(trim_b3)*8+v(trim_b2)*4+v(trim_b1)*2+v(trim_b0))/v(vdd)
+meas tran trim_a_code find code_a at=1310n
+meas tran trim_b_code find code_b at=1310n
+
+let offset_before_mv = abs(a_up + a_down) / 2 * 1e3
+print offset_before_mv
+let offset_before_mv = abs(b_up + b_down) / 2 * 1e3
+print offset_before_mv
+let offset_after_mv = abs(a_up_cal + a_down_cal) / 2 * 1e3
+print offset_after_mv
+let offset_after_mv = abs(b_up_cal + b_down_cal) / 2 * 1e3
+print offset_after_mv
+.endc
+.end

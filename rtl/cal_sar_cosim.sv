@@ -1,0 +1,25 @@
+// one input and one output vector, because vlnggen orders ports by its own rule;
+// d_cosim lists a vector's bits from the most significant down
+module cal_sar_cosim (
+    input  logic [4:0]  din,
+    output logic [13:0] dout
+);
+
+    logic       cal, cal_done;
+    logic [5:0] trim_a, trim_b;
+
+    cal_sar core (
+        .clk      (din[4]),
+        .rst_n    (din[3]),
+        .cal_req  (din[2]),
+        .cmp_a    (din[1]),
+        .cmp_b    (din[0]),
+        .cal      (cal),
+        .trim_a   (trim_a),
+        .trim_b   (trim_b),
+        .cal_done (cal_done)
+    );
+
+    assign dout = {cal, trim_a, trim_b, cal_done};
+
+endmodule
