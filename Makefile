@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim test check channel op-point clean
+.PHONY: all cosim test check channel op-point sar-bench sar-reset clean
 
 all: cosim
 
@@ -17,6 +17,16 @@ $(COSIM): $(RTL)
 	ln -s ../../rtl/cal_sar_cosim.sv build/cosim/cal_sar_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv cal_sar_cosim.v ../../rtl/cal_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+build/verif/%.vvp: verif/%.sv rtl/cal_sar.sv
+	mkdir -p build/verif
+	iverilog -g2012 -Wall -o $@ $^
+
+sar-bench: build/verif/sar_bench.vvp
+	vvp -n $<
+
+sar-reset: build/verif/sar_reset.vvp
+	vvp -n $<
 
 test:
 	$(PYTHON) -m pytest -q tests

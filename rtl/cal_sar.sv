@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module cal_sar #(
     parameter int SETTLE_CYCLES = 16,
     parameter int VOTES = 1,

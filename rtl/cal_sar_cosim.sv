@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // one input and one output vector, because vlnggen orders ports by its own rule;
 // d_cosim lists a vector's bits from the most significant down
 module cal_sar_cosim (
