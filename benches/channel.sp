@@ -30,9 +30,10 @@ let code_a = (v(trim_a5)*32+v(trim_a4)*16+v(trim_a3)*8+v(trim_a2)*4+v(trim_a1)*2
 let code_b = (v(trim_b5)*32+v(trim_b4)*16+v(trim_b3)*8+v(trim_b2)*4+v(trim_b1)*2+v(trim_b0))/v(vdd)
 meas tran trim_a_code find code_a at=990n
 meas tran trim_b_code find code_b at=990n
-meas tran supply_ma avg i(vsup) from=1000n to=1510n
-let power_mw = -supply_ma * v(vdd)[0] * 1e3
+meas tran supply_a avg i(vsup) from=1000n to=1510n
+let power_mw = -supply_a * v(vdd)[0] * 1e3
 print power_mw
 wrdata pulses.txt v(pulse) v(inp,inn)
+wrdata channel.txt v(inp,inn) v(dnow) v(dlate) v(pulse)
 .endc
 .end
