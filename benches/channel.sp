@@ -14,17 +14,16 @@ rsrc_n src_n inn 50
 vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
 vreq req_src 0 0
 
-* logic outputs straight from the search
-abuf_cal [scal sa5 sa4 sa3 sa2 sa1 sa0 sb5 sb4 sb3 sb2 sb1 sb0]
-+ [qcal qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0] logic_wire
+* cal straight from the search
+abuf_cal scal qcal logic_wire
 .model logic_wire d_buffer rise_delay=1p fall_delay=1p
 
 .tran 50p 1530n
 
 .control
 run
-meas tran cal_done_ns when v(cal_done)={vdd/2} rise=1
-let cal_done_ns = cal_done_ns * 1e9
+meas tran cal_done_s when v(cal_done)={vdd/2} rise=1
+let cal_done_ns = cal_done_s * 1e9
 print cal_done_ns
 let code_a = (v(trim_a5)*32+v(trim_a4)*16+v(trim_a3)*8+v(trim_a2)*4+v(trim_a1)*2+v(trim_a0))/v(vdd)
 let code_b = (v(trim_b5)*32+v(trim_b4)*16+v(trim_b3)*8+v(trim_b2)*4+v(trim_b1)*2+v(trim_b0))/v(vdd)

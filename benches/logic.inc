@@ -6,7 +6,7 @@ vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 abridge_in [clk_src rst_src req_src dnow dlate] [dclk drst dreq dcmp_a dcmp_b] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 
-acal_sar [dclk drst dreq dcmp_a dcmp_b] [scal sa5 sa4 sa3 sa2 sa1 sa0 sb5 sb4 sb3 sb2 sb1 sb0 sdone] cal_sar
+acal_sar [dclk drst dreq dcmp_a dcmp_b] [scal qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0 sdone] cal_sar
 .model cal_sar d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so"
 
 * the bridges stand for the logic's register outputs; kit buffers drive the analog pins

@@ -22,9 +22,6 @@ ahold_n dhold dhold_n logic_inv
 ahold [scal dhold_n] qcal hold_gate
 .model logic_inv d_inverter rise_delay=1p fall_delay=1p
 .model hold_gate d_and rise_delay=1p fall_delay=1p
-abuf_trim [sa5 sa4 sa3 sa2 sa1 sa0 sb5 sb4 sb3 sb2 sb1 sb0]
-+ [qa5 qa4 qa3 qa2 qa1 qa0 qb5 qb4 qb3 qb2 qb1 qb0] logic_wire
-.model logic_wire d_buffer rise_delay=1p fall_delay=1p
 
 .tran 50p 1730n
 
@@ -35,7 +32,9 @@ meas tran a_up find vin when v(dnow)={vdd/2} rise=1 from=20n to=222n
 meas tran a_down find vin when v(dnow)={vdd/2} fall=1 from=222n to=425n
 meas tran b_up find vin when v(dlate)={vdd/2} rise=1 from=20n to=222n
 meas tran b_down find vin when v(dlate)={vdd/2} fall=1 from=222n to=425n
-meas tran cal_done_ns when v(cal_done)={vdd/2} rise=1 from=450n
+meas tran cal_done_s when v(cal_done)={vdd/2} rise=1 from=450n
+let cal_done_ns = cal_done_s * 1e9
+print cal_done_ns
 meas tran a_up_cal find vin when v(dnow)={vdd/2} rise=1 from=1320n to=1522n
 meas tran a_down_cal find vin when v(dnow)={vdd/2} fall=1 from=1522n to=1725n
 meas tran b_up_cal find vin when v(dlate)={vdd/2} rise=1 from=1320n to=1522n

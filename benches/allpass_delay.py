@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TARGET_NS = 2.0
+RATIO_HZ = 125e6
+SWEEP = "dec 100 1e5 1e9"
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+CODES = range(16)
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__xor2_1")
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|too (few|many) parameters", re.I | re.M)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_response(path):
+    """Frequency and complex transfer from an ngspice wrdata file of one complex vector."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no ac output in {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path}, line {number}: not a number: {line.strip()[:60]}") from error
+        if len(values) != 3:
+            raise MeasureError(f"{path}, line {number}: {len(values)} columns, not frequency, real and imaginary")
+        rows.append(values)
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: {len(rows)} points, too few for a group delay")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    freq, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError(f"{path}: frequencies do not rise")
+    if np.any(np.abs(response) == 0):
+        raise MeasureError(f"{path}: the response is zero at some frequency")
+    return freq, response
+
+
+def unwrapped_phase(response):
+    """Phase in radians, continuous over the sweep. A step near pi between points means the sweep is too coarse."""
+    phase = np.unwrap(np.angle(response))
+    if np.any(np.abs(np.diff(phase)) > np.pi / 2):
+        raise MeasureError("the phase moves by more than pi/2 between points; use a finer sweep")
+    return phase
+
+
+def group_delay(freq, response):
+    """-dphi/domega in seconds at every point of the sweep."""
+    omega = 2 * np.pi * freq
+    return -np.gradient(unwrapped_phase(response), omega)
+
+
+def at_frequency(freq, values, where):
+    """Linear interpolation in log frequency."""
+    if not freq[0] <= where <= freq[-1]:
+        raise MeasureError(f"{where:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log(where), np.log(freq), values))
+
+
+def delay_at_dc(freq, response):
+    """The group delay over the first interval of the sweep, which must start well below the poles."""
+    phase = unwrapped_phase(response)
+    return -(phase[1] - phase[0]) / (2 * np.pi * (freq[1] - freq[0]))
+
+
+def figures(freq, response):
+    """Delay at DC in ns, its ratio at 125 MHz, and the magnitude ripple in dB up to 125 MHz."""
+    delay_dc = delay_at_dc(freq, response)
+    if not delay_dc > 0:
+        raise MeasureError(f"the group delay at DC is {delay_dc:g} s")
+    ratio = at_frequency(freq, group_delay(freq, response), RATIO_HZ) / delay_dc
+    magnitude = 20 * np.log10(np.abs(response))
+    band = magnitude[freq <= RATIO_HZ]
+    band = np.append(band, at_frequency(freq, magnitude, RATIO_HZ))
+    return {"delay_dc_ns": delay_dc * 1e9, "delay_ratio_125m": ratio,
+            "flatness_db": float(band.max() - band.min()), "gain_dc": float(response[0].real)}
+
+
+def nearest_code(delays_ns, target_ns=TARGET_NS):
+    """The code whose delay lies nearest the target; the lower code on a tie."""
+    if not delays_ns:
+        raise MeasureError("no trim code was measured")
+    return min(sorted(delays_ns), key=lambda code: abs(delays_ns[code] - target_ns))
+
+
+def kit_cells(netlist_text):
+    """The kit's logic cells that the bench uses and the cells' netlist lacks."""
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    found = []
+    for name in KIT_CELLS:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", netlist_text):
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", library)
+        if not match:
+            raise MeasureError(f"the kit has no {name}")
+        found.append(match[0])
+    return "\n\n".join(found) + "\n"
+
+
+def circuit(levels):
+    """Bias generator, allpass and slicer pair as in the front end, driven through 50 ohm."""
+    sources = "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2"
+                        for bit, level in zip((3, 2, 1, 0), levels))
+    return f"""
+vvdd vdd 0 {{vdd}}
+
+* input at 1.2 v common mode through 50 ohm a side
+vsp sp 0 dc 1.2 ac 0.5
+vsn sn 0 dc 1.2 ac 0.5 180
+rsp sp inp 50
+rsn sn inn 50
+
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+xap vdd 0 inp inn dlyp dlyn vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xsl vdd 0 inp inn dlyp dlyn vcm cal high low low low low low high low low low low low dnow dlate ib_ca ib_cb slicer_pair
+
+* logic levels through kit buffers: cal low, both comparator trims at code 32
+vhigh high_in 0 {{vdd}}
+vlow low_in 0 0
+xbhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xblow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+xbcal low_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+{sources}
+
+* decisions into the recovery xor and its wire
+xxor dnow dlate 0 0 vdd vdd edge sky130_fd_sc_hd__xor2_1
+cw_dnow dnow 0 20f
+cw_dlate dlate 0 20f
+
+* estimated wire loads as in the front end
+cw_inp inp 0 30f
+cw_inn inn 0 30f
+cw_dlyp dlyp 0 20f
+cw_dlyn dlyn 0 20f
+cw_vcm vcm 0 40f
+cw_ib_ap ib_ap 0 20f
+cw_ib_ca ib_ca 0 20f
+cw_ib_cb ib_cb 0 20f
+"""
+
+
+def code_levels(code, vdd):
+    return [vdd if code >> bit & 1 else 0 for bit in (3, 2, 1, 0)]
+
+
+def deck(title, header, netlist, cells, body, control):
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', body,
+                      ".control", "save v(inp) v(inn) v(dlyp) v(dlyn)", *control, ".endc", ".end", ""])
+
+
+def run(deck_path):
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=deck_path.parent)
+    log = done.stdout + done.stderr
+    deck_path.with_suffix(".log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        found = ERRORS.search(log)
+        raise MeasureError(f"ngspice failed on {deck_path.name}: " + (found[0] if found else f"exit {done.returncode}"))
+
+
+def trim_header(text):
+    """The corner's header moved to the test floor's temperature and supply."""
+    if not re.search(r"(?im)^\.temp\s", text) or not re.search(r"(?im)^\.param\s+vdd\s*=", text):
+        raise MeasureError("the header sets no .temp or no vdd")
+    text = re.sub(r"(?im)^\.temp\s.*$", f".temp {TRIM_TEMP}", text)
+    return re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={TRIM_VDD}", text)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    cells = folder / "allpass_kit_cells.spice"
+    cells.write_text(kit_cells(netlist.read_text()))
+
+    # trim search at the corner's process, 27 C and 1.8 V, as at production test
+    floor = folder / "allpass_trim_header.spice"
+    floor.write_text(trim_header(header.read_text()))
+    control = []
+    for code in CODES:
+        control += [f"alter vdt{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), code_levels(code, TRIM_VDD))]
+        control += [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))", f"wrdata {folder}/allpass_trim_{code}.txt h"]
+    search = folder / "allpass_trim.sp"
+    search.write_text(deck("allpass trim search", floor, netlist, cells, circuit(code_levels(0, TRIM_VDD)), control))
+    run(search)
+    delays = {code: figures(*read_response(folder / f"allpass_trim_{code}.txt"))["delay_dc_ns"] for code in CODES}
+    code = nearest_code(delays)
+
+    # the chosen code at the corner
+    control = [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))", f"wrdata {folder}/allpass_corner.txt h"]
+    levels = ["{vdd}" if level else 0 for level in code_levels(code, 1)]
+    corner = folder / "allpass_corner.sp"
+    corner.write_text(deck("allpass delay at the corner", header, netlist, cells, circuit(levels), control))
+    run(corner)
+    result = figures(*read_response(folder / "allpass_corner.txt"))
+
+    print(f"dtrim_code = {code}")
+    print(f"delay_trim_ns = {delays[code]:.6g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"allpass_delay: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,147 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import allpass_delay as bench  # noqa: E402
+
+FREQ = np.logspace(5, 9, 401)
+
+
+def write(path, freq, response):
+    rows = [f" {f:.8e}  {h.real:.8e} {h.imag:.8e} " for f, h in zip(freq, response)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def allpass(freq, w0, q=1 / math.sqrt(3)):
+    s = 2j * np.pi * freq
+    return (s**2 - s * w0 / q + w0**2) / (s**2 + s * w0 / q + w0**2)
+
+
+def allpass_delay(omega, w0, q=1 / math.sqrt(3)):
+    a = w0 / q
+    return 2 * a * (w0**2 + omega**2) / ((w0**2 - omega**2) ** 2 + (a * omega) ** 2)
+
+
+def test_ideal_allpass_delay_and_ratio(tmp_path):
+    w0 = 2 * math.sqrt(3) / 2e-9
+    freq, response = bench.read_response(write(tmp_path / "h.txt", FREQ, allpass(FREQ, w0)))
+    found = bench.figures(freq, response)
+    expected_ratio = allpass_delay(2 * np.pi * 125e6, w0) / allpass_delay(0, w0)
+    assert found["delay_dc_ns"] == pytest.approx(2.0, rel=2e-3)
+    assert found["delay_ratio_125m"] == pytest.approx(expected_ratio, rel=2e-3)
+    assert 0.9 < expected_ratio < 1.0
+    assert found["flatness_db"] < 1e-6
+    assert found["gain_dc"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_half_the_pole_frequency_doubles_the_delay(tmp_path):
+    w0 = 2 * math.sqrt(3) / 2e-9 / 2
+    found = bench.figures(*bench.read_response(write(tmp_path / "h.txt", FREQ, allpass(FREQ, w0))))
+    assert found["delay_dc_ns"] == pytest.approx(4.0, rel=2e-3)
+
+
+def test_pure_delay_unwraps_over_many_turns(tmp_path):
+    delay = 2.5e-9
+    response = 0.8 * np.exp(-2j * np.pi * FREQ * delay)
+    freq, measured = bench.read_response(write(tmp_path / "h.txt", FREQ, response))
+    assert np.allclose(bench.group_delay(freq, measured), delay, rtol=1e-3)
+    found = bench.figures(freq, measured)
+    assert found["delay_dc_ns"] == pytest.approx(2.5, rel=1e-3)
+    assert found["delay_ratio_125m"] == pytest.approx(1.0, abs=1e-3)
+    assert found["gain_dc"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_an_advance_is_not_a_delay(tmp_path):
+    response = np.exp(2j * np.pi * FREQ * 2e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.figures(*bench.read_response(write(tmp_path / "h.txt", FREQ, response)))
+
+
+def test_ripple_inside_the_band_counts_and_outside_does_not(tmp_path):
+    # 1 +/- 0.1 with a peak at 0.1 MHz and troughs at 0.56 and 17.8 MHz, all on the sweep's points
+    magnitude = 1 + 0.1 * np.cos(2 * np.pi * np.log10(FREQ / 1e5) / 1.5)
+    magnitude = np.where(FREQ > 200e6, 0.3, magnitude)
+    response = magnitude * np.exp(-2j * np.pi * FREQ * 2e-9)
+    found = bench.figures(*bench.read_response(write(tmp_path / "h.txt", FREQ, response)))
+    assert found["flatness_db"] == pytest.approx(20 * math.log10(1.1 / 0.9), rel=1e-3)
+
+
+def test_nearest_code_in_both_orders():
+    assert bench.nearest_code({0: 1.5, 1: 1.9, 2: 2.2}) == 1
+    assert bench.nearest_code({0: 2.2, 1: 1.9, 2: 1.5}) == 1
+    assert bench.nearest_code({0: 1.7, 1: 2.05, 2: 2.5}) == 1
+    assert bench.nearest_code({0: 2.5, 1: 2.05, 2: 1.7}) == 1
+    assert bench.nearest_code({3: 1.98, 4: 2.03}) == 3
+    assert bench.nearest_code({3: 2.03, 4: 1.98}) == 4
+    assert bench.nearest_code({5: 1.9, 6: 2.1}) == 5
+
+
+def test_no_code_fails():
+    with pytest.raises(bench.MeasureError):
+        bench.nearest_code({})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency h\n",
+    "1e5 1.0\n" * 20,
+    "1e5 1.0 0.0 7\n" * 20,
+    "1e5 nan 0.0\n" * 20,
+    "".join(f"{1e5 * (20 - k):e} 1 0\n" for k in range(20)),
+    "1e5 1 0\n1e6 1 0\n",
+    "1e5 1 0\nError: simulation aborted\n" + "1e6 1 0\n" * 20,
+])
+def test_garbled_output_fails(tmp_path, text):
+    path = tmp_path / "h.txt"
+    path.write_text(text)
+    with pytest.raises(bench.MeasureError):
+        bench.read_response(path)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.read_response(tmp_path / "absent.txt")
+
+
+def test_trim_header_moves_temperature_and_supply():
+    text = ".lib x tt\n.temp -20\n.param vdd=1.62\n.param other=3\n"
+    moved = bench.trim_header(text)
+    assert ".temp 27" in moved and ".param vdd=1.8" in moved and ".param other=3" in moved
+    assert "-20" not in moved and "1.62" not in moved
+    with pytest.raises(bench.MeasureError):
+        bench.trim_header(".param vdd=1.8\n")
+
+
+def run_with_fake_ngspice(tmp_path, script):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\n" + script)
+    (fake / "ngspice").chmod(0o755)
+    (tmp_path / "header.spice").write_text(".temp 85\n.param vdd=1.62\n")
+    (tmp_path / "cells.spice").write_text(".subckt allpass a b\n.ends\n")
+    environment = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    return subprocess.run([sys.executable, str(ROOT / "benches/allpass_delay.py")], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's logic cells")
+@pytest.mark.parametrize("script", [
+    "exit 1\n",
+    "echo 'Error: unknown subckt: allpass'\nexit 0\n",
+    "exit 0\n",
+    "for f in $(grep -o '[^ ]*\\.txt' \"$1\"); do echo 'garbled' > $f; done\n",
+])
+def test_a_failed_simulation_exits_nonzero(tmp_path, script):
+    done = run_with_fake_ngspice(tmp_path, script)
+    assert done.returncode != 0
+    assert "delay_dc_ns" not in done.stdout
