@@ -1,0 +1,95 @@
+slicer pair comparator delay at 10 mV overdrive
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param vdd=1.8
+.param cm=1.2 ramp=1 step=0 trip_a=0 trip_b=0
+
+vdd vdd 0 {vdd}
+
+* inputs: a slow ramp finds each trip point, then steps of -100 mV to +10 mV at 10 ns,
+* +100 mV at 20 ns and -10 mV at 30 ns about it; each side is a ramp source in series with a step source
+vpa ra 0 dc {cm} pwl(0 {cm-ramp*0.0125} 2.5u {cm+ramp*0.0125})
+vpas spa ra dc 0 pwl(0 {step*(trip_a-0.1)/2} 10n {step*(trip_a-0.1)/2} 10.5n {step*(trip_a+0.01)/2} 20n {step*(trip_a+0.01)/2} 20.5n {step*(trip_a+0.1)/2} 30n {step*(trip_a+0.1)/2} 30.5n {step*(trip_a-0.01)/2})
+vna rna 0 dc {cm} pwl(0 {cm+ramp*0.0125} 2.5u {cm-ramp*0.0125})
+vnas sna rna dc 0 pwl(0 {-step*(trip_a-0.1)/2} 10n {-step*(trip_a-0.1)/2} 10.5n {-step*(trip_a+0.01)/2} 20n {-step*(trip_a+0.01)/2} 20.5n {-step*(trip_a+0.1)/2} 30n {-step*(trip_a+0.1)/2} 30.5n {-step*(trip_a-0.01)/2})
+vpb rb 0 dc {cm} pwl(0 {cm-ramp*0.0125} 2.5u {cm+ramp*0.0125})
+vpbs spb rb dc 0 pwl(0 {step*(trip_b-0.1)/2} 10n {step*(trip_b-0.1)/2} 10.5n {step*(trip_b+0.01)/2} 20n {step*(trip_b+0.01)/2} 20.5n {step*(trip_b+0.1)/2} 30n {step*(trip_b+0.1)/2} 30.5n {step*(trip_b-0.01)/2})
+vnb rnb 0 dc {cm} pwl(0 {cm+ramp*0.0125} 2.5u {cm-ramp*0.0125})
+vnbs snb rnb dc 0 pwl(0 {-step*(trip_b-0.1)/2} 10n {-step*(trip_b-0.1)/2} 10.5n {-step*(trip_b+0.01)/2} 20n {-step*(trip_b+0.01)/2} 20.5n {-step*(trip_b+0.1)/2} 30n {-step*(trip_b+0.1)/2} 30.5n {-step*(trip_b-0.01)/2})
+rsa spa inp 50
+rna sna inn 50
+rsb spb b_inp 50
+rnb snb b_inn 50
+
+* bias and calibration state: code 32, cal low
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+* allpass bias input
+xmap ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vhi hi 0 {vdd}
+vlo lo 0 0
+xbcal lo 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xba5 hi 0 0 vdd vdd ta5 sky130_fd_sc_hd__buf_2
+xba4 lo 0 0 vdd vdd ta4 sky130_fd_sc_hd__buf_2
+xba3 lo 0 0 vdd vdd ta3 sky130_fd_sc_hd__buf_2
+xba2 lo 0 0 vdd vdd ta2 sky130_fd_sc_hd__buf_2
+xba1 lo 0 0 vdd vdd ta1 sky130_fd_sc_hd__buf_2
+xba0 lo 0 0 vdd vdd ta0 sky130_fd_sc_hd__buf_2
+xbb5 hi 0 0 vdd vdd tb5 sky130_fd_sc_hd__buf_2
+xbb4 lo 0 0 vdd vdd tb4 sky130_fd_sc_hd__buf_2
+xbb3 lo 0 0 vdd vdd tb3 sky130_fd_sc_hd__buf_2
+xbb2 lo 0 0 vdd vdd tb2 sky130_fd_sc_hd__buf_2
+xbb1 lo 0 0 vdd vdd tb1 sky130_fd_sc_hd__buf_2
+xbb0 lo 0 0 vdd vdd tb0 sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 inp inn b_inp b_inn vcm cal ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 dnow dlate ib_ca ib_cb slicer_pair
+
+* recovery-block load
+xload dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
+cw_dnow dnow 0 20f
+cw_dlate dlate 0 20f
+
+.control
+save v(vdd) v(inp) v(inn) v(b_inp) v(b_inn) v(dnow) v(dlate)
+
+* trip points from a 20 mV/us ramp, where 1 ns of delay is 0.02 mV
+tran 1n 2.5u
+let vhalf = v(vdd)[0]/2
+set vhalf = "$&vhalf"
+let vda = v(inp) - v(inn)
+let vdb = v(b_inp) - v(b_inn)
+meas tran trip_a find vda when v(dnow)=$vhalf rise=1
+meas tran trip_b find vdb when v(dlate)=$vhalf rise=1
+set trip_a = "$&trip_a"
+set trip_b = "$&trip_b"
+alterparam ramp = 0
+alterparam step = 1
+alterparam trip_a = $trip_a
+alterparam trip_b = $trip_b
+reset
+
+tran 5p 40n
+let vda = v(inp) - v(inn)
+let vdb = v(b_inp) - v(b_inn)
+meas tran in_a_r when vda=$trip_a cross=1
+meas tran in_a_f when vda=$trip_a cross=2
+meas tran in_b_r when vdb=$trip_b cross=1
+meas tran in_b_f when vdb=$trip_b cross=2
+meas tran out_a_r when v(dnow)=$vhalf rise=1
+meas tran out_a_f when v(dnow)=$vhalf fall=1
+meas tran out_b_r when v(dlate)=$vhalf rise=1
+meas tran out_b_f when v(dlate)=$vhalf fall=1
+
+let delay_ns = (out_a_r - in_a_r)*1e9
+print delay_ns
+let delay_ns = (out_a_f - in_a_f)*1e9
+print delay_ns
+let delay_ns = (out_b_r - in_b_r)*1e9
+print delay_ns
+let delay_ns = (out_b_f - in_b_f)*1e9
+print delay_ns
+let trip_a_mv = $trip_a*1e3
+let trip_b_mv = $trip_b*1e3
+print trip_a_mv trip_b_mv
+.endc
+
+.end

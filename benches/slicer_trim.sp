@@ -1,0 +1,118 @@
+slicer pair trim range and hysteresis from slow ramps
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param vdd=1.8
+.param cm=1.2 b5=1 blo=0
+
+vdd vdd 0 {vdd}
+
+* inputs: -45 mV to +45 mV and back, 20 mV/us, so 1 ns of delay moves a trip point by 0.02 mV
+vp sp 0 pwl(0 {cm-0.0225} 0.1u {cm-0.0225} 4.6u {cm+0.0225} 4.7u {cm+0.0225} 9.2u {cm-0.0225})
+vn sn 0 pwl(0 {cm+0.0225} 0.1u {cm+0.0225} 4.6u {cm-0.0225} 4.7u {cm-0.0225} 9.2u {cm+0.0225})
+rsa sp inp 50
+rna sn inn 50
+rsb sp b_inp 50
+rnb sn b_inn 50
+
+* bias and calibration state: cal low, codes from b5 and blo
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+* allpass bias input
+xmap ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vb5 b5 0 {b5*vdd}
+vblo blo 0 {blo*vdd}
+vlo lo 0 0
+xbcal lo 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xba5 b5 0 0 vdd vdd ta5 sky130_fd_sc_hd__buf_2
+xba4 blo 0 0 vdd vdd ta4 sky130_fd_sc_hd__buf_2
+xba3 blo 0 0 vdd vdd ta3 sky130_fd_sc_hd__buf_2
+xba2 blo 0 0 vdd vdd ta2 sky130_fd_sc_hd__buf_2
+xba1 blo 0 0 vdd vdd ta1 sky130_fd_sc_hd__buf_2
+xba0 blo 0 0 vdd vdd ta0 sky130_fd_sc_hd__buf_2
+xbb5 b5 0 0 vdd vdd tb5 sky130_fd_sc_hd__buf_2
+xbb4 blo 0 0 vdd vdd tb4 sky130_fd_sc_hd__buf_2
+xbb3 blo 0 0 vdd vdd tb3 sky130_fd_sc_hd__buf_2
+xbb2 blo 0 0 vdd vdd tb2 sky130_fd_sc_hd__buf_2
+xbb1 blo 0 0 vdd vdd tb1 sky130_fd_sc_hd__buf_2
+xbb0 blo 0 0 vdd vdd tb0 sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 inp inn b_inp b_inn vcm cal ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 dnow dlate ib_ca ib_cb slicer_pair
+
+* recovery-block load
+xload dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
+cw_dnow dnow 0 20f
+cw_dlate dlate 0 20f
+
+.control
+save v(vdd) v(inp) v(inn) v(b_inp) v(b_inn) v(dnow) v(dlate)
+
+* code 0
+alterparam b5 = 0
+alterparam blo = 0
+reset
+tran 1n 9.2u
+let vhalf = v(vdd)[0]/2
+set vhalf = "$&vhalf"
+let vda = v(inp) - v(inn)
+let vdb = v(b_inp) - v(b_inn)
+meas tran a0_r find vda when v(dnow)=$vhalf rise=1
+meas tran a0_f find vda when v(dnow)=$vhalf fall=1
+meas tran b0_r find vdb when v(dlate)=$vhalf rise=1
+meas tran b0_f find vdb when v(dlate)=$vhalf fall=1
+let trip_a0_mv = (a0_r + a0_f)*500
+let trip_b0_mv = (b0_r + b0_f)*500
+set ta0 = "$&trip_a0_mv"
+set tb0 = "$&trip_b0_mv"
+print trip_a0_mv trip_b0_mv
+
+* code 32
+alterparam b5 = 1
+alterparam blo = 0
+reset
+tran 1n 9.2u
+let vda = v(inp) - v(inn)
+let vdb = v(b_inp) - v(b_inn)
+meas tran a32_r find vda when v(dnow)=$vhalf rise=1
+meas tran a32_f find vda when v(dnow)=$vhalf fall=1
+meas tran b32_r find vdb when v(dlate)=$vhalf rise=1
+meas tran b32_f find vdb when v(dlate)=$vhalf fall=1
+let trip_a32_mv = (a32_r + a32_f)*500
+let trip_b32_mv = (b32_r + b32_f)*500
+set ta32 = "$&trip_a32_mv"
+set tb32 = "$&trip_b32_mv"
+print trip_a32_mv trip_b32_mv
+let hysteresis_mv = (a32_r - a32_f)*1000
+print hysteresis_mv
+let hysteresis_mv = (b32_r - b32_f)*1000
+print hysteresis_mv
+
+* code 63
+alterparam b5 = 1
+alterparam blo = 1
+reset
+tran 1n 9.2u
+let vda = v(inp) - v(inn)
+let vdb = v(b_inp) - v(b_inn)
+meas tran a63_r find vda when v(dnow)=$vhalf rise=1
+meas tran a63_f find vda when v(dnow)=$vhalf fall=1
+meas tran b63_r find vdb when v(dlate)=$vhalf rise=1
+meas tran b63_f find vdb when v(dlate)=$vhalf fall=1
+let trip_a63_mv = (a63_r + a63_f)*500
+let trip_b63_mv = (b63_r + b63_f)*500
+print trip_a63_mv trip_b63_mv
+
+* a higher code moves the trip point up
+let range_mv = $ta32 - $ta0
+print range_mv
+let range_mv = trip_a63_mv - $ta32
+print range_mv
+let range_mv = $tb32 - $tb0
+print range_mv
+let range_mv = trip_b63_mv - $tb32
+print range_mv
+let step_mv = (trip_a63_mv - $ta0)/63
+print step_mv
+let step_mv = (trip_b63_mv - $tb0)/63
+print step_mv
+.endc
+
+.end

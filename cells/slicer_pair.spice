@@ -1,0 +1,41 @@
+.include comparator.spice
+.include trim_dac.spice
+
+.subckt slicer_pair vdd vss a_inp a_inn b_inp b_inn vcm cal trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate ib_ca ib_cb
+
+* calibration control
+xmcn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives four small gates
+xmcp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* series gates of comparator a, on while cal is low
+xsnp a_inp calb cap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak at 1.2 v, the pfet carries
+xspp a_inp cal cap vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 1 kohm, for delay and noise
+xsnn a_inn calb can vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspn a_inn cal can vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* shunt gates to vcm, on while cal is high
+xhnp cap cal vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only gates to charge
+xhpp cap calb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhnn can cal vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhpn can calb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* comparator a with its dac
+xca vdd vss cap can dnow tap tan ib_ca comparator
+xda vdd vss trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 cal tap tan ib_ca trim_dac
+
+* comparator b with its dac
+xcb vdd vss b_inp b_inn dlate tbp tbn ib_cb comparator
+xdb vdd vss trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cal tbp tbn ib_cb trim_dac
+
+* wire loads
+cw_cap cap vss 3f
+cw_can can vss 3f
+cw_tap tap vss 10f
+cw_tan tan vss 10f
+cw_tbp tbp vss 10f
+cw_tbn tbn vss 10f
+cw_binp b_inp vss 5f
+cw_binn b_inn vss 5f
+
+.ends slicer_pair

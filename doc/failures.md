@@ -1,0 +1,25 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix now in the design.
+
+## Bias generator
+
+- **Start-up pull-up aborted the simulation at ss.** A PMOS of W/L 0.42/20 fell into a model bin that stops ngspice ("Pclm not positive"). The pull-up is now 0.5/20.
+- **False settling in bias_startup.** With trapezoidal integration the zero-volt ammeters kept ringing by about 1% for 100 us after the node voltages had settled, which gave a wrong reference current and a 100 us settling time at ss_cold. The bench runs with `method=gear`.
+- **Positive-feedback guard skipped in loop_stability.** In ngspice control code `>` redirects output, so `tphase[0] > 90` wrote a stray file and skipped the guard; the known-answer test caught it as a 257 degree margin. The comparison now uses `gt`, and the test runs ngspice in a temporary folder.
+- **Reference voltage drifted with temperature.** The first reference device (3/2) ran above its zero-temperature-coefficient current density, so the replica drop spread from 0.191 V at ss_cold to 0.202 V at ff_cold. A 6/2 device and a retuned divider hold it to 0.196 to 0.203 V.
+
+## Allpass
+
+- **CMFB loop gain capped by the vcmfb pole.** The load gates on vcmfb add up to 0.5 to 1.7 pF, so a low-impedance CMFB output limited the loop gain to 3 to 6. The CMFB amplifier now has a high-impedance output compensated by Miller capacitors from vcmfb to the node pair, which cancel for differential signals.
+- **Lossy integrators.** Each cell's output conductance was about 26 uS, which gave -3.8 dB at DC and 1.7 dB of ripple. The input devices went to L = 0.25 um, the CMFB sense to 200 kOhm, and every gm cell got a small degenerated cross-coupled pair that cancels its output conductance.
+- **Summer output pole near 300 MHz.** The output fell 1.4 dB at 125 MHz with a unit cell as the summer's load. The load is a 3.6 kOhm res_high_po and the summer cells are 1.5 times the unit, which moves the pole to about 450 MHz.
+- **Bandpass node parasitics about twice the estimate.** About 250 fF a side against 80 fF planned, mostly the junctions of the long PMOS loads, which cannot shrink because they need about 0.4 V at ss_cold. The DC delay at the lowest code exceeded 2.4 ns. The banks were resized (7.9 fF step, no fixed capacitor), the two nodes now carry unequal capacitance, and Q is set by Gq near 2 G.
+- **Gq by resistor ratio at unit current.** Its input device fell to 13.5% of its tail at ss_cold. G1 and Gq are now cells of 1.75 times the unit current, each with its own degeneration.
+- **CMFB input pair in triode at ss_cold.** The common mode sat 85 mV high. The pair is now 10/0.5 and its mirror 40/1.
+- **cmfb2 phase margin of 3 degrees** after its Miller capacitor was cut to 10 fF. That loop has 30 fF and a 160 kOhm degeneration.
+
+## Calibration logic and benches
+
+- **d_cosim bit order.** The first channel run never left reset, because d_cosim lists a vector port's bits from the most significant down, so the clock went to `cmp_b`. The wrapper now takes `din[4]` as the clock and maps every bit in that order.
+- **Vector XSPICE buffers.** A `d_buffer` takes one bit, and a vector connection stopped ngspice with "Scalar connection expected". The benches drive the trim pins straight from d_cosim and gate only `cal`.
