@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim test check channel op-point sar-bench sar-reset clean
+.PHONY: all cosim test check channel op-point sar-bench sar-reset model-burst clean
 
 all: cosim
 
@@ -47,6 +47,24 @@ op-point: all
 		$(SIGNOFF) sim $(CONFIG) op_allpass --corner $$corner; \
 		$(SIGNOFF) sim $(CONFIG) op_slicer --corner $$corner --samples 10; \
 	done | tee doc/op_point.txt
+
+# calibration and a 20000-bit random burst through the channel model, with the allpass parameters
+# of the model bench and the comparator figures of slicer_delay and slicer_trim at tt
+MODEL_SV := model/allpass_model.sv model/comparator_model.sv model/channel_model.sv rtl/cal_sar.sv
+SIM_RUNS := build/signoff/frontend.sim
+
+build/model/model_burst.vvp: model/model_burst.sv $(MODEL_SV)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+model-burst: build/model/model_burst.vvp
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(SIGNOFF) sim $(CONFIG) slicer_delay --corner tt
+	$(SIGNOFF) sim $(CONFIG) slicer_trim --corner tt
+	$(PYTHON) benches/model.py burst $< $(SIM_RUNS).model/spec/model/tt/model_params.txt \
+		$(SIM_RUNS).slicer_delay/spec/slicer_delay/tt/run.log $(SIM_RUNS).slicer_trim/spec/slicer_trim/tt/run.log \
+		> build/model/model_burst.txt
+	mv build/model/model_burst.txt doc/model_burst.txt
 
 clean:
 	rm -rf build

@@ -7,22 +7,35 @@ module model_delay;
     localparam int SAMPLES = 20000;
 
     logic clk = 1'b0;
-    real  w0, q, vin = 0.0, vout;
+    real  g1, gq, g12, g21, g2, c1, c2, gain_in, gain_bp, tau_out;
+    real  vin = 0.0, vout;
     real  weighted = 0.0, total = 0.0;
 
-    allpass_model #(.SAMPLE_NS(SAMPLE_NS)) filter (.clk, .w0, .q, .vin, .vout);
+    allpass_model #(.SAMPLE_NS(SAMPLE_NS)) filter (.*);
 
     always #(SAMPLE_NS / 2) clk = ~clk;
 
+    function automatic real required(string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "no +%s=<value> given", name);
+        return value;
+    endfunction
+
     initial begin
-        if (!$value$plusargs("w0=%f", w0) || !$value$plusargs("q=%f", q)) begin
-            $display("error: give +w0=<rad/s> and +q=<quality factor>");
-            $finish;
-        end
-        if (w0 <= 0.0 || q <= 0.0) begin
-            $display("error: w0 and q must be positive");
-            $finish;
-        end
+        // siemens, farads and seconds
+        g1      = required("g1");
+        gq      = required("gq");
+        g12     = required("g12");
+        g21     = required("g21");
+        g2      = required("g2");
+        c1      = required("c1");
+        c2      = required("c2");
+        gain_in = required("gain_in");
+        gain_bp = required("gain_bp");
+        tau_out = required("tau_out");
+        if (g1 <= 0.0 || gq <= 0.0 || g12 <= 0.0 || g21 <= 0.0 || c1 <= 0.0 || c2 <= 0.0 || gain_in <= 0.0 || gain_bp <= 0.0)
+            $fatal(1, "every conductance, capacitance and gain must be positive");
+        if (tau_out < 0.0) $fatal(1, "tau_out must not be negative");
 
         // unit impulse for one edge; between edges n and n+1 vout holds h[n]
         @(negedge clk) vin = 1.0;
@@ -32,8 +45,8 @@ module model_delay;
             total    += vout;
         end
 
-        if (total < 0.5 || total > 1.5) $display("error: gain at DC is %f, not an allpass", total);
-        else $display("model_delay_dc_ns = %.6f", weighted / total * SAMPLE_NS);
+        if (total < 0.5 || total > 1.5) $fatal(1, "gain at DC is %f, not an allpass", total);
+        $display("model_delay_dc_ns = %.6f", weighted / total * SAMPLE_NS);
         $display("model_gain_dc = %.6f", total);
         $finish;
     end

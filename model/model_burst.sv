@@ -1,0 +1,124 @@
+`timescale 1ns / 1ps
+
+// calibration, then a long random burst from idle through the channel model; transition pulse widths
+module model_burst;
+
+    localparam real SAMPLE_NS = 0.01;
+    localparam real UNIT_NS = 4.0;
+    localparam real EDGE_NS = 0.5;
+    localparam real SWING = 0.2;
+    localparam real RUNT_NS = 0.5;
+
+    logic       tick = 1'b0, clk = 1'b0, rst_n = 1'b0, cal_req = 1'b0;
+    logic       dnow, dlate, pulse, cal, cal_done;
+    logic [5:0] trim_a, trim_b;
+    real        vin = 0.0;
+    real        g1, gq, g12, g21, g2, c1, c2, gain_in, gain_bp, tau_out;
+    real        offset_a_mv, offset_b_mv, step_a_mv, step_b_mv;
+    real        delay_rise_a_ns, delay_fall_a_ns, delay_rise_b_ns, delay_fall_b_ns;
+
+    channel_model #(.SAMPLE_NS(SAMPLE_NS)) channel (.*);
+
+    always #(SAMPLE_NS / 2) tick = ~tick;
+    always #10 clk = ~clk;
+
+    function automatic real required(string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "no +%s=<value> given", name);
+        return value;
+    endfunction
+
+    // pulse widths
+    realtime rose;
+    real     sum = 0.0, squares = 0.0, widest = 0.0, narrowest = 1e9;
+    int      pulses = 0, runts = 0, transitions = 0;
+    logic    counting = 1'b0;
+
+    always @(posedge pulse) rose = $realtime;
+
+    always @(negedge pulse) if (counting) begin
+        real width;
+        width = $realtime - rose;
+        if (width < RUNT_NS) runts++;
+        else begin
+            pulses++;
+            sum += width;
+            squares += width * width;
+            if (width > widest) widest = width;
+            if (width < narrowest) narrowest = width;
+        end
+    end
+
+    // one bit with a linear edge of EDGE_NS, 0 to 100%, which is 400 ps from 10 to 90%
+    task automatic send(real level);
+        real start = vin;
+        int steps = int'(EDGE_NS / SAMPLE_NS);
+        for (int n = 1; n <= steps; n++) begin
+            @(negedge tick) vin = start + (level - start) * n / steps;
+        end
+        repeat (int'((UNIT_NS - EDGE_NS) / SAMPLE_NS)) @(negedge tick);
+    endtask
+
+    int bits, seed;
+    logic level = 1'b0, next;
+
+    initial begin
+        g1 = required("g1");
+        gq = required("gq");
+        g12 = required("g12");
+        g21 = required("g21");
+        g2 = required("g2");
+        c1 = required("c1");
+        c2 = required("c2");
+        gain_in = required("gain_in");
+        gain_bp = required("gain_bp");
+        tau_out = required("tau_out");
+        offset_a_mv = required("offset_a_mv");
+        offset_b_mv = required("offset_b_mv");
+        step_a_mv = required("step_a_mv");
+        step_b_mv = required("step_b_mv");
+        delay_rise_a_ns = required("delay_rise_a_ns");
+        delay_fall_a_ns = required("delay_fall_a_ns");
+        delay_rise_b_ns = required("delay_rise_b_ns");
+        delay_fall_b_ns = required("delay_fall_b_ns");
+        if (!$value$plusargs("bits=%d", bits)) bits = 20000;
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+
+        // calibration from reset with the input idle at a low level
+        vin = -SWING;
+        #100 rst_n = 1'b1;
+        fork
+            wait (cal_done);
+            #5000 $fatal(1, "no cal_done within 5 us");
+        join_any
+        disable fork;
+        repeat (20) @(posedge clk);
+
+        // burst from idle
+        counting = 1'b1;
+        for (int n = 0; n < bits; n++) begin
+            next = $random(seed) & 1;
+            if (next != level) transitions++;
+            level = next;
+            send(level ? SWING : -SWING);
+        end
+        repeat (int'(2 * UNIT_NS / SAMPLE_NS)) @(negedge tick);
+
+        $display("trim_a = %0d", trim_a);
+        $display("trim_b = %0d", trim_b);
+        $display("bits = %0d", bits);
+        $display("transitions = %0d", transitions);
+        $display("pulses = %0d", pulses);
+        $display("runt_pulses = %0d", runts);
+        $display("pulse_errors = %0d", (transitions > pulses ? transitions - pulses : pulses - transitions) + runts);
+        if (pulses > 1) begin
+            $display("pulse_width_mean_ns = %.4f", sum / pulses);
+            $display("pulse_width_sigma_ps = %.3f", 1e3 * $sqrt((squares - sum * sum / pulses) / (pulses - 1)));
+            $display("pulse_width_min_ns = %.4f", narrowest);
+            $display("pulse_width_max_ns = %.4f", widest);
+            $display("pulse_width_spread_ps = %.3f", 1e3 * (widest - narrowest));
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,187 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model as bench  # noqa: E402
+
+UNIT_G = 0.35e-3
+
+
+def textbook(delay_ns):
+    """Node parameters of the ideal allpass whose DC delay 2 sqrt(3)/w0 is delay_ns."""
+    w0 = 2 * math.sqrt(3) / (delay_ns * 1e-9)
+    c = UNIT_G / w0
+    return {"g1": math.sqrt(3) * UNIT_G, "gq": math.sqrt(3) * UNIT_G, "g12": UNIT_G, "g21": UNIT_G, "g2": 0.0,
+            "c1": c, "c2": c, "gain_in": 1.0, "gain_bp": 2.0, "tau_out": 0.0}
+
+
+DRAWN = {"g1": 0.84e-3, "gq": 0.77e-3, "g12": 0.37e-3, "g21": 0.40e-3, "g2": 4e-6, "c1": 286e-15, "c2": 144e-15,
+         "gain_in": 1.01, "gain_bp": 2.02, "tau_out": 320e-12}
+
+
+def measured(**changes):
+    values = {"g_1": 0.84e-3, "g_q": 0.77e-3, "g_21": 0.40e-3, "g_12": 0.37e-3, "g_sum": 0.56e-3, "gain_in": 1.0,
+              "gain_bp": 2.0, "phase_in": -math.atan(2 * math.pi * bench.POLE_HZ * 300e-12),
+              "y1_re": 0.77e-3, "y1_im": 2 * math.pi * bench.NODE_HZ * 280e-15,
+              "y2_re": 4e-6, "y2_im": 2 * math.pi * bench.NODE_HZ * 140e-15}
+    return values | changes
+
+
+def log_of(values):
+    return "\n".join(f"{name} = {value:.10e}" for name, value in values.items()) + "\n"
+
+
+@pytest.mark.parametrize("delay_ns", [2.0, 3.1])
+def test_model_delay_is_two_root_three_over_w0(tmp_path, delay_ns):
+    assert bench.run_model(tmp_path, textbook(delay_ns)) == pytest.approx(delay_ns, rel=1e-3)
+    assert bench.delay_dc(textbook(delay_ns)) * 1e9 == pytest.approx(delay_ns, rel=1e-9)
+
+
+def test_model_follows_its_node_equations(tmp_path):
+    # unequal capacitances, a lossy lowpass node and an output pole, against the closed form
+    expected = bench.delay_dc(DRAWN) * 1e9
+    assert bench.run_model(tmp_path, DRAWN) == pytest.approx(expected, rel=2e-3)
+    swapped = DRAWN | {"c1": DRAWN["c2"], "c2": DRAWN["c1"]}
+    assert bench.run_model(tmp_path, swapped) == pytest.approx(bench.delay_dc(swapped) * 1e9, rel=2e-3)
+    assert abs(bench.delay_dc(swapped) - bench.delay_dc(DRAWN)) > 0.1e-9
+
+
+def test_summer_weight_and_output_pole_move_the_delay():
+    base = bench.delay_dc(textbook(2.0))
+    assert bench.delay_dc(textbook(2.0) | {"gain_bp": 4.0}) == pytest.approx(2 * base, rel=1e-9)
+    assert bench.delay_dc(textbook(2.0) | {"tau_out": 300e-12}) == pytest.approx(base + 300e-12, rel=1e-9)
+
+
+def test_model_fails_without_a_plusarg(tmp_path):
+    binary = tmp_path / "model_delay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, bench.MODEL)], check=True)
+    plusargs = [f"+{name}={value:.9e}" for name, value in textbook(2.0).items() if name != "c2"]
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True)
+    assert done.returncode != 0
+    with pytest.raises(bench.MeasureError):
+        bench.model_figure(done.returncode, done.stdout + done.stderr)
+
+
+def test_model_figure_needs_one_clean_line():
+    assert bench.model_figure(0, "model_delay_dc_ns = 2.000011\nmodel_gain_dc = 1.0\n") == pytest.approx(2.000011)
+    for returncode, output in [(0, ""), (1, "model_delay_dc_ns = 2.0\n"), (0, "model_delay_dc_ns = 2.0x\n"),
+                               (0, "model_delay_dc_ns = 2.0\nmodel_delay_dc_ns = 2.1\n")]:
+        with pytest.raises(bench.MeasureError):
+            bench.model_figure(returncode, output)
+
+
+def test_parameters_from_known_block_figures():
+    params = bench.parameters(measured())
+    assert params["c1"] == pytest.approx(280e-15, rel=1e-9)
+    assert params["c2"] == pytest.approx(140e-15, rel=1e-9)
+    assert params["tau_out"] == pytest.approx(300e-12, rel=1e-9)
+    assert params["gq"] == pytest.approx(0.77e-3)
+    assert params["g12"] == pytest.approx(0.37e-3) and params["g21"] == pytest.approx(0.40e-3)
+    w0, q = bench.natural(params)
+    assert w0 == pytest.approx(math.sqrt(0.37e-3 * 0.40e-3 / (280e-15 * 140e-15)), rel=1e-9)
+    assert q == pytest.approx(w0 * 280e-15 / 0.77e-3, rel=1e-9)
+
+
+def test_natural_frequency_in_both_orders_of_the_capacitances():
+    one = bench.natural(textbook(2.0) | {"c1": 300e-15, "c2": 100e-15})
+    other = bench.natural(textbook(2.0) | {"c1": 100e-15, "c2": 300e-15})
+    assert one[0] == pytest.approx(other[0], rel=1e-12)
+    assert one[1] == pytest.approx(3 * other[1], rel=1e-12)
+
+
+def test_parameters_refuse_a_wrong_sign():
+    for changes in ({"y2_im": -1e-6}, {"gain_bp": -2.0}, {"g_12": 0.0}, {"phase_in": 0.3}):
+        with pytest.raises(bench.MeasureError):
+            bench.parameters(measured(**changes))
+
+
+def test_read_measures_good_missing_garbled_and_twice():
+    values = measured()
+    assert bench.read_measures("noise line\n" + log_of(values)) == pytest.approx(values)
+    missing = dict(values)
+    del missing["y2_im"]
+    for text in (log_of(missing), log_of(values).replace("y1_re = ", "y1_re = nan"),
+                 log_of(values).replace("y1_re = ", "y1_re = x"), log_of(values) + "g_1 = 1e-3\n", ""):
+        with pytest.raises(bench.MeasureError):
+            bench.read_measures(text)
+
+
+def test_error_pct_both_ways_and_an_advance():
+    assert bench.error_pct(2.1, 2.0) == pytest.approx(5.0)
+    assert bench.error_pct(1.9, 2.0) == pytest.approx(5.0)
+    assert bench.error_pct(1.4, -0.6) == pytest.approx(100 * 2.0 / 0.6)
+    with pytest.raises(bench.MeasureError):
+        bench.error_pct(2.0, 0.0)
+
+
+NETLIST = """
+.subckt allpass vdd vss inp inn outp outn vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib
+xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=21.9 $ feedback
+xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6
+cw_bpp bpp vss 8f
+.ends allpass
+"""
+
+
+def test_replica_lines_keep_sizes_and_quiet_the_far_inputs():
+    body = bench.allpass_body(NETLIST)
+    assert bench.cell_sizes(body, "xg21") == "slices=6 lres=21.9"
+    lines = bench.copy_lines(body, r"xg21|xsbp1|cw_bp[pn]", bench.GLOBAL | {"bpp": "n1p", "bpn": "n1n", "outp": "sp",
+                                                                           "outn": "sn"}, "n1", ("bpp", "bpn"))
+    assert "xg21_n1 vdd 0 vcm vcm n1p n1n n1_vcmfb1 ib_ap gm_cell slices=6 lres=21.9" in lines
+    assert "xsbp1_n1 vdd 0 n1n n1p sp sn n1_vcmfb3 ib_ap gm_cell slices=6" in lines
+    assert "cw_bpp_n1 n1p 0 8f" in lines
+    with pytest.raises(bench.MeasureError):
+        bench.cell_sizes(body, "xg12")
+    with pytest.raises(bench.MeasureError):
+        bench.allpass_body("* no allpass here\n")
+
+
+DELAY_LOG = "delay_ns = 0.8\ndelay_ns = 1.0\ndelay_ns = 0.7\ndelay_ns = 0.9\ntrip_a_mv = 1.5\ntrip_b_mv = -0.5\n"
+TRIM_LOG = "range_mv = 30\nstep_mv = 0.99\nstep_mv = 1.01\n"
+
+
+def test_comparator_figures_in_order_and_incomplete():
+    found = bench.comparator_figures(DELAY_LOG, TRIM_LOG)
+    assert (found["delay_rise_a_ns"], found["delay_fall_a_ns"], found["delay_rise_b_ns"], found["delay_fall_b_ns"]) == \
+        (0.8, 1.0, 0.7, 0.9)
+    assert (found["offset_a_mv"], found["offset_b_mv"]) == (-1.5, 0.5)
+    assert (found["step_a_mv"], found["step_b_mv"]) == (0.99, 1.01)
+    for delay_log, trim_log in ((DELAY_LOG.replace("delay_ns = 0.9\n", ""), TRIM_LOG), (DELAY_LOG, "step_mv = 1\n"),
+                                (DELAY_LOG.replace("0.7", "-0.7"), TRIM_LOG), ("", "")):
+        with pytest.raises(bench.MeasureError):
+            bench.comparator_figures(delay_log, trim_log)
+
+
+def test_burst_figures_need_every_line():
+    text = "\n".join(f"{name} = 1" for name in bench.BURST)
+    assert bench.burst_figures(0, text)["pulses"] == 1
+    with pytest.raises(bench.MeasureError):
+        bench.burst_figures(0, text.replace("pulse_errors = 1", ""))
+    with pytest.raises(bench.MeasureError):
+        bench.burst_figures(1, text)
+
+
+def test_channel_model_calibrates_and_pulses(tmp_path):
+    binary = tmp_path / "model_burst.vvp"
+    sources = ["model/model_burst.sv", "model/channel_model.sv", "model/comparator_model.sv", "model/allpass_model.sv",
+               "rtl/cal_sar.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / name) for name in sources)], check=True)
+    comparators = {"offset_a_mv": 7.3, "offset_b_mv": -12.6, "step_a_mv": 1.0, "step_b_mv": 1.0, "delay_rise_a_ns": 0.8,
+                   "delay_fall_a_ns": 0.8, "delay_rise_b_ns": 0.8, "delay_fall_b_ns": 0.8}
+    plusargs = [f"+{name}={value:.9e}" for name, value in (textbook(2.0) | comparators).items()]
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs, "+bits=200"], capture_output=True, text=True)
+    found = bench.burst_figures(done.returncode, done.stdout)
+    assert (found["trim_a"], found["trim_b"]) == (39, 19)
+    assert found["pulse_errors"] == 0 and found["pulses"] == found["transitions"] > 50
+
+    # an ideal 2.0 ns allpass gives a zero crossing 1.76 ns after an isolated 400 ps edge
+    assert found["pulse_width_mean_ns"] == pytest.approx(1.76, abs=0.03)
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs[1:], "+bits=200"], capture_output=True, text=True)
+    assert done.returncode != 0
