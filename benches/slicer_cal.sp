@@ -27,18 +27,20 @@ ahold [scal dhold_n] qcal hold_gate
 
 .control
 run
+let vhalf = v(vdd)[0] / 2
+set vhalf = "$&vhalf"
 let vin = v(inp) - v(inn)
-meas tran a_up find vin when v(dnow)={vdd/2} rise=1 from=20n to=222n
-meas tran a_down find vin when v(dnow)={vdd/2} fall=1 from=222n to=425n
-meas tran b_up find vin when v(dlate)={vdd/2} rise=1 from=20n to=222n
-meas tran b_down find vin when v(dlate)={vdd/2} fall=1 from=222n to=425n
-meas tran cal_done_s when v(cal_done)={vdd/2} rise=1 from=450n
+meas tran a_up find vin when v(dnow)=$vhalf rise=1 from=20n to=222n
+meas tran a_down find vin when v(dnow)=$vhalf fall=1 from=222n to=425n
+meas tran b_up find vin when v(dlate)=$vhalf rise=1 from=20n to=222n
+meas tran b_down find vin when v(dlate)=$vhalf fall=1 from=222n to=425n
+meas tran cal_done_s when v(cal_done)=$vhalf rise=1 from=450n
 let cal_done_ns = cal_done_s * 1e9
 print cal_done_ns
-meas tran a_up_cal find vin when v(dnow)={vdd/2} rise=1 from=1320n to=1522n
-meas tran a_down_cal find vin when v(dnow)={vdd/2} fall=1 from=1522n to=1725n
-meas tran b_up_cal find vin when v(dlate)={vdd/2} rise=1 from=1320n to=1522n
-meas tran b_down_cal find vin when v(dlate)={vdd/2} fall=1 from=1522n to=1725n
+meas tran a_up_cal find vin when v(dnow)=$vhalf rise=1 from=1320n to=1522n
+meas tran a_down_cal find vin when v(dnow)=$vhalf fall=1 from=1522n to=1725n
+meas tran b_up_cal find vin when v(dlate)=$vhalf rise=1 from=1320n to=1522n
+meas tran b_down_cal find vin when v(dlate)=$vhalf fall=1 from=1522n to=1725n
 let code_a = (v(trim_a5)*32+v(trim_a4)*16+v(trim_a3)*8+v(trim_a2)*4+v(trim_a1)*2+v(trim_a0))/v(vdd)
 let code_b = (v(trim_b5)*32+v(trim_b4)*16+v(trim_b3)*8+v(trim_b2)*4+v(trim_b1)*2+v(trim_b0))/v(vdd)
 meas tran trim_a_code find code_a at=1310n

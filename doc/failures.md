@@ -19,6 +19,15 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **CMFB input pair in triode at ss_cold.** The common mode sat 85 mV high. The pair is now 10/0.5 and its mirror 40/1.
 - **cmfb2 phase margin of 3 degrees** after its Miller capacitor was cut to 10 fF. That loop has 30 fF and a 160 kOhm degeneration.
 
+## Comparators and trim DACs
+
+- **Gain stage close to latching at ss_cold.** gm_x R_load reached 0.69 with only 15 mV of tail margin, because the cross-coupled pair (W1/L1 on a 20 uA tail) ran deep in strong inversion. The pair is now W2/L1 on an 8 uA tail, which gives 0.35 to 0.48 over corners and mismatch samples and at least 142 mV of tail margin.
+- **Trim step 1.30 times larger hot than cold.** A plain mirrored unit current does not fall with mobility as the preamplifier's gm does. The unit bank now takes Vgs(W8/L1)/R through a 43 kOhm res_high_po less a fixed replica share, which holds the step within 5% over the corners.
+- **Offset of about 12 mV (A) and 6 mV (B), one sigma.** The input fingers were W2/L0.15, 1.2 um2 a side. They are now W4/L0.5 (8 um2 a side), which gives about 5 and 2.6 mV. The larger pair slowed the ss_hot decision to 1.47 ns, so the preamplifier tail went from 120 to 190 uA with 3 kOhm loads, which brought it back to 1.33 ns.
+- **Series gates dominated comparator A's noise.** With W2/W4 gates A read 0.46 mV against 0.37 mV for B. W4/W8 gates bring A to 0.39 mV.
+- **DC sweeps ran for minutes.** With `ngbehavior=hsa`, which signoff sets, every DC sweep point does gmin stepping (over 200 s against 8 s). Every trip and balance point now comes from a slow transient ramp.
+- **Stale save list in the noise bench.** `.noise` reported no data because a `save` list from the ramp carried over. `save all` now comes before the noise and operating-point analyses.
+
 ## Calibration logic and benches
 
 - **d_cosim bit order.** The first channel run never left reset, because d_cosim lists a vector port's bits from the most significant down, so the clock went to `cmp_b`. The wrapper now takes `din[4]` as the clock and maps every bit in that order.
