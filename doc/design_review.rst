@@ -61,7 +61,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - Forty 60 s mismatch runs do not fit 30 minutes of CI on two cores.
      - minor
      - A bit every 3 cycles and a 16-cycle wait, both offset measurements in one transient.
-     - CI time is recorded in ``doc/failures.md`` once measured on two cores (not yet).
+     - On eight cores the whole CI takes about 20 minutes. Two cores were not measured (listed in ``signoff/pending``).
    * - 11
      - One comparator sample decides each bit. Allpass and comparator noise of about 1.5 mV rms at comparator B makes the last bits random, which silent transient benches cannot show.
      - serious
@@ -75,7 +75,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 13
      - The channel row counted pulses only, so pulses between 1.0 and 2.5 ns would pass.
      - serious
-     - The pulse checker counts as an error any pulse outside 1.4 to 2.1 ns at mid-supply, or more than 0.2 ns from the burst's median.
+     - The channel bench first trims the delay as production test would (the corner's process at 27 C and 1.8 V, nearest 2.0 ns), then runs the burst at the corner. The pulse checker counts as an error any pulse outside 1.4 to 2.1 ns at mid-supply, or more than 0.2 ns from the burst's median.
      - ``channel`` with ``benches/pulses.py`` and its tests.
    * - 14
      - The ``cal_req`` and ``cal_done`` handshake was undefined, so a held request could restart the search while a burst arrives.
