@@ -43,10 +43,11 @@ channel: all
 	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
 
 op-point: all
+	{ echo "# written by make op-point: op_allpass and op_slicer (10 mismatch samples) at ss_hot and ss_cold, schematic"; \
 	for corner in ss_hot ss_cold; do \
 		$(SIGNOFF) sim $(CONFIG) op_allpass --corner $$corner; \
 		$(SIGNOFF) sim $(CONFIG) op_slicer --corner $$corner --samples 10; \
-	done | tee doc/op_point.txt
+	done; } | tee doc/op_point.txt
 
 # calibration and a 20000-bit random burst through the channel model, with the allpass parameters
 # of the model bench and the comparator figures of slicer_delay and slicer_trim at tt
