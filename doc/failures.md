@@ -32,3 +32,13 @@ Each entry gives what failed, its cause and the fix now in the design.
 
 - **d_cosim bit order.** The first channel run never left reset, because d_cosim lists a vector port's bits from the most significant down, so the clock went to `cmp_b`. The wrapper now takes `din[4]` as the clock and maps every bit in that order.
 - **Vector XSPICE buffers.** A `d_buffer` takes one bit, and a vector connection stopped ngspice with "Scalar connection expected". The benches drive the trim pins straight from d_cosim and gate only `cal`.
+- **Channel bench lost its trim state.** The delay trim in the channel bench runs sixteen AC analyses in its control block, then the burst. Vectors made after the first analysis live in that analysis's plot, so the best code and the corner temperature vanished or went stale, and one run simulated the burst at -273 C because an instance's temperature reads zero before any analysis. The bench now makes its running vectors before the first analysis, keeps the corner temperature in a shell variable read after an operating point, and never destroys a plot.
+- **Delay trim left out of the first channel bench.** With the middle code at every corner, the ss_hot and ss_cold bursts gave pulses over 2.1 ns, and every transition counted as an error. The bench now trims the delay per corner before the burst.
+
+## Model
+
+- **Node capacitance read wrong.** The model bench first read C2 as 35 fF (64% error at tt), because the node replicas shared one AC-ground node for the inputs and outputs of the cells leading off the node, which closed the integrator loop. Those inputs now go to vcm, and the AC ground carries outputs only.
+- **A textbook w0 and Q model would not agree.** It missed G1 sitting 9% above the damping and the summer's output pole (320 to 485 ps). The model now follows the node equations, the measured summer weights and the pole.
+- **The planted summer fault would have crashed the bench.** With the fault the transistors give a phase advance, and the group-delay code rejected a negative delay. The bench takes the delay at DC as it comes and the error against its magnitude.
+- **Every burst pulse counted as a runt.** A variable declared with an initialiser inside an `always` block is set once at time 0, so every width read zero. The variable is now declared, then assigned.
+- **Pulse widths stepped by the 10 ps sample period.** The comparator model places each crossing by linear interpolation while data is running.
