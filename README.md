@@ -61,6 +61,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make` | builds the calibration logic's d_cosim library from source |
 | `make check` | the whole CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` |
+| `make model-burst` | calibration and a 20,000-bit random burst through the real-number model, into `doc/model_burst.txt` |
 | `make op-point` | operating points of the allpass and the comparators at ss_hot and ss_cold, into `doc/op_point.txt` |
 
 `.ci/run` installs what CI needs and calls `make check`.
