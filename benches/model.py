@@ -343,7 +343,8 @@ def burst(binary, params_path, delay_log, trim_log, bits=20000, seed=1):
         f"slicer_delay and slicer_trim benches at tt, on schematic transistors without mismatch ({comparator_text}). "
         f"Each run calibrates from reset with the input idle, then sends {bits} random bits (seed {seed}) at 250 Mb/s "
         f"with 400 ps edges and 400 mV peak-to-peak. The offsets in the first column are added to both comparators "
-        f"before calibration. Pulse errors count missing, extra and runt pulses (narrower than 0.5 ns).",
+        f"before calibration. Pulse errors count missing and extra pulses, runts (narrower than 0.5 ns) and pulses "
+        f"outside 1.4 to 2.1 ns, the window of the channel bench.",
         "",
         "| Added offset a / b (mV) | trim_a | trim_b | Pulses | Pulse errors | Mean width (ns) | Sigma (ps) | "
         "Narrowest (ns) | Widest (ns) | Spread (ps) |",

@@ -13,7 +13,8 @@ vsig_n src_n 0 pwl(0 1.2 20n 1.22 220n 1.18 420n 1.22 1320n 1.203 1520n 1.197 17
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 
-* reset held while the untrimmed offset is taken; the bench holds cal low meanwhile
+* reset held while the untrimmed offset is taken; the bench holds cal low meanwhile, so the
+* dacs sit at code 32 with their half step in, which the untrimmed figure includes
 vrst rst_src 0 pwl(0 0 440n 0 440.2n {vdd})
 vreq req_src 0 0
 vhold hold_src 0 pwl(0 {vdd} 430n {vdd} 430.2n 0)

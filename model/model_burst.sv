@@ -8,6 +8,9 @@ module model_burst;
     localparam real EDGE_NS = 0.5;
     localparam real SWING = 0.2;
     localparam real RUNT_NS = 0.5;
+    // the channel bench's window: 0.88 of the 1.6 to 2.4 ns delay limits
+    localparam real MIN_WIDTH_NS = 1.4;
+    localparam real MAX_WIDTH_NS = 2.1;
 
     logic       tick = 1'b0, clk = 1'b0, rst_n = 1'b0, cal_req = 1'b0;
     logic       dnow, dlate, pulse, cal, cal_done;
@@ -31,7 +34,7 @@ module model_burst;
     // pulse widths
     realtime rose;
     real     sum = 0.0, squares = 0.0, widest = 0.0, narrowest = 1e9;
-    int      pulses = 0, runts = 0, transitions = 0;
+    int      pulses = 0, runts = 0, misshapen = 0, transitions = 0;
     logic    counting = 1'b0;
 
     always @(posedge pulse) rose = $realtime;
@@ -42,6 +45,7 @@ module model_burst;
         if (width < RUNT_NS) runts++;
         else begin
             pulses++;
+            if (width < MIN_WIDTH_NS || width > MAX_WIDTH_NS) misshapen++;
             sum += width;
             squares += width * width;
             if (width > widest) widest = width;
@@ -110,7 +114,8 @@ module model_burst;
         $display("transitions = %0d", transitions);
         $display("pulses = %0d", pulses);
         $display("runt_pulses = %0d", runts);
-        $display("pulse_errors = %0d", (transitions > pulses ? transitions - pulses : pulses - transitions) + runts);
+        $display("misshapen_pulses = %0d", misshapen);
+        $display("pulse_errors = %0d", (transitions > pulses ? transitions - pulses : pulses - transitions) + runts + misshapen);
         if (pulses > 1) begin
             $display("pulse_width_mean_ns = %.4f", sum / pulses);
             $display("pulse_width_sigma_ps = %.3f", 1e3 * $sqrt((squares - sum * sum / pulses) / (pulses - 1)));
