@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim test check channel op-point sar-bench sar-reset model-burst clean
+.PHONY: all cosim test check channel op-point crossings channel-mismatch sar-bench sar-reset model-burst clean
 
 all: cosim
 
@@ -42,12 +42,33 @@ channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
 
+# every figure that each run printed, one line a run, from the runs' own logs
+FIGURES = for log in $$(find $(1) -name run.log | sort -V); do \
+		printf '%s:' "$$(basename $$(dirname $$log))"; \
+		grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' $$log | awk '{printf " %s=%s", $$1, $$3}'; echo; \
+	done
+
 op-point: all
-	{ echo "# written by make op-point: op_allpass and op_slicer (10 mismatch samples) at ss_hot and ss_cold, schematic"; \
-	for corner in ss_hot ss_cold; do \
-		$(SIGNOFF) sim $(CONFIG) op_allpass --corner $$corner; \
-		$(SIGNOFF) sim $(CONFIG) op_slicer --corner $$corner --samples 10; \
-	done; } | tee doc/op_point.txt
+	rm -rf build/op-point
+	$(SIGNOFF) sim $(CONFIG) op_allpass op_slicer --corner tt,ss_hot,ff_cold,ss_cold --samples 10 --out build/op-point > /dev/null
+	{ echo "# written by make op-point from build/op-point: op_allpass and op_slicer, 10 mismatch samples at each corner, schematic"; \
+	for bench in op_allpass op_slicer; do echo "## $$bench"; $(call FIGURES,build/op-point/spec/$$bench); done; } > doc/op_point.txt
+
+# the benches that no row of signoff/crossings.toml judges, once at each crossing
+CROSSINGS := ss_cold,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+
+crossings: all
+	rm -rf build/crossings
+	$(SIGNOFF) sim signoff/crossings.toml op_allpass op_slicer gm_cell_ac slicer_noise channel --corner $(CROSSINGS) --out build/crossings > /dev/null
+	{ echo "# written by make crossings from build/crossings: the benches of signoff/crossings.toml that no row judges, at each crossing, schematic"; \
+	for bench in op_allpass op_slicer gm_cell_ac slicer_noise channel; do echo "## $$bench"; $(call FIGURES,build/crossings/spec/$$bench); done; } > doc/crossings.txt
+
+# the whole channel on 20 mismatch samples at each slow corner
+channel-mismatch: all
+	rm -rf build/channel-mismatch
+	$(SIGNOFF) sim $(CONFIG) channel --corner ss_hot,ss_cold --samples 20 --out build/channel-mismatch > /dev/null
+	{ echo "# written by make channel-mismatch from build/channel-mismatch: channel, 20 mismatch samples at ss_hot and ss_cold, schematic"; \
+	$(call FIGURES,build/channel-mismatch/spec/channel); } > doc/channel_mismatch.txt
 
 # calibration and a 20000-bit random burst through the channel model, with the allpass parameters
 # of the model bench and the comparator figures of slicer_delay and slicer_trim at tt
