@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim test check channel op-point sar-bench sar-reset model-burst clean
+.PHONY: all cosim test check channel op-point sar-bench sar-reset model-burst drift clean
 
 all: cosim
 
@@ -66,6 +66,18 @@ model-burst: build/model/model_burst.vvp
 		$(SIM_RUNS).slicer_delay/spec/slicer_delay/tt/run.log $(SIM_RUNS).slicer_trim/spec/slicer_trim/tt/run.log \
 		> build/model/model_burst.txt
 	mv build/model/model_burst.txt doc/model_burst.txt
+
+# calibrate at -20 C, hold the codes at 85 C, and the reverse, on mismatch samples at the tt and ss
+# processes with their corner supplies
+DRIFT_SAMPLES ?= 5
+DRIFT_CORNERS := tt,ss_cold
+
+drift: all
+	$(SIGNOFF) sim $(CONFIG) drift --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) -j 2 --out build/drift
+	{ echo "# written by make drift: $(SIGNOFF) sim $(CONFIG) drift --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES)"; \
+	echo "# then benches/drift_table.py; schematic transistors, residual offsets in mV referred to the input"; \
+	$(PYTHON) benches/drift_table.py build/drift/spec/drift; } > build/drift_run.txt
+	mv build/drift_run.txt doc/drift_run.txt
 
 clean:
 	rm -rf build

@@ -8,13 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
+import delay_trim
+from pulses import BadWaveform
+
 TARGET_NS = 2.0
 RATIO_HZ = 125e6
 SWEEP = "dec 100 1e5 1e9"
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 CODES = range(16)
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__xor2_1")
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__inv_1")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -100,11 +103,11 @@ def nearest_code(delays_ns, target_ns=TARGET_NS):
     return min(sorted(delays_ns), key=lambda code: abs(delays_ns[code] - target_ns))
 
 
-def kit_cells(netlist_text):
+def kit_cells(netlist_text, names=KIT_CELLS):
     """The kit's logic cells that the bench uses and the cells' netlist lacks."""
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     found = []
-    for name in KIT_CELLS:
+    for name in names:
         if re.search(rf"(?im)^\.subckt\s+{name}\s", netlist_text):
             continue
         match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", library)
@@ -114,7 +117,24 @@ def kit_cells(netlist_text):
     return "\n\n".join(found) + "\n"
 
 
-def circuit(levels):
+AC_INPUT = ("dc 1.2 ac 0.5", "dc 1.2 ac 0.5 180")
+
+
+def pattern_input():
+    """Repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges (500 ps ramps)."""
+    first, half = delay_trim.FIRST_EDGE_NS, delay_trim.HALF_PERIOD_NS
+    timing = f"{first}n 0.5n 0.5n {half - 0.5}n {2 * half}n"
+    return f"pulse(1.1 1.3 {timing})", f"pulse(1.3 1.1 {timing})"
+
+
+def counting_dtrim(vdd):
+    """dtrim sources that step through the codes once, one code window each, changing 8 ns before an edge."""
+    window = delay_trim.CODE_WINDOW_NS
+    return [f"pulse(0 {vdd} {window * 2**bit}n 0.2n 0.2n {window * 2**bit - 0.2}n {window * 2**(bit + 1)}n)"
+            for bit in (3, 2, 1, 0)]
+
+
+def circuit(levels, inputs=AC_INPUT):
     """Bias generator, allpass and slicer pair as in the front end, driven through 50 ohm."""
     sources = "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2"
                         for bit, level in zip((3, 2, 1, 0), levels))
@@ -122,8 +142,8 @@ def circuit(levels):
 vvdd vdd 0 {{vdd}}
 
 * input at 1.2 v common mode through 50 ohm a side
-vsp sp 0 dc 1.2 ac 0.5
-vsn sn 0 dc 1.2 ac 0.5 180
+vsp sp 0 {inputs[0]}
+vsn sn 0 {inputs[1]}
 rsp sp inp 50
 rsn sn inn 50
 
@@ -139,10 +159,12 @@ xblow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbcal low_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 {sources}
 
-* decisions into the recovery xor and its wire
+* decisions into the recovery xor and its wire, the xor loaded as in the channel bench
 xxor dnow dlate 0 0 vdd vdd edge sky130_fd_sc_hd__xor2_1
 cw_dnow dnow 0 20f
 cw_dlate dlate 0 20f
+xload edge 0 0 vdd vdd edge_b sky130_fd_sc_hd__inv_1
+cw_edge edge 0 10f
 
 * estimated wire loads as in the front end
 cw_inp inp 0 30f
@@ -160,9 +182,9 @@ def code_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0 for bit in (3, 2, 1, 0)]
 
 
-def deck(title, header, netlist, cells, body, control):
+def deck(title, header, netlist, cells, body, control, save="v(inp) v(inn) v(dlyp) v(dlyn)"):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', body,
-                      ".control", "save v(inp) v(inn) v(dlyp) v(dlyn)", *control, ".endc", ".end", ""])
+                      ".control", f"save {save}", *control, ".endc", ".end", ""])
 
 
 def run(deck_path):
@@ -182,6 +204,13 @@ def trim_header(text):
     return re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={TRIM_VDD}", text)
 
 
+def header_vdd(text):
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError("the header sets vdd not exactly once as a number")
+    return float(found[0])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -189,29 +218,43 @@ def main():
     cells = folder / "allpass_kit_cells.spice"
     cells.write_text(kit_cells(netlist.read_text()))
 
-    # trim search at the corner's process, 27 C and 1.8 V, as at production test
+    # trim search at the corner's process, 27 C and 1.8 V, as at production test: the mean transition
+    # pulse of each code on a repeating 11110000, comparators untrimmed at code 32
     floor = folder / "allpass_trim_header.spice"
     floor.write_text(trim_header(header.read_text()))
-    control = []
-    for code in CODES:
-        control += [f"alter vdt{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), code_levels(code, TRIM_VDD))]
-        control += [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))", f"wrdata {folder}/allpass_trim_{code}.txt h"]
+    wave = folder / "allpass_trim_wave.txt"
+    control = [f"tran {delay_trim.STEP_NS:g}n {delay_trim.SEARCH_NS:g}n", f"wrdata {wave} v(edge) v(inp,inn)"]
     search = folder / "allpass_trim.sp"
-    search.write_text(deck("allpass trim search", floor, netlist, cells, circuit(code_levels(0, TRIM_VDD)), control))
+    body = circuit(counting_dtrim(TRIM_VDD), pattern_input())
+    search.write_text(deck("allpass trim search", floor, netlist, cells, body, control, save="v(edge) v(inp) v(inn)"))
     run(search)
-    delays = {code: figures(*read_response(folder / f"allpass_trim_{code}.txt"))["delay_dc_ns"] for code in CODES}
-    code = nearest_code(delays)
+    pulses = delay_trim.code_pulses(*delay_trim.read_trim_wave(wave), TRIM_VDD)
+    code = delay_trim.nearest_code(pulses)
 
-    # the chosen code at the corner
-    control = [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))", f"wrdata {folder}/allpass_corner.txt h"]
-    levels = ["{vdd}" if level else 0 for level in code_levels(code, 1)]
+    # every code at the corner, the chosen one judged
+    vdd = header_vdd(header.read_text())
+    control = []
+    for number in CODES:
+        control += [f"alter vdt{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), code_levels(number, vdd))]
+        control += [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))",
+                    f"wrdata {folder}/allpass_corner_{number}.txt h"]
     corner = folder / "allpass_corner.sp"
-    corner.write_text(deck("allpass delay at the corner", header, netlist, cells, circuit(levels), control))
+    corner.write_text(deck("allpass delay at the corner", header, netlist, cells, circuit(code_levels(0, vdd)), control))
     run(corner)
-    result = figures(*read_response(folder / "allpass_corner.txt"))
+    responses = {number: figures(*read_response(folder / f"allpass_corner_{number}.txt")) for number in CODES}
+    result = responses[code]
 
     print(f"dtrim_code = {code}")
-    print(f"delay_trim_ns = {delays[code]:.6g}")
+    print(f"trim_pulse_ns = {delay_trim.mean_pulse(pulses[code]):.6g}")
+    for number in CODES:
+        if number in pulses:
+            print(f"pulse_code{number}_ns = {delay_trim.mean_pulse(pulses[number]):.6g}")
+        else:
+            print(f"trim code {number}: a transition had no single pulse, left out of the search")
+    for number in CODES:
+        print(f"delay_code{number}_ns = {responses[number]['delay_dc_ns']:.6g}")
+    delays = {number: responses[number]["delay_dc_ns"] for number in CODES}
+    print(f"delay_nearest_code = {nearest_code(delays)}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
@@ -219,6 +262,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, OSError) as error:
+    except (MeasureError, BadWaveform, KeyError, OSError) as error:
         print(f"allpass_delay: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,14 +8,17 @@ whole channel: delay trim, reset, calibration, then a PRBS7 burst from idle
 
 vsup vdd 0 {vdd}
 
-* limiting amplifier output, 50 ohm each side
-rsrc_p src_p inp 50
-rsrc_n src_n inn 50
+* limiting amplifier output, 50 ohm each side; the pattern sources carry the delay trim's
+* repeating 11110000 on top of the idle level and are set to zero for the burst
+vpat_p pat_p src_p 0
+vpat_n pat_n src_n 0
+rsrc_p pat_p inp 50
+rsrc_n pat_n inn 50
 
 vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
 vreq req_src 0 0
 
-* cal is held low at the operating point, so the ac trim sees the allpass connected
+* cal is held low at first, so the trim search sees the allpass connected
 vhold hold_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 abridge_hold [hold_src] [dhold] logic_in
 ahold_n dhold dhold_n logic_inv
@@ -24,53 +27,56 @@ ahold [scal dhold_n] qcal hold_gate
 .model hold_gate d_and rise_delay=1p fall_delay=1p
 
 .control
-* delay trim as at production test: the corner's process at 27 c and 1.8 v, nearest 2.0 ns at dc
-* vectors made before the first analysis are seen from every later plot
-let best_error = 1
-let trim_delay_ns = 0
-set best_code = 0
-
+* delay trim as at production test: the corner's process at 27 c and 1.8 v, the mean transition
+* pulse of each code on a repeating 11110000, comparators untrimmed at code 32 (delay_trim.py)
 * an instance holds its temperature only once an analysis has run
 op
 let corner_temp = @rsrc_p[temp]
 set corner_temp = "$&corner_temp"
+set corner_vdd = "$&corner_vdd"
 option temp=27
 alter vsup dc=1.8
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level3 = floor($code / 8) * 1.8
-  let level2 = (floor($code / 4) - 2 * floor($code / 8)) * 1.8
-  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * 1.8
-  let level0 = ($code - 2 * floor($code / 2)) * 1.8
-  alter vdt3 dc=$&level3
-  alter vdt2 dc=$&level2
-  alter vdt1 dc=$&level1
-  alter vdt0 dc=$&level0
-  ac lin 11 1e6 11e6
-  let gain = (v(xfe.dly_p) - v(xfe.dly_n)) / (v(inp) - v(inn))
-  let phase = cph(gain)
-  let delay = (phase[0] - phase[10]) / (2 * pi * 10e6)
-  let miss = abs(delay - 2e-9)
-  if miss lt best_error
-    let best_error = miss
-    let trim_delay_ns = delay * 1e9
-    set best_code = $code
-  end
-end
-let dtrim_code = $best_code
+
+* the search keeps the logic in reset and cal low, and counts dtrim through its codes
+alter @vrst[pwl] = [ 0 0 2u 0 ]
+alter @vhold[pwl] = [ 0 1.8 2u 1.8 ]
+alter @vpat_p[pulse] = [ 0 0.2 8n 0.5n 0.5n 15.5n 32n ]
+alter @vpat_n[pulse] = [ 0 -0.2 8n 0.5n 0.5n 15.5n 32n ]
+alter @vdt3[pulse] = [ 0 1.8 256n 0.2n 0.2n 255.8n 512n ]
+alter @vdt2[pulse] = [ 0 1.8 128n 0.2n 0.2n 127.8n 256n ]
+alter @vdt1[pulse] = [ 0 1.8 64n 0.2n 0.2n 63.8n 128n ]
+alter @vdt0[pulse] = [ 0 1.8 32n 0.2n 0.2n 31.8n 64n ]
+save v(pulse) v(inp) v(inn)
+tran 100p 512n
+wrdata trim_wave.txt v(pulse) v(inp,inn)
+* the search hands its code back as control lines; the stale file goes first, so a failed search
+* stops the run at source
+shell rm -f trim_code.sp
+shell python3 $ROOT/benches/delay_trim.py trim_wave.txt trim_code.sp 1.8
+source trim_code.sp
 print dtrim_code
-print trim_delay_ns
+print trim_pulse_ns
 
 * the burst at the corner's own temperature and supply, with the code found
-let bit3 = floor(dtrim_code / 8) * corner_vdd
-let bit2 = (floor(dtrim_code / 4) - 2 * floor(dtrim_code / 8)) * corner_vdd
-let bit1 = (floor(dtrim_code / 2) - 2 * floor(dtrim_code / 4)) * corner_vdd
-let bit0 = (dtrim_code - 2 * floor(dtrim_code / 2)) * corner_vdd
+let bit3 = floor(dtrim_code / 8) * $corner_vdd
+let bit2 = (floor(dtrim_code / 4) - 2 * floor(dtrim_code / 8)) * $corner_vdd
+let bit1 = (floor(dtrim_code / 2) - 2 * floor(dtrim_code / 4)) * $corner_vdd
+let bit0 = (dtrim_code - 2 * floor(dtrim_code / 2)) * $corner_vdd
+set bit3 = "$&bit3"
+set bit2 = "$&bit2"
+set bit1 = "$&bit1"
+set bit0 = "$&bit0"
 option temp=$corner_temp
-alter vsup dc=$&corner_vdd
-alter vdt3 dc=$&bit3
-alter vdt2 dc=$&bit2
-alter vdt1 dc=$&bit1
-alter vdt0 dc=$&bit0
+alter vsup dc=$corner_vdd
+alter @vrst[pwl] = [ 0 0 40n 0 40.2n $corner_vdd ]
+alter @vhold[pwl] = [ 0 $corner_vdd 20n $corner_vdd 20.2n 0 ]
+alter @vpat_p[pulse] = [ 0 0 8n 0.5n 0.5n 15.5n 32n ]
+alter @vpat_n[pulse] = [ 0 0 8n 0.5n 0.5n 15.5n 32n ]
+alter @vdt3[pulse] = [ $bit3 $bit3 0 0.2n 0.2n 1u 2u ]
+alter @vdt2[pulse] = [ $bit2 $bit2 0 0.2n 0.2n 1u 2u ]
+alter @vdt1[pulse] = [ $bit1 $bit1 0 0.2n 0.2n 1u 2u ]
+alter @vdt0[pulse] = [ $bit0 $bit0 0 0.2n 0.2n 1u 2u ]
+save all
 tran 50p 1530n
 let vhalf = v(vdd)[0] / 2
 set vhalf = "$&vhalf"

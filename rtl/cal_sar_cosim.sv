@@ -10,7 +10,9 @@ module cal_sar_cosim (
     logic       cal, cal_done;
     logic [5:0] trim_a, trim_b;
 
-    cal_sar core (
+    // devices are silent in a transient, so the transistor benches take one sample a bit
+    // and keep their runs short; the product default is a majority of many
+    cal_sar #(.VOTES(1)) core (
         .clk      (din[4]),
         .rst_n    (din[3]),
         .cal_req  (din[2]),

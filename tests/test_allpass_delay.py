@@ -145,3 +145,52 @@ def test_a_failed_simulation_exits_nonzero(tmp_path, script):
     done = run_with_fake_ngspice(tmp_path, script)
     assert done.returncode != 0
     assert "delay_dc_ns" not in done.stdout
+
+
+def pulse_level(spec, time_ns):
+    """Value of an ngspice pulse(v1 v2 td tr tf pw per) source at a time, from its text."""
+    words = spec[spec.index("(") + 1:spec.index(")")].split()
+    low, high, delay, rise, fall, width, period = [float(word.rstrip("n")) for word in words]
+    if time_ns < delay:
+        return low
+    phase = (time_ns - delay) % period
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase < rise + width:
+        return high
+    if phase < rise + width + fall:
+        return high - (high - low) * (phase - rise - width) / fall
+    return low
+
+
+def test_counting_dtrim_steps_through_every_code_once():
+    sources = bench.counting_dtrim(1.8)
+    window = bench.delay_trim.CODE_WINDOW_NS
+    for code in bench.CODES:
+        middle = (code + 0.5) * window
+        bits = [pulse_level(spec, middle) > 0.9 for spec in sources]
+        assert sum(bit << shift for bit, shift in zip(bits, (3, 2, 1, 0))) == code
+        # the code holds from a little after its window opens until it closes
+        early = [pulse_level(spec, code * window + 0.3) > 0.9 for spec in sources]
+        assert early == bits
+    assert bench.delay_trim.SEARCH_NS == 16 * window
+
+
+def test_pattern_input_is_the_stated_pattern():
+    positive, negative = bench.pattern_input()
+    first = bench.delay_trim.FIRST_EDGE_NS
+    half = bench.delay_trim.HALF_PERIOD_NS
+    assert pulse_level(positive, first - 1) == pytest.approx(1.1)
+    assert pulse_level(positive, first + 1) == pytest.approx(1.3)
+    assert pulse_level(positive, first + half + 1) == pytest.approx(1.1)
+    assert pulse_level(negative, first + 1) == pytest.approx(1.1)
+    # 500 ps linear ramps give 400 ps from 10 to 90%
+    assert pulse_level(positive, first + 0.25) == pytest.approx(1.2)
+
+
+def test_header_vdd():
+    assert bench.header_vdd(".temp 85\n.param vdd=1.62\n") == pytest.approx(1.62)
+    with pytest.raises(bench.MeasureError):
+        bench.header_vdd(".temp 85\n")
+    with pytest.raises(bench.MeasureError):
+        bench.header_vdd(".param vdd=1.62\n.param vdd=1.8\n")

@@ -1,0 +1,88 @@
+offset of both decision paths at fixed trim codes, referred to the input
+.include ../cells/frontend.spice
+
+.param code_a=32 code_b=32
+.param dtrim_code=8
+
+vsup vdd 0 {vdd}
+
+* slow ramps about zero: untrimmed at code 32 as in slicer_cal, then at the codes given
+* the up and down ramps take the same time, so the paths' delays cancel in their mean
+vsig_p src_p 0 pwl(0 1.2 20n 1.18 220n 1.22 420n 1.18 520n 1.192 720n 1.208 920n 1.192)
+vsig_n src_n 0 pwl(0 1.2 20n 1.22 220n 1.18 420n 1.22 520n 1.208 720n 1.192 920n 1.208)
+rsrc_p src_p inp 50
+rsrc_n src_n inn 50
+
+* cal low throughout, so the dacs carry their half step as after a calibration; the codes
+* step from 32 to the given ones at 430 ns
+vlcal lcal 0 0
+vla5 la5 0 pwl(0 {vdd} 430n {vdd} 430.2n {vdd*(floor(code_a/32)-2*floor(code_a/64))})
+vla4 la4 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_a/16)-2*floor(code_a/32))})
+vla3 la3 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_a/8)-2*floor(code_a/16))})
+vla2 la2 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_a/4)-2*floor(code_a/8))})
+vla1 la1 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_a/2)-2*floor(code_a/4))})
+vla0 la0 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_a/1)-2*floor(code_a/2))})
+vlb5 lb5 0 pwl(0 {vdd} 430n {vdd} 430.2n {vdd*(floor(code_b/32)-2*floor(code_b/64))})
+vlb4 lb4 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_b/16)-2*floor(code_b/32))})
+vlb3 lb3 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_b/8)-2*floor(code_b/16))})
+vlb2 lb2 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_b/4)-2*floor(code_b/8))})
+vlb1 lb1 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_b/2)-2*floor(code_b/4))})
+vlb0 lb0 0 pwl(0 0 430n 0 430.2n {vdd*(floor(code_b/1)-2*floor(code_b/2))})
+
+* kit buffers and the front end in the order of logic.inc, so that a mismatch sample draws
+* exactly as in slicer_cal
+xbcal lcal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xba5 la5 0 0 vdd vdd trim_a5 sky130_fd_sc_hd__buf_2
+xba4 la4 0 0 vdd vdd trim_a4 sky130_fd_sc_hd__buf_2
+xba3 la3 0 0 vdd vdd trim_a3 sky130_fd_sc_hd__buf_2
+xba2 la2 0 0 vdd vdd trim_a2 sky130_fd_sc_hd__buf_2
+xba1 la1 0 0 vdd vdd trim_a1 sky130_fd_sc_hd__buf_2
+xba0 la0 0 0 vdd vdd trim_a0 sky130_fd_sc_hd__buf_2
+xbb5 lb5 0 0 vdd vdd trim_b5 sky130_fd_sc_hd__buf_2
+xbb4 lb4 0 0 vdd vdd trim_b4 sky130_fd_sc_hd__buf_2
+xbb3 lb3 0 0 vdd vdd trim_b3 sky130_fd_sc_hd__buf_2
+xbb2 lb2 0 0 vdd vdd trim_b2 sky130_fd_sc_hd__buf_2
+xbb1 lb1 0 0 vdd vdd trim_b1 sky130_fd_sc_hd__buf_2
+xbb0 lb0 0 0 vdd vdd trim_b0 sky130_fd_sc_hd__buf_2
+
+* fuse register bits of the delay trim, static during a run
+xbd3 ldt3 0 0 vdd vdd dtrim3 sky130_fd_sc_hd__buf_2
+xbd2 ldt2 0 0 vdd vdd dtrim2 sky130_fd_sc_hd__buf_2
+xbd1 ldt1 0 0 vdd vdd dtrim1 sky130_fd_sc_hd__buf_2
+xbd0 ldt0 0 0 vdd vdd dtrim0 sky130_fd_sc_hd__buf_2
+vdt3 ldt3 0 {vdd*floor(dtrim_code/8)}
+vdt2 ldt2 0 {vdd*(floor(dtrim_code/4)-2*floor(dtrim_code/8))}
+vdt1 ldt1 0 {vdd*(floor(dtrim_code/2)-2*floor(dtrim_code/4))}
+vdt0 ldt0 0 {vdd*(dtrim_code-2*floor(dtrim_code/2))}
+
+* the front end with its output loads: one xor2_1 input each and 20 fF of wire
+xfe vdd 0 inp inn dtrim3 dtrim2 dtrim1 dtrim0 cal
++ trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate frontend
+cw_dnow dnow 0 20f
+cw_dlate dlate 0 20f
+xxor dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
+xload pulse 0 0 vdd vdd pulse_b sky130_fd_sc_hd__inv_1
+cw_pulse pulse 0 10f
+
+.tran 100p 930n
+
+.control
+run
+let vhalf = v(vdd)[0] / 2
+set vhalf = "$&vhalf"
+let vin = v(inp) - v(inn)
+meas tran a_up find vin when v(dnow)=$vhalf rise=1 from=20n to=222n
+meas tran a_down find vin when v(dnow)=$vhalf fall=1 from=222n to=425n
+meas tran b_up find vin when v(dlate)=$vhalf rise=1 from=20n to=222n
+meas tran b_down find vin when v(dlate)=$vhalf fall=1 from=222n to=425n
+meas tran a_up_held find vin when v(dnow)=$vhalf rise=1 from=520n to=722n
+meas tran a_down_held find vin when v(dnow)=$vhalf fall=1 from=722n to=925n
+meas tran b_up_held find vin when v(dlate)=$vhalf rise=1 from=520n to=722n
+meas tran b_down_held find vin when v(dlate)=$vhalf fall=1 from=722n to=925n
+let code_a = (v(trim_a5)*32+v(trim_a4)*16+v(trim_a3)*8+v(trim_a2)*4+v(trim_a1)*2+v(trim_a0))/v(vdd)
+let code_b = (v(trim_b5)*32+v(trim_b4)*16+v(trim_b3)*8+v(trim_b2)*4+v(trim_b1)*2+v(trim_b0))/v(vdd)
+meas tran trim_a_code find code_a at=510n
+meas tran trim_b_code find code_b at=510n
+.endc
+.end

@@ -1,0 +1,43 @@
+known paths for the control block of path_noise: single-pole comparators with noisy loads
+* the names follow the front end, so the bench's control block runs on it unchanged
+
+.param gm=1m rload=20k cload=80f rsource=5k
+
+.subckt res a b r=1k
+rbody a b {r}
+.ends
+
+.subckt comparator inp inn
+gin gp 0 inp inn {gm}
+xr1a gp 0 res r={rload}
+xr1b gn 0 res r={rload}
+xr2a gp 0 res r=1g
+xr2b gn 0 res r=1g
+cp gp 0 {cload}
+cn gn 0 {cload}
+.ends
+
+.subckt cell out
+xr1 out 0 res r={rsource}
+.ends
+
+.subckt allpass outp outn
+xg12 outp cell
+rquiet outn 0 {rsource} noisy=0
+.ends
+
+.subckt slicer_pair b_inp b_inn
+rcap cap 0 1k noisy=0
+rcan can 0 1k noisy=0
+xca cap can comparator
+xcb b_inp b_inn comparator
+.ends
+
+.subckt frontend in
+xap dly_p dly_n allpass
+xsl dly_p dly_n slicer_pair
+rin in 0 1k noisy=0
+.ends
+
+vsp src_p 0 dc 0 ac 1
+xfe src_p frontend

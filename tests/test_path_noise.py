@@ -1,0 +1,84 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "path_noise.sp"
+CASE = ROOT / "tests" / "cases" / "path_noise_known.sp"
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+
+
+def run(tmp_path, case=None):
+    bench = BENCH.read_text()
+    injections = [line for line in bench.splitlines() if re.match(r"^i[ab][pn] ", line)]
+    assert len(injections) == 4, "the bench has not four test currents"
+    control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", bench)
+    assert control, "no control block in the bench"
+    deck = tmp_path / "known.sp"
+    deck.write_text((case or CASE.read_text()) + "\n" + "\n".join(injections) + "\n" + control[0] + ".end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    log = done.stdout + done.stderr
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", log)}
+    return found, log
+
+
+def expected(gm=1e-3, rload=20e3, cload=80e-15, rsource=5e3):
+    load = rload * 1e9 / (rload + 1e9)
+    gain = gm * load
+    corner = 1 / (2 * math.pi * load * cload)
+    band = corner * (math.atan(10e9 / corner) - math.atan(1e3 / corner))
+    loads = 2 * BOLTZMANN * KELVIN / cload / gain**2
+    return {"gain": gain, "bandwidth_mhz": corner / 1e6,
+            "a_mv": math.sqrt(loads) * 1e3,
+            "b_mv": math.sqrt(4 * BOLTZMANN * KELVIN * rsource * band + loads) * 1e3}
+
+
+def test_known_paths(tmp_path):
+    found, log = run(tmp_path)
+    answer = expected()
+    assert "Error" not in log
+    assert found["gain_a_dc"] == pytest.approx(answer["gain"], rel=1e-3)
+    assert found["gain_b_dc"] == pytest.approx(answer["gain"], rel=1e-3)
+    assert found["bandwidth_a_mhz"] == pytest.approx(answer["bandwidth_mhz"], rel=0.01)
+    assert found["path_a_noise_mv"] == pytest.approx(answer["a_mv"], rel=0.02)
+    assert found["path_b_noise_mv"] == pytest.approx(answer["b_mv"], rel=0.02)
+
+
+def test_source_noise_reaches_path_b_alone(tmp_path):
+    found, _ = run(tmp_path, CASE.read_text().replace("rsource=5k", "rsource=20k"))
+    answer = expected(rsource=20e3)
+    assert found["path_b_noise_mv"] == pytest.approx(answer["b_mv"], rel=0.02)
+    assert found["path_a_noise_mv"] == pytest.approx(answer["a_mv"], rel=0.02)
+
+
+def test_higher_gain_lowers_the_input_noise(tmp_path):
+    found, _ = run(tmp_path, CASE.read_text().replace("gm=1m", "gm=2m"))
+    answer = expected(gm=2e-3)
+    assert found["gain_a_dc"] == pytest.approx(answer["gain"], rel=1e-3)
+    assert found["path_a_noise_mv"] == pytest.approx(answer["a_mv"], rel=0.02)
+
+
+def test_silent_resistors_fail(tmp_path):
+    _, log = run(tmp_path, CASE.read_text().replace("rbody a b {r}", "rbody a b {r} noisy=0"))
+    assert "Error: path b shows no noise" in log and "Error: path a shows no noise" in log
+
+
+def test_quiet_poly_loads_fail(tmp_path):
+    # the poly loads of comparator a stay in place but carry next to no noise; plain resistors load it
+    case = CASE.read_text()
+    for name, node in (("xr1a", "gp"), ("xr1b", "gn")):
+        case = case.replace(f"{name} {node} 0 res r={{rload}}", f"{name} {node} 0 res r=1t\nr{name} {node} 0 {{rload}}")
+    _, log = run(tmp_path, case)
+    assert log.count("Error: the poly load resistors make no noise") >= 1
+
+
+def test_a_missing_input_source_fails(tmp_path):
+    found, log = run(tmp_path, CASE.read_text().replace("vsp src_p 0 dc 0 ac 1", "vother src_p 0 dc 0 ac 1"))
+    assert "path_b_noise_mv" not in found or re.search(r"(?i)error", log)

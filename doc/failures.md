@@ -34,6 +34,9 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Vector XSPICE buffers.** A `d_buffer` takes one bit, and a vector connection stopped ngspice with "Scalar connection expected". The benches drive the trim pins straight from d_cosim and gate only `cal`.
 - **Channel bench lost its trim state.** The delay trim in the channel bench runs sixteen AC analyses in its control block, then the burst. Vectors made after the first analysis live in that analysis's plot, so the best code and the corner temperature vanished or went stale, and one run simulated the burst at -273 C because an instance's temperature reads zero before any analysis. The bench now makes its running vectors before the first analysis, keeps the corner temperature in a shell variable read after an operating point, and never destroys a plot.
 - **Delay trim left out of the first channel bench.** With the middle code at every corner, the ss_hot and ss_cold bursts gave pulses over 2.1 ns, and every transition counted as an error. The bench now trims the delay per corner before the burst.
+- **Trim search pulses 0.12 ns longer than the channel's.** The first pulse-width search in allpass_delay left the xor2_1 unloaded, while the channel bench loads it with an inv_1 and 10 fF, which slows its rising output by about 0.19 ns. At tt the two benches chose codes 6 and 8 from the same target. allpass_delay now loads the gate as the channel does, and the target was measured again (1.745 ns).
+- **Trim pulses moved with the transient step.** At a 50 ps step the search took 90 s at tt, and at 100 ps every pulse read about 15 ps shorter, a fifth of a code. The search now holds each code for one period of the pattern at a 0.1 ns step (40 s at tt), and the target was measured at that step.
+- **One comparator sample per trim bit.** In calibration path b carries the allpass's noise, 1.1 to 1.3 mV rms at comparator b's input against a margin of about 0.95 mV at ss_hot, so single samples mislead the low bits. The logic's bench, given that noise, left 45 of 400 residuals beyond 1.5 mV. The vote count is now 49 (Calibration, Vote count).
 
 ## Model
 
