@@ -75,7 +75,10 @@ DRIFT_CORNERS := tt,ss_cold
 drift: all
 	$(SIGNOFF) sim $(CONFIG) drift --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) -j 2 --out build/drift
 	{ echo "# written by make drift: $(SIGNOFF) sim $(CONFIG) drift --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES)"; \
-	echo "# then benches/drift_table.py; schematic transistors, residual offsets in mV referred to the input"; \
+	echo "# then benches/drift_table.py; schematic transistors, offsets in mV referred to the input; each sample"; \
+	echo "# calibrates at -20 C and at 85 C, and each set of codes is held at the other end (tt: tt process, 1.8 V;"; \
+	echo "# ss_cold: ss process, resistors and capacitors high, 1.62 V); 'same' is the largest difference between the"; \
+	echo "# untrimmed trip points of the calibrating and the holding deck at one temperature"; \
 	$(PYTHON) benches/drift_table.py build/drift/spec/drift; } > build/drift_run.txt
 	mv build/drift_run.txt doc/drift_run.txt
 

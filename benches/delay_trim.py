@@ -60,13 +60,13 @@ def read_trim_wave(path):
     return times, pulse, difference
 
 
-def code_pulses(times, pulse, difference, vdd, start_ns=0.0):
+def code_pulses(times, pulse, difference, vdd):
     """{code: (mean rising pulse, mean falling pulse)} in ns; a code with a missing or extra pulse is left out."""
     transitions = crossings(times, difference, 0.0)
     found = pulses_of(times, pulse, vdd / 2)
     result = {}
     for code in range(CODES):
-        begin = (start_ns + code * CODE_WINDOW_NS) * 1e-9
+        begin = code * CODE_WINDOW_NS * 1e-9
         end = begin + CODE_WINDOW_NS * 1e-9
         mine = [(time, sense) for time, sense in transitions if begin <= time < end]
         widths = {1: [], -1: []}
