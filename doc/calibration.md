@@ -52,6 +52,6 @@ The target is the mean pulse of the typical part at tt with dtrim 6, the code wh
 
 ## Drift over temperature
 
-A code found at one end of the temperature range and held at the other leaves the residual of the drift run (`make drift`, recorded in its own file under doc). Each mismatch sample calibrates at -20 C and at 85 C through `slicer_cal`, and `slicer_hold` applies each set of codes at the other end through voltage sources. The untrimmed trip points of the two decks agree within 0.001 mV for every sample, so both carry the same mismatch draw.
+A code found at one end of the temperature range and held at the other leaves the residual that the drift run (`make drift`) records. Each mismatch sample calibrates at -20 C and at 85 C through `slicer_cal`, and `slicer_hold` applies each set of codes at the other end through voltage sources. The untrimmed trip points of the two decks agree within 0.001 mV for every sample, so both carry the same mismatch draw.
 
-Over five samples at tt (1.8 V) and five at ss with high resistors and capacitors (1.62 V), path a stays within 1.23 mV of zero with held codes. Path b exceeds the specification's 1.5 mV in 6 of 20 cases, up to 4.63 mV. The misses come from samples whose untrimmed path-b offset is large (about 24 mV in sample 4, whose codes differ by 4 between the two ends, against 0 or 1 on path a), so the correction that the DAC applies on path b moves with temperature. A search run again through `cal_req` in an idle window at the operating temperature removes the error.
+Over five samples at tt (1.8 V) and five at ss with high resistors and capacitors (1.62 V), path a stays within 1.23 mV of zero with held codes. Path b exceeds the specification's 1.5 mV in 6 of 20 cases, up to 4.63 mV. The misses come from samples whose untrimmed path-b offset is large. Sample 4 has about 24 mV on path b, and its path-b codes differ by 4 between the two ends, while no path-a code moves by more than 1, so the step of path b referred to the input moves with temperature. A search run again through `cal_req` in an idle window at the operating temperature leaves at most 0.48 mV in these samples.

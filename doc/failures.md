@@ -37,6 +37,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Trim search pulses 0.12 ns longer than the channel's.** The first pulse-width search in allpass_delay left the xor2_1 unloaded, while the channel bench loads it with an inv_1 and 10 fF, which slows its rising output by about 0.19 ns. At tt the two benches chose codes 6 and 8 from the same target. allpass_delay now loads the gate as the channel does, and the target was measured again (1.745 ns).
 - **Trim pulses moved with the transient step.** At a 50 ps step the search took 90 s at tt, and at 100 ps every pulse read about 15 ps shorter, a fifth of a code. The search now holds each code for one period of the pattern at a 0.1 ns step (40 s at tt), and the target was measured at that step.
 - **One comparator sample per trim bit.** In calibration path b carries the allpass's noise, 1.1 to 1.3 mV rms at comparator b's input against a margin of about 0.95 mV at ss_hot, so single samples mislead the low bits. The logic's bench, given that noise, left 45 of 400 residuals beyond 1.5 mV. The vote count is now 49 (Calibration, Vote count).
+- **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other leave up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV) and at most 1.23 mV on path a. The misses are samples with a large untrimmed path-b offset, whose codes differ by up to 4 between -20 and 85 C, so path b's step referred to the input moves with temperature. Not fixed in the cells yet. A search run again through `cal_req` at the operating temperature leaves at most 0.48 mV.
 
 ## Model
 
