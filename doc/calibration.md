@@ -43,12 +43,24 @@ The target is the mean pulse of the typical part at tt with dtrim 6, the code wh
 
 `allpass_delay` and the channel bench emulate the search with one transient at the corner's process, 27 C and 1.8 V. dtrim counts through its 16 codes, each held for one period of the pattern (32 ns, a rising and a falling transition, the first 8 ns after the code changes), 512 ns in all. A code whose window lacks a pulse for a transition, or holds an extra one, is left out of the search. The channel bench keeps the logic in reset and `cal` low during the search, then runs its burst at the corner with the code found.
 
+`allpass_delay` gives these figures on schematic transistors. The channel bench chooses the same code at each of the four corners, and its burst then gives mean pulses of 1.745 ns (tt), 1.898 ns (ss_hot), 1.704 ns (ff_cold) and 1.738 ns (ss_cold) with no pulse error.
+
 | Corner | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC at the corner (ns) | Delay at code 0 and 15 (ns) |
 |---|---|---|---|---|
 | tt | 6 | 1.745 | 1.979 | 1.512 to 2.681 |
 | ss_hot | 2 | 1.789 | 2.102 | 1.888 to 3.457 |
 | ff_cold | 14 | 1.741 | 1.977 | 1.191 to 2.029 |
 | ss_cold | 2 | 1.789 | 2.075 | 1.863 to 3.416 |
+
+At the crossings of the specification's ranges the same search gives the following. Both ss crossings with low resistors and capacitors end at the top code, below the target, so the bank is one code short there.
+
+| Crossing | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC at the crossing (ns) | Delay at code 0 and 15 (ns) |
+|---|---|---|---|---|
+| ff_hot_low | 14 | 1.741 | 1.965 | 1.208 to 2.015 |
+| ss_lowrc_cold | 15 | 1.647 | 2.040 | 1.258 to 2.040 |
+| ss_lowrc_hot | 15 | 1.647 | 1.707 | 1.084 to 1.707 |
+| ff_highrc_cold | 1 | 1.740 | 1.862 | 1.749 to 3.364 |
+| ff_highrc_hot | 1 | 1.740 | 1.906 | 1.790 to 3.447 |
 
 ## Drift over temperature
 
