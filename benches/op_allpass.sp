@@ -38,180 +38,55 @@ cw_ib_ca ib_ca 0 20f
 cw_ib_cb ib_cb 0 20f
 
 .control
+* node pairs against vcm, every tail, load and pair, and the offset at the output
+set pairs = ( bp lp out )
+set plus = ( xap.bpp xap.lpp dlyp )
+set minus = ( xap.bpn xap.lpn dlyn )
+set nmos = ( xap.xg1.xm1 xap.xg1.xm2 xap.xg1.xm3 xap.xg1.xm4 xap.xg1.xm9 xap.xg1.xm10
++ xap.xgq.xm1 xap.xgq.xm2 xap.xgq.xm3 xap.xgq.xm4 xap.xgq.xm9 xap.xgq.xm10 xap.xg21.xm1
++ xap.xg21.xm2 xap.xg21.xm3 xap.xg21.xm4 xap.xg21.xm9 xap.xg21.xm10 xap.xg12.xm1 xap.xg12.xm2
++ xap.xg12.xm3 xap.xg12.xm4 xap.xg12.xm9 xap.xg12.xm10 xap.xsin.xm1 xap.xsin.xm2 xap.xsin.xm3
++ xap.xsin.xm4 xap.xsin.xm9 xap.xsin.xm10 xap.xsbp1.xm1 xap.xsbp1.xm2 xap.xsbp1.xm3
++ xap.xsbp1.xm4 xap.xsbp1.xm9 xap.xsbp1.xm10 xap.xsbp2.xm1 xap.xsbp2.xm2 xap.xsbp2.xm3
++ xap.xsbp2.xm4 xap.xsbp2.xm9 xap.xsbp2.xm10 xap.xcm1.xm1 xap.xcm1.xm2 xap.xcm1.xm3 xap.xcm1.xm9
++ xap.xcm2.xm1 xap.xcm2.xm2 xap.xcm2.xm3 xap.xcm2.xm9 xap.xcm3.xm1 xap.xcm3.xm2 xap.xcm3.xm3
++ xap.xcm3.xm9 )
+set pmos = ( xap.xg1.xm5 xap.xg1.xm6 xap.xgq.xm5 xap.xgq.xm6 xap.xg21.xm5 xap.xg21.xm6
++ xap.xg12.xm5 xap.xg12.xm6 xap.xsin.xm5 xap.xsin.xm6 xap.xsbp1.xm5 xap.xsbp1.xm6 xap.xsbp2.xm5
++ xap.xsbp2.xm6 xap.xcm1.xm6 xap.xcm1.xm7 xap.xcm2.xm6 xap.xcm2.xm7 xap.xcm3.xm6 xap.xcm3.xm7 )
+
 op
 
-* common modes
-let cm_in = (v(xap.ainp) + v(xap.ainn))/2
-let cm_bp = (v(xap.bpp) + v(xap.bpn))/2
-let cm_lp = (v(xap.lpp) + v(xap.lpn))/2
-let cm_out = (v(dlyp) + v(dlyn))/2
 let vcm = v(vcm)
-let vcmfb1 = v(xap.vcmfb1)
-let vcmfb2 = v(xap.vcmfb2)
-let vcmfb3 = v(xap.vcmfb3)
 let ib_ap = v(ib_ap)
-print vcm cm_in cm_bp cm_lp cm_out vcmfb1 vcmfb2 vcmfb3 ib_ap
+print vcm ib_ap
 
-* tail current sources, vds less vdsat
-let tail_g1_m3_mv = 1e3*(v(xap.xg1.srcp) - @m.xap.xg1.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g1_m4_mv = 1e3*(v(xap.xg1.srcn) - @m.xap.xg1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g1_m9_mv = 1e3*(v(xap.xg1.crossp) - @m.xap.xg1.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g1_m10_mv = 1e3*(v(xap.xg1.crossn) - @m.xap.xg1.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_gq_m3_mv = 1e3*(v(xap.xgq.srcp) - @m.xap.xgq.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_gq_m4_mv = 1e3*(v(xap.xgq.srcn) - @m.xap.xgq.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_gq_m9_mv = 1e3*(v(xap.xgq.crossp) - @m.xap.xgq.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_gq_m10_mv = 1e3*(v(xap.xgq.crossn) - @m.xap.xgq.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g21_m3_mv = 1e3*(v(xap.xg21.srcp) - @m.xap.xg21.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g21_m4_mv = 1e3*(v(xap.xg21.srcn) - @m.xap.xg21.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g21_m9_mv = 1e3*(v(xap.xg21.crossp) - @m.xap.xg21.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g21_m10_mv = 1e3*(v(xap.xg21.crossn) - @m.xap.xg21.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g12_m3_mv = 1e3*(v(xap.xg12.srcp) - @m.xap.xg12.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g12_m4_mv = 1e3*(v(xap.xg12.srcn) - @m.xap.xg12.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g12_m9_mv = 1e3*(v(xap.xg12.crossp) - @m.xap.xg12.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_g12_m10_mv = 1e3*(v(xap.xg12.crossn) - @m.xap.xg12.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sin_m3_mv = 1e3*(v(xap.xsin.srcp) - @m.xap.xsin.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sin_m4_mv = 1e3*(v(xap.xsin.srcn) - @m.xap.xsin.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sin_m9_mv = 1e3*(v(xap.xsin.crossp) - @m.xap.xsin.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sin_m10_mv = 1e3*(v(xap.xsin.crossn) - @m.xap.xsin.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp1_m3_mv = 1e3*(v(xap.xsbp1.srcp) - @m.xap.xsbp1.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp1_m4_mv = 1e3*(v(xap.xsbp1.srcn) - @m.xap.xsbp1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp1_m9_mv = 1e3*(v(xap.xsbp1.crossp) - @m.xap.xsbp1.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp1_m10_mv = 1e3*(v(xap.xsbp1.crossn) - @m.xap.xsbp1.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp2_m3_mv = 1e3*(v(xap.xsbp2.srcp) - @m.xap.xsbp2.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp2_m4_mv = 1e3*(v(xap.xsbp2.srcn) - @m.xap.xsbp2.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp2_m9_mv = 1e3*(v(xap.xsbp2.crossp) - @m.xap.xsbp2.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_sbp2_m10_mv = 1e3*(v(xap.xsbp2.crossn) - @m.xap.xsbp2.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm1_m3_mv = 1e3*(v(xap.xcm1.srcs) - @m.xap.xcm1.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm1_m4_mv = 1e3*(v(xap.xcm1.srcr) - @m.xap.xcm1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm1_m7_mv = 1e3*(v(xap.vcmfb1x) - @m.xap.xcm1.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm2_m3_mv = 1e3*(v(xap.xcm2.srcs) - @m.xap.xcm2.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm2_m4_mv = 1e3*(v(xap.xcm2.srcr) - @m.xap.xcm2.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm2_m7_mv = 1e3*(v(xap.vcmfb2x) - @m.xap.xcm2.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm3_m3_mv = 1e3*(v(xap.xcm3.srcs) - @m.xap.xcm3.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm3_m4_mv = 1e3*(v(xap.xcm3.srcr) - @m.xap.xcm3.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_cm3_m7_mv = 1e3*(v(xap.vcmfb3x) - @m.xap.xcm3.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-print tail_g1_m3_mv tail_g1_m4_mv tail_g1_m9_mv tail_g1_m10_mv
-print tail_gq_m3_mv tail_gq_m4_mv tail_gq_m9_mv tail_gq_m10_mv
-print tail_g21_m3_mv tail_g21_m4_mv tail_g21_m9_mv tail_g21_m10_mv
-print tail_g12_m3_mv tail_g12_m4_mv tail_g12_m9_mv tail_g12_m10_mv
-print tail_sin_m3_mv tail_sin_m4_mv tail_sin_m9_mv tail_sin_m10_mv
-print tail_sbp1_m3_mv tail_sbp1_m4_mv tail_sbp1_m9_mv tail_sbp1_m10_mv
-print tail_sbp2_m3_mv tail_sbp2_m4_mv tail_sbp2_m9_mv tail_sbp2_m10_mv
-print tail_cm1_m3_mv tail_cm1_m4_mv tail_cm1_m7_mv tail_cm2_m3_mv
-print tail_cm2_m4_mv tail_cm2_m7_mv tail_cm3_m3_mv tail_cm3_m4_mv
-print tail_cm3_m7_mv
+* common-mode error of each pair
+let count = 0
+foreach pair $pairs
+  let count = count + 1
+  set node_plus = $plus[$&count]
+  set node_minus = $minus[$&count]
+  let cm_error_mv = 1e3*abs((v($node_plus) + v($node_minus))/2 - v(vcm))
+  echo "node pair $pair"
+  print cm_error_mv
+end
 
-* the worst margin
-let tail_margin_min_mv = tail_g1_m3_mv
-if tail_g1_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g1_m4_mv
+* saturation margin, vds less vdsat, of every device listed
+foreach device $nmos
+  let margin_mv = 1e3*(@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "device $device"
+  print margin_mv
 end
-if tail_g1_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g1_m9_mv
+foreach device $pmos
+  let margin_mv = 1e3*(abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo "device $device"
+  print margin_mv
 end
-if tail_g1_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g1_m10_mv
-end
-if tail_gq_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_gq_m3_mv
-end
-if tail_gq_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_gq_m4_mv
-end
-if tail_gq_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_gq_m9_mv
-end
-if tail_gq_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_gq_m10_mv
-end
-if tail_g21_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g21_m3_mv
-end
-if tail_g21_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g21_m4_mv
-end
-if tail_g21_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g21_m9_mv
-end
-if tail_g21_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g21_m10_mv
-end
-if tail_g12_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g12_m3_mv
-end
-if tail_g12_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g12_m4_mv
-end
-if tail_g12_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g12_m9_mv
-end
-if tail_g12_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_g12_m10_mv
-end
-if tail_sin_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sin_m3_mv
-end
-if tail_sin_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sin_m4_mv
-end
-if tail_sin_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sin_m9_mv
-end
-if tail_sin_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sin_m10_mv
-end
-if tail_sbp1_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp1_m3_mv
-end
-if tail_sbp1_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp1_m4_mv
-end
-if tail_sbp1_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp1_m9_mv
-end
-if tail_sbp1_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp1_m10_mv
-end
-if tail_sbp2_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp2_m3_mv
-end
-if tail_sbp2_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp2_m4_mv
-end
-if tail_sbp2_m9_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp2_m9_mv
-end
-if tail_sbp2_m10_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_sbp2_m10_mv
-end
-if tail_cm1_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm1_m3_mv
-end
-if tail_cm1_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm1_m4_mv
-end
-if tail_cm1_m7_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm1_m7_mv
-end
-if tail_cm2_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm2_m3_mv
-end
-if tail_cm2_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm2_m4_mv
-end
-if tail_cm2_m7_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm2_m7_mv
-end
-if tail_cm3_m3_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm3_m3_mv
-end
-if tail_cm3_m4_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm3_m4_mv
-end
-if tail_cm3_m7_mv < tail_margin_min_mv
-  let tail_margin_min_mv = tail_cm3_m7_mv
-end
-print tail_margin_min_mv
+
+* differential output with the input at vcm
+let offset_out_mv = 1e3*(v(dlyp) - v(dlyn))
+print offset_out_mv
 .endc
 
 .end

@@ -44,23 +44,23 @@ cw_outp outp vss 5f
 cw_outn outn vss 5f
 
 * common-mode loops, each with its stability probe and miller capacitors
-xcm1 vdd vss bpp bpn vcm vcmfb1x ib cmfb_amp
+xcm1 vdd vss bpp bpn vcm vcmfb1x ib cmfb_amp wout=2
 vprb_cmfb1 vcmfb1 vcmfb1x dc 0 ac 0
 iprb_cmfb1 0 vcmfb1x dc 0 ac 0
-xcc1p bpp vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, part of the integrating capacitance
-xcc1n bpn vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matched to xcc1p
+xcc1p bpp vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 10 fF, part of the integrating capacitance
+xcc1n bpn vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc1p
 
-xcm2 vdd vss lpp lpn vcm vcmfb2x ib cmfb_amp
+xcm2 vdd vss lpp lpn vcm vcmfb2x ib cmfb_amp wout=4
 vprb_cmfb2 vcmfb2 vcmfb2x dc 0 ac 0
 iprb_cmfb2 0 vcmfb2x dc 0 ac 0
-xcc2p lpp vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, one cell on this node so its loop needs more
-xcc2n lpn vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ matched to xcc2p
+xcc2p lpp vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 30 fF, one cell on this node so its loop needs more
+xcc2n lpn vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matched to xcc2p
 
-xcm3 vdd vss outp outn vcm vcmfb3x ib cmfb_amp
+xcm3 vdd vss outp outn vcm vcmfb3x ib cmfb_amp wout=2
 vprb_cmfb3 vcmfb3 vcmfb3x dc 0 ac 0
 iprb_cmfb3 0 vcmfb3x dc 0 ac 0
-xcc3p outp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the output node must stay light
-xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matched to xcc3p
+xcc3p outp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 10 fF, the output node must stay light
+xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 
 * trim banks, the same binary steps of 7.9 fF on every node side, top plates (c0) on the node
 * and the bottom plates (c1) with their estimated plate and wire load (cw_b*) on the switches.

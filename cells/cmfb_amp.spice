@@ -1,23 +1,28 @@
 * continuous-time common-mode feedback amplifier
 * vcmfb rises with the sensed common mode and drives the gates of the pmos loads. its output is
 * high impedance, and the miller capacitors that the allpass places from vcmfb to each output pair
-* set the loop's unity-gain frequency at gm/cc, since the load gates alone are far too slow a pole
-.subckt cmfb_amp vdd vss outp outn vcm vcmfb ib
+* set the loop's unity-gain frequency, since the load gates alone are far too slow a pole.
+* the pair runs undegenerated in weak inversion and the mirrors scale its current down by 8, so the
+* loop keeps a low transconductance while every mismatch stays a threshold difference of about 1 mV
+.subckt cmfb_amp vdd vss outp outn vcm vcmfb ib wout=5
 
 * common-mode sense
 xr1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kohm, light load on the integrator
 xr2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=214 $ matched to xr1
 
-* degenerated pair against vcm
-xm1 fold sense srcs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low vgs, saturated at ss_cold
-xm2 vdd vcm srcr vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm1
-xr3 srcs srcr vss sky130_fd_pr__res_high_po w=0.35 l=171 $ 160 kohm, about 6 uS for the miller loop
-xm3 srcs ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, half the bias diode
-xm4 srcr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm3
+* pair against vcm, one tail
+xm1 folds sense tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion for a low vgs and the highest gm/i, 16 um2 for offset
+xm2 foldr vcm tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xm1
+xm3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, its own mismatch moves no common mode
 
-* output mirror and sink
-xm5 fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, its drop leaves xm1 saturated
-xm6 vcmfb fold vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xm5
-xm7 vcmfb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, balances xm6 at zero error
+* pmos diodes
+xm4 folds folds vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion and short, the lowest drop that keeps the pair saturated at ss_cold
+xm5 foldr foldr vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xm4
+
+* output, sourced from the sense side and sunk from the reference side
+xm6 vcmfb folds vdd vdd sky130_fd_pr__pfet_01v8 w={wout} l=0.5 ad={0.29*wout} as={0.29*wout} pd={2*wout+0.58} ps={2*wout+0.58} $ wout/40 of xm4 sets the loop's transconductance
+xm7 mirr foldr vdd vdd sky130_fd_pr__pfet_01v8 w={wout} l=0.5 ad={0.29*wout} as={0.29*wout} pd={2*wout+0.58} ps={2*wout+0.58} $ matched to xm6
+xm8 mirr mirr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its pole must sit far above the loop
+xm9 vcmfb mirr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xm8
 
 .ends cmfb_amp
