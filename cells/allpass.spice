@@ -24,22 +24,22 @@ cw_ainn ainn vss 5f
 * bandpass node: c1 dv1/dt = g1 vin - gq v1 - g v2
 * the node carries far more parasitic capacitance than the lowpass node, so q = (g/gq) sqrt(c1/c2)
 * is set by gq near 2 g, and g1 runs 8% above gq to cancel the node's remaining loss
-xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=7 lres=9.02
-xgq vdd vss bpn bpp bpp bpn vcmfb1 ib gm_cell slices=7 lres=10.5
-xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=21.9
+xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=7 lres=3.77
+xgq vdd vss bpn bpp bpp bpn vcmfb1 ib gm_cell slices=7 lres=4.64
+xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=13.88
 cw_bpp bpp vss 8f
 cw_bpn bpn vss 8f
 
 * lowpass node: c2 dv2/dt = g v1
-xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell
+xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell lres=8.22 lcross=73
 cw_lpp lpp vss 4f
 cw_lpn lpn vss 4f
 
 * summer: out = in - 2 bp into a resistor of 2/g, cells at 1.5 x the unit to keep the output pole high
-xsin vdd vss ainp ainn outp outn vcmfb3 ib gm_cell slices=6
-xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6
-xsbp2 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6
-xrl outp outn vss sky130_fd_pr__res_high_po w=1.41 l=14.41 $ 3.6 kohm, unity gain with xsin
+xsin vdd vss ainp ainn outp outn vcmfb3 ib gm_cell slices=6 lres=9.0
+xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=9.0
+xsbp2 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=9.0
+xrl outp outn vss sky130_fd_pr__res_high_po w=1.41 l=11.4 $ 2.85 kohm, unity gain with xsin
 cw_outp outp vss 5f
 cw_outn outn vss 5f
 
@@ -47,14 +47,14 @@ cw_outn outn vss 5f
 xcm1 vdd vss bpp bpn vcm vcmfb1x ib cmfb_amp wout=2
 vprb_cmfb1 vcmfb1 vcmfb1x dc 0 ac 0
 iprb_cmfb1 0 vcmfb1x dc 0 ac 0
-xcc1p bpp vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 10 fF, part of the integrating capacitance
-xcc1n bpn vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc1p
+xcc1p bpp vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, part of the integrating capacitance
+xcc1n bpn vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matched to xcc1p
 
-xcm2 vdd vss lpp lpn vcm vcmfb2x ib cmfb_amp wout=4
+xcm2 vdd vss lpp lpn vcm vcmfb2x ib cmfb_amp wout=1.5
 vprb_cmfb2 vcmfb2 vcmfb2x dc 0 ac 0
 iprb_cmfb2 0 vcmfb2x dc 0 ac 0
-xcc2p lpp vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 30 fF, one cell on this node so its loop needs more
-xcc2n lpn vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ matched to xcc2p
+xcc2p lpp vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, one cell on this node so its loop needs more
+xcc2n lpn vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ matched to xcc2p
 
 xcm3 vdd vss outp outn vcm vcmfb3x ib cmfb_amp wout=2
 vprb_cmfb3 vcmfb3 vcmfb3x dc 0 ac 0
@@ -68,59 +68,59 @@ xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 * at tt, where code 8 gives about 2.05 ns. the node parasitics make up the rest of c1 and c2
 
 * bpp bank
-xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
-xc2bpp bpp b2bpp sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
-xc1bpp bpp b1bpp sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
-xc0bpp bpp b0bpp sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84 $ 7.9 fF
-xs3bpp b3bpp dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on-resistance far below 1/(w0 c)
-xs2bpp b2bpp dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
-xs1bpp b1bpp dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
-xs0bpp b0bpp dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with its capacitor
-cw_b3bpp b3bpp vss 1.5f
-cw_b2bpp b2bpp vss 0.8f
-cw_b1bpp b1bpp vss 0.4f
-cw_b0bpp b0bpp vss 0.2f
+xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56 $ 190 fF
+xc2bpp bpp b2bpp sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 95 fF
+xc1bpp bpp b1bpp sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ 47.4 fF
+xc0bpp bpp b0bpp sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 23.7 fF
+xs3bpp b3bpp dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ on-resistance far below 1/(w0 c)
+xs2bpp b2bpp dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with its capacitor
+xs1bpp b1bpp dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with its capacitor
+xs0bpp b0bpp dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ scaled with its capacitor
+cw_b3bpp b3bpp vss 4.5f
+cw_b2bpp b2bpp vss 2.3f
+cw_b1bpp b1bpp vss 1.2f
+cw_b0bpp b0bpp vss 0.6f
 
 * bpn bank
-xc3bpn bpn b3bpn sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
-xc2bpn bpn b2bpn sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
-xc1bpn bpn b1bpn sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
-xc0bpn bpn b0bpn sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84 $ 7.9 fF
-xs3bpn b3bpn dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on-resistance far below 1/(w0 c)
-xs2bpn b2bpn dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
-xs1bpn b1bpn dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
-xs0bpn b0bpn dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with its capacitor
-cw_b3bpn b3bpn vss 1.5f
-cw_b2bpn b2bpn vss 0.8f
-cw_b1bpn b1bpn vss 0.4f
-cw_b0bpn b0bpn vss 0.2f
+xc3bpn bpn b3bpn sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56 $ 190 fF
+xc2bpn bpn b2bpn sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 95 fF
+xc1bpn bpn b1bpn sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ 47.4 fF
+xc0bpn bpn b0bpn sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 23.7 fF
+xs3bpn b3bpn dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ on-resistance far below 1/(w0 c)
+xs2bpn b2bpn dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with its capacitor
+xs1bpn b1bpn dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with its capacitor
+xs0bpn b0bpn dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ scaled with its capacitor
+cw_b3bpn b3bpn vss 4.5f
+cw_b2bpn b2bpn vss 2.3f
+cw_b1bpn b1bpn vss 1.2f
+cw_b0bpn b0bpn vss 0.6f
 
 * lpp bank
-xc3lpp lpp b3lpp sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
-xc2lpp lpp b2lpp sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
-xc1lpp lpp b1lpp sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
-xc0lpp lpp b0lpp sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84 $ 7.9 fF
-xs3lpp b3lpp dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on-resistance far below 1/(w0 c)
-xs2lpp b2lpp dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
-xs1lpp b1lpp dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
-xs0lpp b0lpp dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with its capacitor
-cw_b3lpp b3lpp vss 1.5f
-cw_b2lpp b2lpp vss 0.8f
-cw_b1lpp b1lpp vss 0.4f
-cw_b0lpp b0lpp vss 0.2f
+xc3lpp lpp b3lpp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 126 fF
+xc2lpp lpp b2lpp sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
+xc1lpp lpp b1lpp sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
+xc0lpp lpp b0lpp sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
+xs3lpp b3lpp dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance far below 1/(w0 c)
+xs2lpp b2lpp dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with its capacitor
+xs1lpp b1lpp dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
+xs0lpp b0lpp dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
+cw_b3lpp b3lpp vss 3f
+cw_b2lpp b2lpp vss 1.6f
+cw_b1lpp b1lpp vss 0.8f
+cw_b0lpp b0lpp vss 0.4f
 
 * lpn bank
-xc3lpn lpn b3lpn sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
-xc2lpn lpn b2lpn sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
-xc1lpn lpn b1lpn sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
-xc0lpn lpn b0lpn sky130_fd_pr__cap_mim_m3_1 w=1.84 l=1.84 $ 7.9 fF
-xs3lpn b3lpn dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on-resistance far below 1/(w0 c)
-xs2lpn b2lpn dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
-xs1lpn b1lpn dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
-xs0lpn b0lpn dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with its capacitor
-cw_b3lpn b3lpn vss 1.5f
-cw_b2lpn b2lpn vss 0.8f
-cw_b1lpn b1lpn vss 0.4f
-cw_b0lpn b0lpn vss 0.2f
+xc3lpn lpn b3lpn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 126 fF
+xc2lpn lpn b2lpn sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
+xc1lpn lpn b1lpn sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
+xc0lpn lpn b0lpn sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
+xs3lpn b3lpn dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance far below 1/(w0 c)
+xs2lpn b2lpn dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with its capacitor
+xs1lpn b1lpn dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
+xs0lpn b0lpn dtrim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
+cw_b3lpn b3lpn vss 3f
+cw_b2lpn b2lpn vss 1.6f
+cw_b1lpn b1lpn vss 0.8f
+cw_b0lpn b0lpn vss 0.4f
 
 .ends allpass

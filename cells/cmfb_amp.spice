@@ -11,8 +11,8 @@ xr1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kohm, light load
 xr2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=214 $ matched to xr1
 
 * pair against vcm, one tail
-xm1 folds sense tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion for a low vgs and the highest gm/i, 16 um2 for offset
-xm2 foldr vcm tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xm1
+xm1 folds sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for a low vgs and the highest gm/i; its gate and the sense resistors make a pole, so 4 um2
+xm2 foldr vcm tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm1
 xm3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, its own mismatch moves no common mode
 
 * pmos diodes

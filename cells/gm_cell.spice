@@ -1,7 +1,8 @@
 * source-degenerated nmos transconductor with pmos current-source loads
-* slices scales every width (4 is the unit cell, 0.375 mS at 110 uA a tail at tt), and lres
-* sets the degeneration, so a scaled cell can hold a chosen G at a larger current
-.subckt gm_cell vdd vss inp inn outp outn vcmfb ib slices=4 lres=13.5
+* slices scales every width (4 is the unit cell, 0.375 mS at 110 uA a tail at tt), lres
+* sets the degeneration, so a scaled cell can hold a chosen G at a larger current, and lcross
+* the strength of the cross-coupled pair
+.subckt gm_cell vdd vss inp inn outp outn vcmfb ib slices=4 lres=13.5 lcross=120
 
 * input pair
 xm1 outn inp srcp vss sky130_fd_pr__nfet_01v8 w={3*slices} l=0.25 nf={slices} ad={0.435*slices} as={0.435*slices} pd={3.29*slices} ps={3.29*slices} $ short for low node capacitance, 3 um2 a unit for offset
@@ -23,7 +24,7 @@ xm6 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w={12.5*slices} l=1 nf={slices} a
 * in the unit cell, which would otherwise leave the lowpass integrator lossy and the gain below 1 at dc
 xm7 outp outn crossp vss sky130_fd_pr__nfet_01v8 w={0.5*slices} l=0.5 ad={0.145*slices} as={0.145*slices} pd={slices+0.58} ps={slices+0.58} $ small, its gate hangs on the output
 xm8 outn outp crossn vss sky130_fd_pr__nfet_01v8 w={0.5*slices} l=0.5 ad={0.145*slices} as={0.145*slices} pd={slices+0.58} ps={slices+0.58} $ matched to xm7
-xr2 crossp crossn vss sky130_fd_pr__res_high_po w={0.0875*slices} l=120 $ 112 kohm in the unit cell, about -11 uS a side at tt
+xr2 crossp crossn vss sky130_fd_pr__res_high_po w={0.0875*slices} l={lcross} $ 112 kohm in the unit cell, about -11 uS a side at tt
 xm9 crossp ib vss vss sky130_fd_pr__nfet_01v8 w={0.25*slices} l=1 ad={0.0725*slices} as={0.0725*slices} pd={0.5*slices+0.58} ps={0.5*slices+0.58} $ 5 uA a unit
 xm10 crossn ib vss vss sky130_fd_pr__nfet_01v8 w={0.25*slices} l=1 ad={0.0725*slices} as={0.0725*slices} pd={0.5*slices+0.58} ps={0.5*slices+0.58} $ matched to xm9
 
