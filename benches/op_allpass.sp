@@ -59,12 +59,15 @@ op
 
 let vcm = v(vcm)
 let ib_ap = v(ib_ap)
-print vcm ib_ap
+let supply_mw = -1e3*v(vdd)*i(vvdd)
+print vcm ib_ap supply_mw
 
 * common-mode error of each pair
 let count = 0
 foreach pair $pairs
   let count = count + 1
+  unset node_plus node_minus
+  unlet cm_error_mv
   set node_plus = $plus[$&count]
   set node_minus = $minus[$&count]
   let cm_error_mv = 1e3*abs((v($node_plus) + v($node_minus))/2 - v(vcm))
@@ -73,12 +76,15 @@ foreach pair $pairs
 end
 
 * saturation margin, vds less vdsat, of every device listed
+* each figure is cleared first, since a failed let keeps its old value and would print it again
 foreach device $nmos
+  unlet margin_mv
   let margin_mv = 1e3*(@m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "device $device"
   print margin_mv
 end
 foreach device $pmos
+  unlet margin_mv
   let margin_mv = 1e3*(abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
   echo "device $device"
   print margin_mv

@@ -22,8 +22,9 @@ cw_ainp ainp vss 5f
 cw_ainn ainn vss 5f
 
 * bandpass node: c1 dv1/dt = g1 vin - gq v1 - g v2
-* the node carries far more parasitic capacitance than the lowpass node, so q = (g/gq) sqrt(c1/c2)
-* is set by gq near 2 g, and g1 runs 8% above gq to cancel the node's remaining loss
+* the node carries about twice the capacitance of the lowpass node, so q = (g/gq) sqrt(c1/c2)
+* is set by gq near 2 g, and g1 runs 8% above gq to cancel the node's remaining loss.
+* g1 and gq are lightly degenerated because g rose by a third when the banks grew
 xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=7 lres=3.77
 xgq vdd vss bpn bpp bpp bpn vcmfb1 ib gm_cell slices=7 lres=4.64
 xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=13.88
@@ -31,6 +32,8 @@ cw_bpp bpp vss 8f
 cw_bpn bpn vss 8f
 
 * lowpass node: c2 dv2/dt = g v1
+* the delay at dc is 2 gq c2/g^2 plus the summer's output pole, so c2 alone sets the trim span.
+* lcross 73 cancels the node's loss near zero at tt, since a lossy integrator lowers the gain at dc
 xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell lres=8.22 lcross=73
 cw_lpp lpp vss 4f
 cw_lpn lpn vss 4f
@@ -59,13 +62,15 @@ xcc2n lpn vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ matched to xcc2p
 xcm3 vdd vss outp outn vcm vcmfb3x ib cmfb_amp wout=2
 vprb_cmfb3 vcmfb3 vcmfb3x dc 0 ac 0
 iprb_cmfb3 0 vcmfb3x dc 0 ac 0
-xcc3p outp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 10 fF, the output node must stay light
+xcc3p outp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 20 fF, the least that holds 45 degrees at ff_cold
 xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 
-* trim banks, the same binary steps of 7.9 fF on every node side, top plates (c0) on the node
-* and the bottom plates (c1) with their estimated plate and wire load (cw_b*) on the switches.
-* a higher dtrim code switches in more capacitance and lengthens the delay, by about 0.08 ns a step
-* at tt, where code 8 gives about 2.05 ns. the node parasitics make up the rest of c1 and c2
+* trim banks in binary steps of 15.8 fF a side on the lowpass node and 23.7 fF on the bandpass node,
+* top plates (c0) on the node and the bottom plates (c1) with their estimated plate and wire load
+* (cw_b*) on the switches. the lowpass step is about a sixth of the node's fixed capacitance, so the
+* bank spans the resistor and capacitor corners together with two codes to spare at each end. the
+* bandpass step keeps c1/c2 near 2 over the codes. a higher code lengthens the delay, by about
+* 0.12 ns a step at tt, where code 5 gives about 2.0 ns
 
 * bpp bank
 xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56 $ 190 fF

@@ -2,9 +2,9 @@
 * vcmfb rises with the sensed common mode and drives the gates of the pmos loads. its output is
 * high impedance, and the miller capacitors that the allpass places from vcmfb to each output pair
 * set the loop's unity-gain frequency, since the load gates alone are far too slow a pole.
-* the pair runs undegenerated in weak inversion and the mirrors scale its current down by 8, so the
-* loop keeps a low transconductance while every mismatch stays a threshold difference of about 1 mV
-.subckt cmfb_amp vdd vss outp outn vcm vcmfb ib wout=5
+* the pair runs undegenerated in weak inversion and the mirrors scale its current down by 40/wout,
+* so the loop keeps a low transconductance while every mismatch stays a threshold difference
+.subckt cmfb_amp vdd vss outp outn vcm vcmfb ib wout=2
 
 * common-mode sense
 xr1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=214 $ 200 kohm, light load on the integrator

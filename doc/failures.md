@@ -18,6 +18,12 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Gq by resistor ratio at unit current.** Its input device fell to 13.5% of its tail at ss_cold. G1 and Gq are now cells of 1.75 times the unit current, each with its own degeneration.
 - **CMFB input pair in triode at ss_cold.** The common mode sat 85 mV high. The pair is now 10/0.5 and its mirror 40/1.
 - **cmfb2 phase margin of 3 degrees** after its Miller capacitor was cut to 10 fF. That loop has 30 fF and a 160 kOhm degeneration.
+- **Common mode far from vcm under mismatch.** With a 160 kOhm degeneration the CMFB amplifier had about 6 uS, so about 1 uA of mismatch between its W2/L1 tails, its mirror and its sink became up to 191 mV of common-mode error (30 samples at tt), and the PMOS loads fell into triode at ss_cold. The amplifier now has one tail and an undegenerated pair in weak inversion, and its mirrors scale the current down by 20 (27 on the lowpass node) to keep the loop's transconductance low. Every mismatch is then a threshold difference, and the error stays within 21 mV over 10 samples at each corner.
+- **Sense pole of the new CMFB pair.** A W16/L1 pair behind the two 200 kOhm sense resistors made a pole near 16 MHz, and a W2/L8 mirror at 0.16 uA made a doublet near 4 MHz, which left 22 to 27 degrees. The pair is W8/L0.5 and the mirror W1/L1.
+- **CMFB pair in triode at ss_cold.** PMOS diodes of L = 2 have a threshold of 1.13 V there, which left the pair 30 mV of Vds. They are W40/L0.5 in weak inversion.
+- **Delay trim out of range at the crossings.** The delay at DC is 2 Gq C2/G² plus the summer's output pole, so only the lowpass bank trims it. Its 7.9 fF step on about 120 fF of fixed capacitance spanned 1.43:1, while the resistor and capacitor corners together move the delay by 1.56:1. The lowpass step is now 15.8 fF and the bandpass step 23.7 fF, which keeps C1/C2 near 2 at every code, and G rose by a third to bring the delay back to 2 ns.
+- **Longer tails for offset.** Tails of L = 2 at four times the area halved their mismatch but put their junctions on the source nodes. The transconductors then rose with frequency, flatness reached 2.4 dB at ss_lowrc_hot, and the model missed the delay by 6%. The tails stay at L = 1.
+- **Longer G12 loads for offset.** Loads of L = 2 on G12 cut the output offset from 12 to 10 mV but added their junctions to the lowpass node, so the delay after a 27 C trim rose 9% at 85 C and the trim ran to code 0 at high R and C. They stay at L = 1, and the offset is still open.
 
 ## Comparators and trim DACs
 
