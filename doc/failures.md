@@ -24,6 +24,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Delay trim out of range at the crossings.** The delay at DC is 2 Gq C2/G² plus the summer's output pole, so only the lowpass bank trims it. Its 7.9 fF step on about 120 fF of fixed capacitance spanned 1.43:1, while the resistor and capacitor corners together move the delay by 1.56:1. The lowpass step is now 15.8 fF and the bandpass step 23.7 fF, which keeps C1/C2 near 2 at every code, and G rose by a third to bring the delay back to 2 ns.
 - **Longer tails for offset.** Tails of L = 2 at four times the area halved their mismatch but put their junctions on the source nodes. The transconductors then rose with frequency, flatness reached 2.4 dB at ss_lowrc_hot, and the model missed the delay by 6%. The tails stay at L = 1.
 - **Longer G12 loads for offset.** Loads of L = 2 on G12 cut the output offset from 12 to 10 mV but added their junctions to the lowpass node, so the delay after a 27 C trim rose 9% at 85 C and the trim ran to code 0 at high R and C. They stay at L = 1, and the offset is still open.
+- **Longer input pairs for offset.** Input pairs of L = 0.5 at the same W/L on G12 and on the summer's input cell, with the cross-coupled pair and G21 retuned, cut the output offset from 10.7 to 9.0 mV (30 samples at tt) but let the delay drift 5.1% from 27 C to 85 C at ff_hot_low. They are not in the design.
+- **A failed figure printed again in op_allpass.** When a device or node of its lists was missing, `let` failed and the previous device's margin was printed under the new name, since a failed `let` keeps the vector's old value. Each figure is now cleared before it is computed, and a test runs the control code with a missing device and a missing node.
 
 ## Comparators and trim DACs
 
