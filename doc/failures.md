@@ -25,6 +25,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Longer tails for offset.** Tails of L = 2 at four times the area halved their mismatch but put their junctions on the source nodes. The transconductors then rose with frequency, flatness reached 2.4 dB at ss_lowrc_hot, and the model missed the delay by 6%. The tails stay at L = 1.
 - **Longer G12 loads for offset.** Loads of L = 2 on G12 cut the output offset from 12 to 10 mV but added their junctions to the lowpass node, so the delay after a 27 C trim rose 9% at 85 C and the trim ran to code 0 at high R and C. They stay at L = 1, and the offset is still open.
 - **Longer input pairs for offset.** Input pairs of L = 0.5 at the same W/L on G12 and on the summer's input cell, with the cross-coupled pair and G21 retuned, cut the output offset from 10.7 to 9.0 mV (30 samples at tt) but let the delay drift 5.1% from 27 C to 85 C at ff_hot_low. They are not in the design.
+- **Slow common-mode start-up.** The CMFB amplifier's output branches now carry 50 to 70 nA, so after a 10 ns supply ramp the three node pairs need 4.9 us (tt) and 8.2 us (ss_cold) to come within 30 mV of vcm, against well under 1 us before. The calibration waits only 16 clock cycles after reset, so reset must be held for at least 10 us after power-up, or the amplifier needs a start-up boost. This is still open, and no bench covers it yet.
 - **A failed figure printed again in op_allpass.** When a device or node of its lists was missing, `let` failed and the previous device's margin was printed under the new name, since a failed `let` keeps the vector's old value. Each figure is now cleared before it is computed, and a test runs the control code with a missing device and a missing node.
 
 ## Comparators and trim DACs
