@@ -43,8 +43,8 @@ channel: all
 	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
 
 # every figure that each run printed, one line a run, from the runs' own logs
-FIGURES = for log in $$(find $(1) -name run.log | sort -V); do \
-		printf '%s:' "$$(basename $$(dirname $$log))"; \
+FIGURES = for log in $$(find $(1) \( -name run.log -o -name command.log -o -name post.log \) | sort -V); do \
+		printf '%s %s:' "$$(basename $$(dirname $$log))" "$$(basename $$log .log)"; \
 		grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' $$log | awk '{printf " %s=%s", $$1, $$3}'; echo; \
 	done
 
