@@ -1,5 +1,4 @@
 slicer pair operating point at the trip point
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
 .param cm=1.2

@@ -1,5 +1,4 @@
 slicer pair comparator delay at 10 mV overdrive
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
 .param cm=1.2 ramp=1 step=0 trip_a=0 trip_b=0
@@ -79,14 +78,35 @@ meas tran out_a_f when v(dnow)=$vhalf fall=1
 meas tran out_b_r when v(dlate)=$vhalf rise=1
 meas tran out_b_f when v(dlate)=$vhalf fall=1
 
+* a failed measure leaves no value, so each figure is cleared before it is made
+unlet delay_ns
 let delay_ns = (out_a_r - in_a_r)*1e9
 print delay_ns
+unlet delay_ns
 let delay_ns = (out_a_f - in_a_f)*1e9
 print delay_ns
+unlet delay_ns
 let delay_ns = (out_b_r - in_b_r)*1e9
 print delay_ns
+unlet delay_ns
 let delay_ns = (out_b_f - in_b_f)*1e9
 print delay_ns
+
+* path skew on each edge, a less b
+let path_a_rise_ns = (out_a_r - in_a_r)*1e9
+let path_a_fall_ns = (out_a_f - in_a_f)*1e9
+let path_b_rise_ns = (out_b_r - in_b_r)*1e9
+let path_b_fall_ns = (out_b_f - in_b_f)*1e9
+print path_a_rise_ns path_a_fall_ns path_b_rise_ns path_b_fall_ns
+let skew_rise_ns = path_a_rise_ns - path_b_rise_ns
+let skew_fall_ns = path_a_fall_ns - path_b_fall_ns
+print skew_rise_ns skew_fall_ns
+unlet skew_ns
+let skew_ns = abs(skew_rise_ns)
+print skew_ns
+unlet skew_ns
+let skew_ns = abs(skew_fall_ns)
+print skew_ns
 let trip_a_mv = $trip_a*1e3
 let trip_b_mv = $trip_b*1e3
 print trip_a_mv trip_b_mv

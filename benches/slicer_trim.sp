@@ -1,5 +1,4 @@
 slicer pair trim range and hysteresis from slow ramps
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
 .param cm=1.2 b5=1 blo=0
@@ -80,8 +79,10 @@ let trip_b32_mv = (b32_r + b32_f)*500
 set ta32 = "$&trip_a32_mv"
 set tb32 = "$&trip_b32_mv"
 print trip_a32_mv trip_b32_mv
+unlet hysteresis_mv
 let hysteresis_mv = (a32_r - a32_f)*1000
 print hysteresis_mv
+unlet hysteresis_mv
 let hysteresis_mv = (b32_r - b32_f)*1000
 print hysteresis_mv
 
@@ -101,16 +102,22 @@ let trip_b63_mv = (b63_r + b63_f)*500
 print trip_a63_mv trip_b63_mv
 
 * a higher code moves the trip point up
+unlet range_mv
 let range_mv = $ta32 - $ta0
 print range_mv
+unlet range_mv
 let range_mv = trip_a63_mv - $ta32
 print range_mv
+unlet range_mv
 let range_mv = $tb32 - $tb0
 print range_mv
+unlet range_mv
 let range_mv = trip_b63_mv - $tb32
 print range_mv
+unlet step_mv
 let step_mv = (trip_a63_mv - $ta0)/63
 print step_mv
+unlet step_mv
 let step_mv = (trip_b63_mv - $tb0)/63
 print step_mv
 .endc

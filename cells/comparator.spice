@@ -20,14 +20,14 @@ xr1a vdd trimn vss sky130_fd_pr__res_high_po w=1 l=8.8 $ 3 kohm, 0.33 v drop wit
 xr1b vdd trimp vss sky130_fd_pr__res_high_po w=1 l=8.8
 
 * gain stage
-* the cross-coupled pair cancels under half of the load conductance (gm_x r_load 0.35 to 0.45), so it never latches
+* the cross-coupled pair cancels under half of the load conductance, so it never latches
 xmt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 120 ua
 xm2a1 gn trimp t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two fingers a side, light load on the preamplifier
 xm2a2 gn trimp t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b1 gp trimn t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b2 gp trimn t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2a vdd gn vss sky130_fd_pr__res_high_po w=1 l=22 $ 7.5 kohm, 0.5 v drop puts gn at 1.1 v at 1.62 v
-xr2b vdd gp vss sky130_fd_pr__res_high_po w=1 l=22
+xr2a vdd gn vss sky130_fd_pr__res_high_po w=1 l=17 $ 5.8 kohm, a 0.39 v swing recovers faster than the 0.5 v of 7.5 kohm
+xr2b vdd gp vss sky130_fd_pr__res_high_po w=1 l=17
 xmtx tx ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 ua sets gm_x
 xmxa gp gn tx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so gm_x varies little with mismatch
 xmxb gn gp tx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,11 +35,11 @@ cw_gp gp vss 3f
 cw_gn gn vss 3f
 
 * differential to single ended
-xmt3 t3 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 45 ua slews the inverter input
+xmt3 t3 ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 90 ua, d1 slews 0.1 ns faster than on 45 ua
 xm3a dm gp t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3b d1 gn t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3c dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so dm stays near 0.47 v at ss_cold
-xm3d d1 dm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3c dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with the tail, so dm keeps its headroom at ss_cold
+xm3d d1 dm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
 cw_d1 d1 vss 2f
 
 * output inverters

@@ -1,4 +1,4 @@
-.subckt trim_dac vdd vss code5 code4 code3 code2 code1 code0 cal trimp trimn ib
+.subckt trim_dac vdd vss code5 code4 code3 code2 code1 code0 cal trimp trimn ib scale=1
 
 * unit reference
 * the bank takes vgs(xmd)/xrt less a fixed replica share (xmk). vgs falls with temperature about as
@@ -13,22 +13,23 @@ xmdc nu va vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 xrt va vss vss sky130_fd_pr__res_high_po w=0.35 l=42.3 $ about 43 kohm, 15 ua at tt
 xmk nu ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 6 ua replica share, sets the temperature slope
 * 16 units as the bank's diode, 0.56 ua each at tt
-xmu00 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit geometry
-xmu01 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu02 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu03 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu04 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu05 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu06 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu07 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu08 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu09 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu10 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu11 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu12 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu13 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu14 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu15 nu nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* scale narrows them, which multiplies every source's current and the step by scale
+xmu00 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58} $ unit geometry
+xmu01 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu02 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu03 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu04 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu05 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu06 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu07 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu08 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu09 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu10 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu11 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu12 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu13 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu14 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
+xmu15 nu nu vss vss sky130_fd_pr__nfet_01v8 w={1/scale} l=4 ad={0.29/scale} as={0.29/scale} pd={2/scale+0.58} ps={2/scale+0.58}
 
 * binary-weighted unit sources
 xs5_00 s5 nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 mv step needs 0.56 ua, l 4 for matching

@@ -1,0 +1,121 @@
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+STUBS = CASES / "kit_stubs.sp"
+
+
+def deck(bench, includes, params):
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    lines = [line for line in lines if line.strip() != ".include ../cells/frontend.spice"]
+    head = [f".include {path}" for path in includes]
+    head += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines[:1] + head + lines[1:]) + "\n"
+
+
+def run(tmp_path, bench, includes, params):
+    path = tmp_path / "run.sp"
+    path.write_text(deck(bench, includes, params))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    return result.stdout + result.stderr
+
+
+def figures(output, name):
+    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", output, re.M)]
+
+
+def trip(tmp_path, **values):
+    params = {
+        "vdd": 1.8, "offset_a": 0.007, "low_a": 0.030, "high_a": 0.035, "delay_a": 1e-9,
+        "offset_b": -0.012, "low_b": 0.062, "high_b": 0.055, "delay_b": 4e-9, "stuck_a": 0,
+    }
+    params.update(values)
+    return run(tmp_path, "offset_trip.sp", [STUBS, CASES / "frontend_known.sp"], params)
+
+
+def test_offset_trip_known_paths(tmp_path):
+    output = trip(tmp_path)
+    assert figures(output, "offset_a_mv") == [pytest.approx(7.0, abs=0.1)]
+    assert figures(output, "range_a_mv") == [pytest.approx(30.0, abs=0.3)]
+    assert figures(output, "offset_ratio_a") == [pytest.approx(7.0 / 30.0, abs=0.005)]
+    assert figures(output, "offset_b_mv") == [pytest.approx(-12.0, abs=0.1)]
+    assert figures(output, "range_b_mv") == [pytest.approx(55.0, abs=0.3)]
+    assert figures(output, "offset_ratio_b") == [pytest.approx(-12.0 / 55.0, abs=0.005)]
+
+
+def test_offset_trip_smaller_side_in_both_orders(tmp_path):
+    output = trip(tmp_path, low_a=0.035, high_a=0.030, low_b=0.055, high_b=0.062)
+    assert figures(output, "range_a_mv") == [pytest.approx(30.0, abs=0.3)]
+    assert figures(output, "range_b_mv") == [pytest.approx(55.0, abs=0.3)]
+
+
+def test_offset_trip_wrong_way_dac_gives_no_range(tmp_path):
+    output = trip(tmp_path, low_b=-0.030, high_b=-0.030)
+    assert not figures(output, "offset_ratio_b")
+    assert figures(output, "offset_ratio_a")
+    assert re.search(r"error", output, re.I)
+
+
+def test_offset_trip_offset_outside_the_ramp_fails(tmp_path):
+    output = trip(tmp_path, offset_a=0.070)
+    assert not figures(output, "offset_ratio_a")
+    assert re.search(r"error", output, re.I)
+
+
+def test_offset_trip_stuck_output_fails(tmp_path):
+    output = trip(tmp_path, stuck_a=1)
+    assert not figures(output, "offset_a_mv")
+    assert not figures(output, "offset_ratio_a")
+    assert re.search(r"error", output, re.I)
+
+
+# the model's outputs take 0.2 ns to swing, so each path reads half of that beyond its buffer delay
+HALF_EDGE = 0.1
+
+
+def delay(tmp_path, **values):
+    params = {
+        "vdd": 1.8, "delay_a_rise": 1.3e-9, "delay_a_fall": 1.1e-9,
+        "delay_b_rise": 0.9e-9, "delay_b_fall": 1.0e-9, "dead_b": 0,
+    }
+    params.update(values)
+    return run(tmp_path, "slicer_delay.sp", [STUBS, CASES / "slicer_known.sp"], params)
+
+
+def test_slicer_delay_known_edges_and_skew(tmp_path):
+    output = delay(tmp_path)
+    assert figures(output, "path_a_rise_ns") == [pytest.approx(1.3 + HALF_EDGE, abs=0.02)]
+    assert figures(output, "path_a_fall_ns") == [pytest.approx(1.1 + HALF_EDGE, abs=0.02)]
+    assert figures(output, "path_b_rise_ns") == [pytest.approx(0.9 + HALF_EDGE, abs=0.02)]
+    assert figures(output, "path_b_fall_ns") == [pytest.approx(1.0 + HALF_EDGE, abs=0.02)]
+    assert figures(output, "skew_rise_ns") == [pytest.approx(0.4, abs=0.02)]
+    assert figures(output, "skew_fall_ns") == [pytest.approx(0.1, abs=0.02)]
+    assert sorted(figures(output, "skew_ns")) == [pytest.approx(0.1, abs=0.02), pytest.approx(0.4, abs=0.02)]
+    assert sorted(figures(output, "delay_ns"))[-1] == pytest.approx(1.3 + HALF_EDGE, abs=0.02)
+
+
+def test_slicer_delay_skew_sign_follows_the_slower_path(tmp_path):
+    output = delay(tmp_path, delay_a_rise=0.8e-9, delay_a_fall=0.7e-9, delay_b_rise=1.3e-9, delay_b_fall=1.4e-9)
+    assert figures(output, "skew_rise_ns") == [pytest.approx(-0.5, abs=0.02)]
+    assert figures(output, "skew_fall_ns") == [pytest.approx(-0.7, abs=0.02)]
+    assert sorted(figures(output, "skew_ns")) == [pytest.approx(0.5, abs=0.02), pytest.approx(0.7, abs=0.02)]
+    assert sorted(figures(output, "delay_ns"))[-1] == pytest.approx(1.4 + HALF_EDGE, abs=0.02)
+
+
+def test_slicer_delay_dead_path_gives_no_skew(tmp_path):
+    output = delay(tmp_path, dead_b=1)
+    assert len(figures(output, "delay_ns")) == 2
+    assert not figures(output, "skew_ns")
+    assert not figures(output, "path_b_rise_ns")
+    assert re.search(r"error", output, re.I)
+
+
+@pytest.mark.parametrize("bench", ["offset_trip.sp", "slicer_delay.sp", "slicer_trim.sp", "slicer_noise.sp", "op_slicer.sp", "slicer_cal.sp"])
+def test_bench_names_no_kit_path(bench):
+    # signoff supplies the models, and a deck must run on a machine with the kit elsewhere
+    text = (ROOT / "benches" / bench).read_text()
+    assert not re.search(r"^\s*\.(lib|include)\s+/", text, re.M | re.I)
