@@ -1,17 +1,20 @@
 slicer pair trim range and hysteresis from slow ramps
 
 .param vdd=1.8
-.param cm=1.2 b5=1 blo=0
+.param cm=1.2 b5=1 blo=0 shift_b=0
 
 vdd vdd 0 {vdd}
 
 * inputs: -45 mV to +45 mV and back, 20 mV/us, so 1 ns of delay moves a trip point by 0.02 mV
 vp sp 0 pwl(0 {cm-0.0225} 0.1u {cm-0.0225} 4.6u {cm+0.0225} 4.7u {cm+0.0225} 9.2u {cm-0.0225})
 vn sn 0 pwl(0 {cm+0.0225} 0.1u {cm+0.0225} 4.6u {cm-0.0225} 4.7u {cm-0.0225} 9.2u {cm+0.0225})
+* comparator b's dac has twice the step, so its ramp is moved by shift_b to reach its end codes' trip points
+vpb spb 0 pwl(0 {cm-0.0225+shift_b/2} 0.1u {cm-0.0225+shift_b/2} 4.6u {cm+0.0225+shift_b/2} 4.7u {cm+0.0225+shift_b/2} 9.2u {cm-0.0225+shift_b/2})
+vnb snb 0 pwl(0 {cm+0.0225-shift_b/2} 0.1u {cm+0.0225-shift_b/2} 4.6u {cm-0.0225-shift_b/2} 4.7u {cm-0.0225-shift_b/2} 9.2u {cm+0.0225-shift_b/2})
 rsa sp inp 50
 rna sn inn 50
-rsb sp b_inp 50
-rnb sn b_inn 50
+rsb spb b_inp 50
+rnb snb b_inn 50
 
 * bias and calibration state: cal low, codes from b5 and blo
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
@@ -47,6 +50,7 @@ save v(vdd) v(inp) v(inn) v(b_inp) v(b_inn) v(dnow) v(dlate)
 * code 0
 alterparam b5 = 0
 alterparam blo = 0
+alterparam shift_b = -0.04
 reset
 tran 1n 9.2u
 let vhalf = v(vdd)[0]/2
@@ -66,6 +70,7 @@ print trip_a0_mv trip_b0_mv
 * code 32
 alterparam b5 = 1
 alterparam blo = 0
+alterparam shift_b = 0
 reset
 tran 1n 9.2u
 let vda = v(inp) - v(inn)
@@ -89,6 +94,7 @@ print hysteresis_mv
 * code 63
 alterparam b5 = 1
 alterparam blo = 1
+alterparam shift_b = 0.04
 reset
 tran 1n 9.2u
 let vda = v(inp) - v(inn)

@@ -81,6 +81,7 @@ def delay(tmp_path, **values):
     params = {
         "vdd": 1.8, "delay_a_rise": 1.3e-9, "delay_a_fall": 1.1e-9,
         "delay_b_rise": 0.9e-9, "delay_b_fall": 1.0e-9, "dead_b": 0,
+        "offset_a": 0.002, "low_a": 0.030, "high_a": 0.030, "offset_b": -0.003, "low_b": 0.060, "high_b": 0.060,
     }
     params.update(values)
     return run(tmp_path, "slicer_delay.sp", [STUBS, CASES / "slicer_known.sp"], params)
@@ -111,6 +112,37 @@ def test_slicer_delay_dead_path_gives_no_skew(tmp_path):
     assert len(figures(output, "delay_ns")) == 2
     assert not figures(output, "skew_ns")
     assert not figures(output, "path_b_rise_ns")
+    assert re.search(r"error", output, re.I)
+
+
+def trim(tmp_path, **values):
+    # a 10 ns delay on a 20 mV/us ramp reads as 0.4 mV of hysteresis, and the output edge adds 0.1 ns
+    params = {
+        "vdd": 1.8, "delay_a_rise": 10e-9, "delay_a_fall": 10e-9, "delay_b_rise": 5e-9, "delay_b_fall": 5e-9,
+        "dead_b": 0, "offset_a": 0.002, "low_a": 0.030, "high_a": 0.033,
+        "offset_b": -0.003, "low_b": 0.064, "high_b": 0.060,
+    }
+    params.update(values)
+    return run(tmp_path, "slicer_trim.sp", [STUBS, CASES / "slicer_known.sp"], params)
+
+
+def test_slicer_trim_known_ranges_and_hysteresis(tmp_path):
+    output = trim(tmp_path)
+    assert figures(output, "range_mv") == [pytest.approx(value, abs=0.05) for value in (30.0, 33.0, 64.0, 60.0)]
+    # the bench's 1 ns time step leaves a few hundredths of a millivolt
+    assert figures(output, "hysteresis_mv") == [pytest.approx(0.404, abs=0.04), pytest.approx(0.204, abs=0.04)]
+    assert figures(output, "step_mv") == [pytest.approx(63.0 / 63, abs=0.005), pytest.approx(124.0 / 63, abs=0.005)]
+
+
+def test_slicer_trim_sides_in_both_orders(tmp_path):
+    output = trim(tmp_path, low_a=0.033, high_a=0.030, low_b=0.060, high_b=0.064)
+    assert figures(output, "range_mv") == [pytest.approx(value, abs=0.05) for value in (33.0, 30.0, 60.0, 64.0)]
+
+
+def test_slicer_trim_end_code_outside_the_ramp_fails(tmp_path):
+    output = trim(tmp_path, high_b=0.100)
+    assert len(figures(output, "range_mv")) == 3
+    assert len(figures(output, "step_mv")) == 1
     assert re.search(r"error", output, re.I)
 
 

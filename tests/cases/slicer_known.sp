@@ -1,17 +1,25 @@
-* comparator pair with known delays: an ideal decision on each input pair, delayed by a digital buffer
-* with set rise and fall delays; dead_b holds dlate low
+* comparator pair with known trip points and delays: an ideal decision at offset + (code - 32) times a step,
+* with the step set apart below and above code 32 so that code 0 sits low_x below and code 63 high_x above,
+* delayed by a digital buffer with set rise and fall delays; dead_b holds dlate low
 
 .subckt slicer_pair vdd vss a_inp a_inn b_inp b_inn vcm cal trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate ib_ca ib_cb
 rla a_inp a_inn 1meg
 rlb b_inp b_inn 1meg
 
-bda da vss v = v(vdd,vss)*(0.5 + 0.5*tanh(2000*v(a_inp,a_inn)))
+bcode_a code_a vss v = 32*u(v(trim_a5)-0.9) + 16*u(v(trim_a4)-0.9) + 8*u(v(trim_a3)-0.9)
++ + 4*u(v(trim_a2)-0.9) + 2*u(v(trim_a1)-0.9) + u(v(trim_a0)-0.9)
+bcode_b code_b vss v = 32*u(v(trim_b5)-0.9) + 16*u(v(trim_b4)-0.9) + 8*u(v(trim_b3)-0.9)
++ + 4*u(v(trim_b2)-0.9) + 2*u(v(trim_b1)-0.9) + u(v(trim_b0)-0.9)
+bta ta vss v = {offset_a} + (v(code_a)-32)*(u(v(code_a)-31.5)*{high_a}/31 + u(31.5-v(code_a))*{low_a}/32)
+btb tb vss v = {offset_b} + (v(code_b)-32)*(u(v(code_b)-31.5)*{high_b}/31 + u(31.5-v(code_b))*{low_b}/32)
+
+bda da vss v = v(vdd,vss)*(0.5 + 0.5*tanh(2000*(v(a_inp,a_inn) - v(ta))))
 adeca [da] [qa] decide
 abufa qa ra delay_a
 adaca [ra] [dnow] drive
 
-bdb db vss v = (1 - {dead_b})*v(vdd,vss)*(0.5 + 0.5*tanh(2000*v(b_inp,b_inn)))
+bdb db vss v = (1 - {dead_b})*v(vdd,vss)*(0.5 + 0.5*tanh(2000*(v(b_inp,b_inn) - v(tb))))
 adecb [db] [qb] decide
 abufb qb rb delay_b
 adacb [rb] [dlate] drive

@@ -30,7 +30,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 
 - **Path B's trim range short of its untrimmed offset.** Over 30 mismatch samples at tt the delayed path's untrimmed offset had a sigma of 13.4 mV (path A 4.2 mV), because it carries the allpass's output offset, while the smaller side of its trim range was 28.6 to 37.3 mV, about 2.4 sigma. Comparator B's DAC now runs at `scale=2`, which halves the width of the bank's diode units and doubles every source current and the step. Its range is 50 to 77 mV, and offset_ratio_b has a sigma of 0.213 against 1/4.5. The step grows to about 2 mV, and offset after calibration at tt stays at or below 0.67 mV.
 - **Path A slower than path B at ss_cold.** At 1.62 V with a 1.2 V input the NMOS half of each series calibration gate is off, so only comparator A saw the PMOS's resistance, and path A was 0.23 ns slower than path B (0.12 to 0.14 ns at the other corners). Comparator B now has copies of the series gates, always on, and of the shunt gates, always off, so both inputs see the same network.
-- **Comparator delay close to its limit at ss_hot.** 1.33 ns of the 1.5 ns limit on the schematic. A stage-by-stage probe of the falling decision gave 0.10 ns in the gates, 0.23 ns in the preamplifier, 0.30 ns in the gain stage recovering from a 0.9 V swing, 0.44 ns for `d1` to slew on 45 uA, and 0.26 ns in the inverters. The gain-stage loads went from 7.5 to 5.8 kOhm and the third stage from 45 to 90 uA with its mirror doubled, which gives 1.17 ns. Larger output inverters were tried and were slower, since they load `d1`.
+- **Comparator delay close to its limit at ss_hot.** 1.33 ns of the 1.5 ns limit on the schematic. A stage-by-stage probe of the falling decision gave 0.10 ns in the gates, 0.23 ns in the preamplifier, 0.30 ns in the gain stage recovering from a 0.9 V swing, 0.44 ns for `d1` to slew on 45 uA, and 0.26 ns in the inverters. The gain-stage loads went from 7.5 to 5.8 kOhm and the third stage from 45 to 90 uA with its mirror doubled, which gives 1.19 ns, with every path within 0.02 ns of the other at the four corners and the six crossings. Larger output inverters were tried and were slower, since they load `d1`.
+- **slicer_trim lost comparator B's end codes.** With the doubled step, B's trip points at codes 0 and 63 lie near -62 and +62 mV, outside the bench's +/-45 mV ramp, so every measure of B at those codes found nothing. B's ramp now has its own sources, moved by 40 mV toward the end code under test, at the same 20 mV/us.
 - **Stale figures after a failed measure.** slicer_delay and slicer_trim printed every edge under one name, so a measure that found no event left the previous edge's value in place and it was printed again as a pass. Each figure is now cleared with `unlet` before it is made, and the known-answer test of slicer_delay checks that a dead path prints no figure.
 - **Kit path written into three benches.** slicer_trim, slicer_delay, slicer_noise and op_slicer loaded the models from a fixed path, which exists on one machine only. The line is gone, since signoff supplies the models.
 
