@@ -20,13 +20,13 @@ xr1a vdd trimn vss sky130_fd_pr__res_high_po w=1 l=8.8 $ 3 kohm, 0.33 v drop wit
 xr1b vdd trimp vss sky130_fd_pr__res_high_po w=1 l=8.8
 
 * gain stage
-* the cross-coupled pair cancels under half of the load conductance, so it never latches
+* the cross-coupled pair cancels under half of the load conductance (gm_x r_load 0.27 to 0.39), so it never latches
 xmt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 120 ua
 xm2a1 gn trimp t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two fingers a side, light load on the preamplifier
 xm2a2 gn trimp t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b1 gp trimn t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b2 gp trimn t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2a vdd gn vss sky130_fd_pr__res_high_po w=1 l=17 $ 5.8 kohm, a 0.39 v swing recovers faster than the 0.5 v of 7.5 kohm
+xr2a vdd gn vss sky130_fd_pr__res_high_po w=1 l=17 $ 5.8 kohm, its smaller swing recovers 0.06 ns sooner than 7.5 kohm at ss_hot
 xr2b vdd gp vss sky130_fd_pr__res_high_po w=1 l=17
 xmtx tx ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 ua sets gm_x
 xmxa gp gn tx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so gm_x varies little with mismatch
