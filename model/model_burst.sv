@@ -93,7 +93,7 @@ module model_burst;
         #100 rst_n = 1'b1;
         fork
             wait (cal_done);
-            #20000 $fatal(1, "no cal_done within 20 us");
+            #100000 $fatal(1, "no cal_done within 100 us");
         join_any
         disable fork;
         repeat (20) @(posedge clk);

@@ -5,12 +5,12 @@ module sar_bench;
 
     localparam real STEP_MV = 1.0;
     localparam real DELAY_NS = 3.0;
-    // worst corner of path_noise (ss_hot): rms noise of each path in calibration and the trim step,
-    // referred to the front end's input through the allpass's gain of 0.90 on path b; one step
-    // serves both paths there
-    localparam real NOISY_STEP_MV = 1.11;
-    localparam real NOISE_A_MV = 0.38;
-    localparam real NOISE_B_MV = 1.41;
+    // worst corner of path_noise and slicer_trim (ss_hot): rms noise of each path in calibration and
+    // its trim step, referred to the front end's input (path b through the allpass's gain of 0.96)
+    localparam real NOISY_STEP_A_MV = 0.99;
+    localparam real NOISY_STEP_B_MV = 2.15;
+    localparam real NOISE_A_MV = 0.41;
+    localparam real NOISE_B_MV = 1.09;
     localparam real LIMIT_MV = 1.5;
     localparam int NOISY_RUNS = 200;
 
@@ -22,7 +22,7 @@ module sar_bench;
     logic [5:0] trim_a, trim_b;
     real        offset_a = 0.0, offset_b = 0.0;
     real        noise_a = 0.0, noise_b = 0.0;
-    real        step_mv = STEP_MV;
+    real        step_a_mv = STEP_MV, step_b_mv = STEP_MV;
     int         seed = 20261222;
     int         failures = 0;
     int         runs = 0;
@@ -36,7 +36,7 @@ module sar_bench;
     always #10 clk = ~clk;
 
     // comparator with its trim dac: a higher code pulls towards 0, the half step comes in with cal low
-    function automatic logic decide(real offset, logic [5:0] code, logic in_cal);
+    function automatic logic decide(real offset, real step_mv, logic [5:0] code, logic in_cal);
         real correction = step_mv * (real'(code) - 32.0 + (in_cal ? 0.0 : 0.5));
         return offset - correction > 0.0;
     endfunction
@@ -46,11 +46,11 @@ module sar_bench;
         return sigma * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
     endfunction
 
-    always @(offset_a, trim_a, cal) if (noise_a == 0.0) cmp_a <= #(DELAY_NS) decide(offset_a, trim_a, cal);
-    always @(offset_b, trim_b, cal) if (noise_b == 0.0) cmp_b <= #(DELAY_NS) decide(offset_b, trim_b, cal);
+    always @(offset_a, trim_a, cal) if (noise_a == 0.0) cmp_a <= #(DELAY_NS) decide(offset_a, step_a_mv, trim_a, cal);
+    always @(offset_b, trim_b, cal) if (noise_b == 0.0) cmp_b <= #(DELAY_NS) decide(offset_b, step_b_mv, trim_b, cal);
     always @(negedge clk) begin
-        if (noise_a != 0.0) cmp_a <= decide(offset_a + gaussian(noise_a), trim_a, cal);
-        if (noise_b != 0.0) cmp_b <= decide(offset_b + gaussian(noise_b), trim_b, cal);
+        if (noise_a != 0.0) cmp_a <= decide(offset_a + gaussian(noise_a), step_a_mv, trim_a, cal);
+        if (noise_b != 0.0) cmp_b <= decide(offset_b + gaussian(noise_b), step_b_mv, trim_b, cal);
     end
 
     always @(posedge cal) runs++;
@@ -116,8 +116,8 @@ module sar_bench;
         repeat (2) @(posedge clk);
         #3 rst_n = 1'b1;
         wait_done(search_cycles);
-        residual_a = a - step_mv * (real'(trim_a) - 32.0 + 0.5);
-        residual_b = b - step_mv * (real'(trim_b) - 32.0 + 0.5);
+        residual_a = a - step_a_mv * (real'(trim_a) - 32.0 + 0.5);
+        residual_b = b - step_b_mv * (real'(trim_b) - 32.0 + 0.5);
         if (residual_a > LIMIT_MV || residual_a < -LIMIT_MV) begin
             misses++;
             $display("noisy run: offset a %.2f mV left %.3f mV (code %0d)", a, residual_a, trim_a);
@@ -171,10 +171,11 @@ module sar_bench;
         // the product vote count against each path's noise, random offsets within the trim range
         noise_a = NOISE_A_MV;
         noise_b = NOISE_B_MV;
-        step_mv = NOISY_STEP_MV;
+        step_a_mv = NOISY_STEP_A_MV;
+        step_b_mv = NOISY_STEP_B_MV;
         for (int run = 0; run < NOISY_RUNS; run++) begin
             noisy_power_up(real'($dist_uniform(seed, -30000, 30000)) / 1000.0,
-                           real'($dist_uniform(seed, -30000, 30000)) / 1000.0, misses);
+                           real'($dist_uniform(seed, -60000, 60000)) / 1000.0, misses);
             noisy_misses += misses;
         end
         if (noisy_misses != 0) fail($sformatf("%0d of %0d noisy residuals beyond %.1f mV with %0d votes",
