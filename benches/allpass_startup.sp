@@ -1,0 +1,84 @@
+allpass common-mode start-up after fast and slow supply ramps
+
+.include cells/bias_gen.spice
+.include cells/allpass.spice
+
+* supplies, 10 ns and 100 us ramps
+vddf vddf 0 pwl(0 0 10n {vdd})
+vdds vdds 0 pwl(0 0 100u {vdd})
+
+* input at 1.2 v common mode through 50 ohm, one source a copy
+vcmi icm 0 1.2
+rinpf icm inpf 50
+rinnf icm innf 50
+rinps icm inps 50
+rinns icm inns 50
+
+* fast ramp
+xbiasf vddf 0 inpf innf vcmf ibf ib_caf ib_cbf bias_gen
+xapf vddf 0 inpf innf dlypf dlynf vcmf 0 0 0 0 0 ibf allpass
+rcaf ib_caf 0 10k
+rcbf ib_cbf 0 10k
+cw_dlypf dlypf 0 40f
+cw_dlynf dlynf 0 40f
+
+* slow ramp
+xbiass vdds 0 inps inns vcms ibs ib_cas ib_cbs bias_gen
+xaps vdds 0 inps inns dlyps dlyns vcms 0 0 0 0 0 ibs allpass
+rcas ib_cas 0 10k
+rcbs ib_cbs 0 10k
+cw_dlyps dlyps 0 40f
+cw_dlyns dlyns 0 40f
+
+.option method=gear
+.save v(vcmf) v(xapf.bpp) v(xapf.bpn) v(xapf.lpp) v(xapf.lpn) v(dlypf) v(dlynf)
++ v(vcms) v(xaps.bpp) v(xaps.bpn) v(xaps.lpp) v(xaps.lpn) v(dlyps) v(dlyns)
+
+.control
+tran 2n 120u 0 20n
+
+* each node pair against its vcm, timed from the end of its supply ramp
+set pairs = ( bp_fast lp_fast out_fast bp_slow lp_slow out_slow )
+set plus = ( xapf.bpp xapf.lpp dlypf xaps.bpp xaps.lpp dlyps )
+set minus = ( xapf.bpn xapf.lpn dlynf xaps.bpn xaps.lpn dlyns )
+set refs = ( vcmf vcmf vcmf vcms vcms vcms )
+set ramp_ends = ( 10e-9 10e-9 10e-9 100e-6 100e-6 100e-6 )
+let tolerance = 0.03
+let worst = 0
+let settled = 0
+let count = 0
+foreach pair $pairs
+  let count = count + 1
+  set node_plus = $plus[$&count]
+  set node_minus = $minus[$&count]
+  set node_ref = $refs[$&count]
+  set ramp_end = $ramp_ends[$&count]
+
+* every figure is cleared first, since a failed let or meas keeps its old value
+  unlet excess late settle_us final
+  let excess = abs((v($node_plus) + v($node_minus))/2 - v($node_ref)) - tolerance
+  let final = excess[length(excess) - 1]
+
+* the last entry into the band counts only if the pair is still inside at the end
+  if final gt 0
+    echo "error: node pair $pair is outside the band at the end of the run"
+  else
+    meas tran enter_$pair when excess=0 fall=last
+    let late = enter_$pair - $ramp_end
+    let settle_us = 1e6*(late + abs(late))/2
+    echo "node pair $pair"
+    print settle_us
+    let worst = (worst + settle_us + abs(worst - settle_us))/2
+    let settled = settled + length(settle_us)
+  end
+end
+
+* the worst is printed only when every pair settled
+if settled eq count
+  let cm_settle_us = worst
+  print cm_settle_us
+else
+  echo "error: a node pair did not settle"
+end
+.endc
+.end
