@@ -27,15 +27,15 @@ xm9 vcmfb mirr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * start-up boost
 * at power-up the load gates follow vdd and the node pairs fall to vss, and the output branch alone
-* would need microseconds to pull vcmfb down. xm10 copies the reference side's current against a
-* third of the tail in xm11a to xm11c, so bst rises only once the reference side carries over 80% of
-* the tail, and xm12 then sinks up to one tail current from vcmfb through xm13. near balance bst
-* sits at vss and the boost carries no current
-xm10 bst foldr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.4 of xm5
-xm11a bst ib bst1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three tail devices in series, a third of the tail
+* would need microseconds to pull vcmfb down. xm10 copies 0.4 of the reference side's current
+* against 0.3 of the tail in the stack xm11a to xm11c, so bst rises only once the reference side
+* carries over 75% of the tail, and xm13 then lets xm12 sink up to one tail current from vcmfb.
+* near balance bst sits near vss and the boost carries no current
+xm10 bst foldr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.4 of xm5; a smaller copy against a longer stack leaves bst at a higher impedance, whose miller load on foldr costs more phase
+xm11a bst ib bst1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three tail devices in series, 0.3 of the tail
 xm11b bst1 ib bst2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xm11c bst2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xm12 vcmfb bst bstc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, on well before bst reaches vdd
-xm13 bstc ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tail current, a faster boost would overshoot into the slow upward path
+xm12 vcmfb ib bstc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tail current, a faster boost would overshoot into the slow upward path
+xm13 bstc bst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch under xm12, which keeps the swing of bst off vcmfb
 
 .ends cmfb_amp
