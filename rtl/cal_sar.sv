@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module cal_sar #(
-    parameter int SETTLE_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 200,
     parameter int VOTES = 49,
     parameter int RELEASE_CYCLES = 8
 ) (

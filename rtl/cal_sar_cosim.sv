@@ -11,8 +11,9 @@ module cal_sar_cosim (
     logic [5:0] trim_a, trim_b;
 
     // devices are silent in a transient, so the transistor benches take one sample a bit
-    // and keep their runs short; the product default is a majority of many
-    cal_sar #(.VOTES(1)) core (
+    // and keep their runs short; the product default is a majority of many. these benches
+    // start from an operating point, so they keep the short settling wait
+    cal_sar #(.SETTLE_CYCLES(16), .VOTES(1)) core (
         .clk      (din[4]),
         .rst_n    (din[3]),
         .cal_req  (din[2]),

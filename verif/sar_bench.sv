@@ -28,7 +28,7 @@ module sar_bench;
     int         runs = 0;
     int         last_cycles = 0;
     // settling wait, six bits of two cycles and the votes each, release, synchroniser
-    int         search_cycles = 16 + 6 * (2 + dut.VOTES) + 8 + 4;
+    int         search_cycles = dut.SETTLE_CYCLES + 6 * (2 + dut.VOTES) + 8 + 4;
     realtime    cal_fell = 0, done_rose = 0;
 
     cal_sar dut (.*);

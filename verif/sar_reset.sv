@@ -39,7 +39,7 @@ module sar_reset;
         @(negedge clk) rst_n = 1'b1;
 
         // whole search and its handshake, comparators toggling
-        repeat (16 + 6 * (2 + dut.VOTES) + 20) begin
+        repeat (dut.SETTLE_CYCLES + 6 * (2 + dut.VOTES) + 20) begin
             @(negedge clk);
             cmp_a = $urandom_range(1);
             cmp_b = $urandom_range(1);
