@@ -25,7 +25,9 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Longer tails for offset.** Tails of L = 2 at four times the area halved their mismatch but put their junctions on the source nodes. The transconductors then rose with frequency, flatness reached 2.4 dB at ss_lowrc_hot, and the model missed the delay by 6%. The tails stay at L = 1.
 - **Longer G12 loads for offset.** Loads of L = 2 on G12 cut the output offset from 12 to 10 mV but added their junctions to the lowpass node, so the delay after a 27 C trim rose 9% at 85 C and the trim ran to code 0 at high R and C. They stay at L = 1, and the offset is still open.
 - **Longer input pairs for offset.** Input pairs of L = 0.5 at the same W/L on G12 and on the summer's input cell, with the cross-coupled pair and G21 retuned, cut the output offset from 10.7 to 9.0 mV (30 samples at tt) but let the delay drift 5.1% from 27 C to 85 C at ff_hot_low. They are not in the design.
-- **Slow common-mode start-up.** The CMFB amplifier's output branches now carry 50 to 70 nA, so after a 10 ns supply ramp the three node pairs need 4.9 us (tt) and 8.2 us (ss_cold) to come within 30 mV of vcm, against well under 1 us before. The calibration waits only 16 clock cycles after reset, so reset must be held for at least 10 us after power-up, or the amplifier needs a start-up boost. This is still open, and no bench covers it yet.
+- **Slow common-mode start-up.** The CMFB amplifier's output branches carry only 50 to 70 nA, and at power-up the load gates follow vdd through their own capacitance, so the node pairs fall to vss and vcmfb has to slew down by about 1 V. The three node pairs needed 4.9 us (tt) and 8.2 us (ss_cold) after a 10 ns supply ramp to come within 30 mV of vcm, against a settling wait of 16 cycles (0.32 us). Each CMFB amplifier now has a start-up boost, a current comparator on the reference side of its pair that sinks up to one tail current from vcmfb once that side carries over 75% of the tail, and is off near balance. The worst settling is 1.34 us (ss_cold) over the corners and crossings, and the settling wait is 200 cycles.
+- **Boost threshold set by devices of unequal length.** A W1/L2.5 sink against the W1/L1 tail carried more than the reference side's copy could at ss_cold, so the boost never fired there and settling stayed at 8.3 us. The threshold current now comes from a stack of three W1/L1 tail devices, which holds 0.30 of the tail at tt and ss_cold.
+- **Miller load of the boost on the mirror pole.** With a smaller copy (W8) against a stack of six, bst sat at a higher impedance in steady state, and the copy's gate-drain capacitance, multiplied by that gain, cut cmfb1's phase margin at ff_cold from 55 to 38 degrees. The W16 copy against a stack of three, with the switch under the current limit so that bst's swing stays off vcmfb, leaves 47.4 degrees (49.5 before the boost).
 - **A failed figure printed again in op_allpass.** When a device or node of its lists was missing, `let` failed and the previous device's margin was printed under the new name, since a failed `let` keeps the vector's old value. Each figure is now cleared before it is computed, and a test runs the control code with a missing device and a missing node.
 
 ## Comparators and trim DACs
