@@ -12,7 +12,7 @@ Two trims set the front end. The comparator offsets are trimmed by `cal_sar` at 
 | `VOTES` | 49 | comparator samples per bit, majority vote |
 | `RELEASE_CYCLES` | 8 | wait between `cal` falling and `cal_done` |
 
-The settling wait covers the common mode of the allpass after power-up. After a 10 ns supply ramp its three node pairs come within 30 mV of `vcm` in at most 1.34 us over the four corners and the crossings of the specification's ranges (`allpass_startup`, worst at ss_cold), so 4 us leaves a factor of three. A calibration takes 515 cycles of the 50 MHz clock from `rst_n` rising to `cal_done`, 10.3 us (`make sar-bench`, which prints `calibration_cycles`).
+The settling wait covers the common mode of the allpass after power-up. After a 10 ns supply ramp its three node pairs come within 30 mV of `vcm` in at most 1.36 us over the four corners and the crossings of the specification's ranges (`allpass_startup`, worst at ss_cold), so 4 us leaves a factor of three. A calibration takes 515 cycles of the 50 MHz clock from `rst_n` rising to `cal_done`, 10.3 us (`make sar-bench`, which prints `calibration_cycles`).
 
 The transistor benches that run the search through d_cosim (`slicer_cal`, `channel` and the drift run) set `VOTES` to 1 in the wrapper `cal_sar_cosim`, since their devices make no noise in a transient and more samples would only lengthen the runs. They start from an operating point, not from a supply ramp, so the wrapper also keeps a settling wait of 16 cycles. Their search takes 43 cycles.
 

@@ -9,6 +9,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Positive-feedback guard skipped in loop_stability.** In ngspice control code `>` redirects output, so `tphase[0] > 90` wrote a stray file and skipped the guard; the known-answer test caught it as a 257 degree margin. The comparison now uses `gt`, and the test runs ngspice in a temporary folder.
 - **Reference voltage drifted with temperature.** The first reference device (3/2) ran above its zero-temperature-coefficient current density, so the replica drop spread from 0.191 V at ss_cold to 0.202 V at ff_cold. A 6/2 device and a retuned divider hold it to 0.196 to 0.203 V.
 
+- **Bias law at the hot crossings with low R and C.** The allpass reference follows 1/(mu R^2), from 13.4 uA (ff, high R and C, -20 C) to 33.5 uA (ss, low R and C, 85 C), so the tails keep only 35 mV (nominal) of margin at ss, low R and C, 85 C, and the DC gain there and at ff, 85 C, 1.62 V is 0.845 to 0.848. Two other laws were tried and are not in the design. The replica current (0.2 V over a res_high_po, flat in temperature) gave 69 mV of tail margin over 10 mismatch samples and 7.1 mW there, but the gain rose only to 0.885 to 0.893, and the delay after a 27 C trim moved +5.3 to +5.8% at 85 C, because gm then falls with mobility. Half beta multiplier and half replica gave +2.3 to +4.5%, a gain of 0.868 to 0.873 and 32 mV of margin over 10 samples. Still open.
+
 ## Allpass
 
 - **CMFB loop gain capped by the vcmfb pole.** The load gates on vcmfb add up to 0.5 to 1.7 pF, so a low-impedance CMFB output limited the loop gain to 3 to 6. The CMFB amplifier now has a high-impedance output compensated by Miller capacitors from vcmfb to the node pair, which cancel for differential signals.
@@ -25,10 +27,11 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Longer tails for offset.** Tails of L = 2 at four times the area halved their mismatch but put their junctions on the source nodes. The transconductors then rose with frequency, flatness reached 2.4 dB at ss_lowrc_hot, and the model missed the delay by 6%. The tails stay at L = 1.
 - **Longer G12 loads for offset.** Loads of L = 2 on G12 cut the output offset from 12 to 10 mV but added their junctions to the lowpass node, so the delay after a 27 C trim rose 9% at 85 C and the trim ran to code 0 at high R and C. They stay at L = 1, and the offset is still open.
 - **Longer input pairs for offset.** Input pairs of L = 0.5 at the same W/L on G12 and on the summer's input cell, with the cross-coupled pair and G21 retuned, cut the output offset from 10.7 to 9.0 mV (30 samples at tt) but let the delay drift 5.1% from 27 C to 85 C at ff_hot_low. They are not in the design.
-- **Slow common-mode start-up.** The CMFB amplifier's output branches carry only 50 to 70 nA, and at power-up the load gates follow vdd through their own capacitance, so the node pairs fall to vss and vcmfb has to slew down by about 1 V. The three node pairs needed 4.9 us (tt) and 8.2 us (ss_cold) after a 10 ns supply ramp to come within 30 mV of vcm, against a settling wait of 16 cycles (0.32 us). Each CMFB amplifier now has a start-up boost, a current comparator on the reference side of its pair that sinks up to one tail current from vcmfb once that side carries over 75% of the tail, and is off near balance. The worst settling is 1.34 us (ss_cold) over the corners and crossings, and the settling wait is 200 cycles.
+- **Slow common-mode start-up.** The CMFB amplifier's output branches carry only 50 to 70 nA, and at power-up the load gates follow vdd through their own capacitance, so the node pairs fall to vss and vcmfb has to slew down by about 1 V. The three node pairs needed 4.9 us (tt) and 8.2 us (ss_cold) after a 10 ns supply ramp to come within 30 mV of vcm, against a settling wait of 16 cycles (0.32 us). Each CMFB amplifier now has a start-up boost, a current comparator on the reference side of its pair that sinks up to one tail current from vcmfb once that side carries over 75% of the tail, and is off near balance. The worst settling is 1.36 us (ss_cold) over the corners and crossings, at either end of the delay bank, and the settling wait is 200 cycles.
 - **Boost threshold set by devices of unequal length.** A W1/L2.5 sink against the W1/L1 tail carried more than the reference side's copy could at ss_cold, so the boost never fired there and settling stayed at 8.3 us. The threshold current now comes from a stack of three W1/L1 tail devices, which holds 0.30 of the tail at tt and ss_cold.
 - **Miller load of the boost on the mirror pole.** With a smaller copy (W8) against a stack of six, bst sat at a higher impedance in steady state, and the copy's gate-drain capacitance, multiplied by that gain, cut cmfb1's phase margin at ff_cold from 55 to 38 degrees. The W16 copy against a stack of three, with the switch under the current limit so that bst's swing stays off vcmfb, leaves 47.4 degrees (49.5 before the boost).
 - **A failed figure printed again in op_allpass.** When a device or node of its lists was missing, `let` failed and the previous device's margin was printed under the new name, since a failed `let` keeps the vector's old value. Each figure is now cleared before it is computed, and a test runs the control code with a missing device and a missing node.
+- **Wider tails for headroom.** Tails of 1.5 times the width (with the bias diode, the cross-pair tails and the CMFB tails scaled alike) raised the tail margin at ss, low R and C, 85 C from 35 to 82 mV nominal, but their junctions on the source nodes lowered the DC gain there from 0.848 to 0.813 and at ff, 85 C, 1.62 V to 0.834. They are not in the design.
 
 ## Comparators and trim DACs
 
