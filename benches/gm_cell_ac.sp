@@ -22,14 +22,14 @@ xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * unit cell and the input cell of the bandpass node, each into an ammeter
 xdut vdd 0 inp inn dp dn vcmfb ib_ap gm_cell
-xg1 vdd 0 inp inn g1p g1n vcmfb ib_ap gm_cell slices=7 lres=3.77
+xg1 vdd 0 inp inn g1p g1n vcmfb ib_ap gm_cell slices=7 lres=3.32
 vmp dp np dc 0
 vmn dn nn dc 0
 vm1p g1p np dc 0
 vm1n g1n nn dc 0
 
 * the damping cell and the common-mode loop of the bandpass node
-xgq vdd 0 nn np np nn vcmfb ib_ap gm_cell slices=7 lres=4.64
+xgq vdd 0 nn np np nn vcmfb ib_ap gm_cell slices=7 lres=4.08
 xcm vdd 0 np nn vcm vcmfbx ib_ap cmfb_amp wout=2
 vprb vcmfb vcmfbx dc 0
 xccp np vcmfb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1

@@ -24,17 +24,18 @@ cw_ainn ainn vss 5f
 * bandpass node: c1 dv1/dt = g1 vin - gq v1 - g v2
 * the node carries about twice the capacitance of the lowpass node, so q = (g/gq) sqrt(c1/c2)
 * is set by gq near 2 g, and g1 runs 8% above gq to cancel the node's remaining loss.
-* g1 and gq are lightly degenerated because g rose by a third when the banks grew
-xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=7 lres=3.77
-xgq vdd vss bpn bpp bpp bpn vcmfb1 ib gm_cell slices=7 lres=4.64
-xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=13.88
+* g1 and gq are lightly degenerated because g rose by a third when the banks grew, and by a
+* further tenth with every lres at 0.88 so the typical part trims near the middle of the bank
+xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=7 lres=3.32
+xgq vdd vss bpn bpp bpp bpn vcmfb1 ib gm_cell slices=7 lres=4.08
+xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=12.21
 cw_bpp bpp vss 8f
 cw_bpn bpn vss 8f
 
 * lowpass node: c2 dv2/dt = g v1
 * the delay at dc is 2 gq c2/g^2 plus the summer's output pole, so c2 alone sets the trim span.
 * lcross 73 cancels the node's loss near zero at tt, since a lossy integrator lowers the gain at dc
-xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell lres=8.22 lcross=73
+xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell lres=7.23 lcross=73
 cw_lpp lpp vss 4f
 cw_lpn lpn vss 4f
 
