@@ -31,16 +31,20 @@ sar-reset: build/verif/sar_reset.vvp
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so the short crossing benches fill the cores that the
+# front end's longest runs leave idle; each log is printed whole once both have ended
 check: all test
+	@rm -rf build/check && mkdir -p build/check
+	@for config in $(CONFIGS); do \
+		{ $(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1; \
+		  echo $$? > build/check/$$(basename $$config .toml).status; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
-
-channel: all
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
-	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
 
 # every figure that each run printed, one line a run, from the runs' own logs
 FIGURES = for log in $$(find $(1) \( -name run.log -o -name command.log -o -name post.log \) | sort -V); do \

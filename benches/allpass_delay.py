@@ -211,6 +211,14 @@ def header_vdd(text):
     return float(found[0])
 
 
+def mismatch_sample(text):
+    """Whether the corner's header draws device mismatch, from the kit's MC_MM_SWITCH."""
+    found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*([01])\s*$", text)
+    if len(found) != 1:
+        raise MeasureError("the header sets MC_MM_SWITCH not exactly once as 0 or 1")
+    return found[0] == "1"
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -231,17 +239,18 @@ def main():
     pulses = delay_trim.code_pulses(*delay_trim.read_trim_wave(wave), TRIM_VDD)
     code = delay_trim.nearest_code(pulses)
 
-    # every code at the corner, the chosen one judged
+    # every code at the corner, the chosen one judged; a mismatch sample needs only its own code
     vdd = header_vdd(header.read_text())
+    codes = [code] if mismatch_sample(header.read_text()) else list(CODES)
     control = []
-    for number in CODES:
+    for number in codes:
         control += [f"alter vdt{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), code_levels(number, vdd))]
         control += [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))",
                     f"wrdata {folder}/allpass_corner_{number}.txt h"]
     corner = folder / "allpass_corner.sp"
     corner.write_text(deck("allpass delay at the corner", header, netlist, cells, circuit(code_levels(0, vdd)), control))
     run(corner)
-    responses = {number: figures(*read_response(folder / f"allpass_corner_{number}.txt")) for number in CODES}
+    responses = {number: figures(*read_response(folder / f"allpass_corner_{number}.txt")) for number in codes}
     result = responses[code]
 
     print(f"dtrim_code = {code}")
@@ -251,10 +260,11 @@ def main():
             print(f"pulse_code{number}_ns = {delay_trim.mean_pulse(pulses[number]):.6g}")
         else:
             print(f"trim code {number}: a transition had no single pulse, left out of the search")
-    for number in CODES:
-        print(f"delay_code{number}_ns = {responses[number]['delay_dc_ns']:.6g}")
-    delays = {number: responses[number]["delay_dc_ns"] for number in CODES}
-    print(f"delay_nearest_code = {nearest_code(delays)}")
+    if len(codes) == len(CODES):
+        for number in CODES:
+            print(f"delay_code{number}_ns = {responses[number]['delay_dc_ns']:.6g}")
+        delays = {number: responses[number]["delay_dc_ns"] for number in CODES}
+        print(f"delay_nearest_code = {nearest_code(delays)}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -194,3 +194,14 @@ def test_header_vdd():
         bench.header_vdd(".temp 85\n")
     with pytest.raises(bench.MeasureError):
         bench.header_vdd(".param vdd=1.62\n.param vdd=1.8\n")
+
+
+def test_mismatch_sample_reads_the_kit_switch():
+    assert bench.mismatch_sample("* tt sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not bench.mismatch_sample("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+
+
+@pytest.mark.parametrize("text", ["* tt\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=yes\n"])
+def test_mismatch_switch_missing_or_garbled_fails(text):
+    with pytest.raises(bench.MeasureError):
+        bench.mismatch_sample(text)

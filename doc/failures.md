@@ -32,6 +32,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Miller load of the boost on the mirror pole.** With a smaller copy (W8) against a stack of six, bst sat at a higher impedance in steady state, and the copy's gate-drain capacitance, multiplied by that gain, cut cmfb1's phase margin at ff_cold from 55 to 38 degrees. The W16 copy against a stack of three, with the switch under the current limit so that bst's swing stays off vcmfb, leaves 47.4 degrees (49.5 before the boost).
 - **A failed figure printed again in op_allpass.** When a device or node of its lists was missing, `let` failed and the previous device's margin was printed under the new name, since a failed `let` keeps the vector's old value. Each figure is now cleared before it is computed, and a test runs the control code with a missing device and a missing node.
 - **Wider tails for headroom.** Tails of 1.5 times the width (with the bias diode, the cross-pair tails and the CMFB tails scaled alike) raised the tail margin at ss, low R and C, 85 C from 35 to 82 mV nominal, but their junctions on the source nodes lowered the DC gain there from 0.848 to 0.813 and at ff, 85 C, 1.62 V to 0.834. They are not in the design.
+- **Slow corners trimmed to code 1 once the paths were matched.** The always-on gates and shunts before comparator B load the allpass outputs, which lengthened the delay by about 0.06 ns, so with the wider bank the channel bench chose code 1 at ss_cold, outside the two codes to spare at each end. Every delay transconductor (G1, Gq, G21, G12) now has its degeneration at 0.88 of its length, so the typical part trims to code 6, the slow corners to 3 and the fast and low-R crossings to 12 or 13. The trim target was measured again for these cells.
 
 ## Comparators and trim DACs
 
@@ -57,8 +58,9 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Delay trim left out of the first channel bench.** With the middle code at every corner, the ss_hot and ss_cold bursts gave pulses over 2.1 ns, and every transition counted as an error. The bench now trims the delay per corner before the burst.
 - **Trim search pulses 0.12 ns longer than the channel's.** The first pulse-width search in allpass_delay left the xor2_1 unloaded, while the channel bench loads it with an inv_1 and 10 fF, which slows its rising output by about 0.19 ns. At tt the two benches chose codes 6 and 8 from the same target. allpass_delay now loads the gate as the channel does, and the target was measured again (1.745 ns).
 - **Trim pulses moved with the transient step.** At a 50 ps step the search took 90 s at tt, and at 100 ps every pulse read about 15 ps shorter, a fifth of a code. The search now holds each code for one period of the pattern at a 0.1 ns step (40 s at tt), and the target was measured at that step.
-- **One comparator sample per trim bit.** In calibration path b carries the allpass's noise, 1.1 to 1.3 mV rms at comparator b's input against a margin of about 0.95 mV at ss_hot, so single samples mislead the low bits. The logic's bench, given that noise, left 45 of 400 residuals beyond 1.5 mV. The vote count is now 49 (Calibration, Vote count).
+- **One comparator sample per trim bit.** In calibration path b carries the allpass's noise, 1.1 to 1.3 mV rms at comparator b's input against a margin of about 0.95 mV at ss_hot, so single samples mislead the low bits. The logic's bench, given that noise, left 45 of 400 residuals beyond 1.5 mV. The vote count was set to 49, and later to 145 when path B's step doubled (Calibration, section Vote count).
 - **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other leave up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV) and at most 1.23 mV on path a. The misses are samples with a large untrimmed path-b offset, whose codes differ by up to 4 between -20 and 85 C, so path b's step referred to the input moves with temperature. Not fixed in the cells yet. A search run again through `cal_req` at the operating temperature leaves at most 0.48 mV.
+- **Vote count set before path B's step doubled.** The count of 49 assumed a step of 1.11 mV on path B at ss_hot. With comparator B's DAC at twice the unit current the step is 2.15 mV at the input there, which leaves 0.42 mV between half a step and 1.5 mV, so one sample is wrong with a probability of 0.35 and the count is now 145.
 
 ## Model
 
