@@ -59,7 +59,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Trim search pulses 0.12 ns longer than the channel's.** The first pulse-width search in allpass_delay left the xor2_1 unloaded, while the channel bench loads it with an inv_1 and 10 fF, which slows its rising output by about 0.19 ns. At tt the two benches chose codes 6 and 8 from the same target. allpass_delay now loads the gate as the channel does, and the target was measured again (1.745 ns).
 - **Trim pulses moved with the transient step.** At a 50 ps step the search took 90 s at tt, and at 100 ps every pulse read about 15 ps shorter, a fifth of a code. The search now holds each code for one period of the pattern at a 0.1 ns step (40 s at tt), and the target was measured at that step.
 - **One comparator sample per trim bit.** In calibration path b carries the allpass's noise, 1.1 to 1.3 mV rms at comparator b's input against a margin of about 0.95 mV at ss_hot, so single samples mislead the low bits. The logic's bench, given that noise, left 45 of 400 residuals beyond 1.5 mV. The vote count was set to 49, and later to 145 when path B's step doubled (Calibration, section Vote count).
-- **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other leave up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV) and at most 1.23 mV on path a. The misses are samples with a large untrimmed path-b offset, whose codes differ by up to 4 between -20 and 85 C, so path b's step referred to the input moves with temperature. Not fixed in the cells yet. A search run again through `cal_req` at the operating temperature leaves at most 0.48 mV.
+- **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other first left up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV). With the new common-mode loop and path B's doubled step they leave up to 2.89 mV (5 of 20) and at most 1.04 mV on path a. Path b's codes now move by at most one step between -20 and 85 C, but that step is about 2 mV. Not fixed in the cells. A search at the operating temperature leaves at most 0.92 mV, so a large temperature change needs a new search through `cal_req`.
 - **Vote count set before path B's step doubled.** The count of 49 assumed a step of 1.11 mV on path B at ss_hot. With comparator B's DAC at twice the unit current the step is 2.15 mV at the input there, which leaves 0.42 mV between half a step and 1.5 mV, so one sample is wrong with a probability of 0.35 and the count is now 145.
 
 ## Model
