@@ -95,7 +95,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 17
      - The allpass reference current follows 1/(mu R^2) from the beta multiplier, from 13.4 uA at ff with high R and C, -20 C, to 33.5 uA at ss with low R and C, 85 C, where power reached 8.4 mW and a tail had 7 mV of margin.
      - serious
-     - BIAS_FIX
+     - Not taken yet. The beta multiplier's law is the one that the delay wants over temperature, and the wider bank absorbs the process spread, but the lowpass node's loss grows with the current while its cross-coupled cancellation follows 1/R, so the gain at DC falls to 0.852 at ff, 85 C, 1.62 V. Two bias laws and wider tails were tried (Design failures, sections Bias generator and Allpass) and none held the gain without a delay drift above 4%. The crossing rows bound the consequences: every device stays saturated (13.6 mV worst) and power stays below 10 mW, and the gain row stays pending with its best figure.
      - ``op_allpass`` (device_margin) and ``allpass_delay`` at every crossing; ``bias_startup`` in both configurations; power in ``channel`` and in ``make crossings``.
    * - 18
      - The delay trim ran out of range: the top code at both ss crossings with low R and C and at ff, 85 C, 1.62 V, code 2 at ss_hot, ss_cold and ff with high R and C, and after a 27 C trim the DC delay fell 14% at ss with low R and C, 85 C.

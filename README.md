@@ -16,45 +16,76 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-Every figure below comes from one `make check` (`signoff run signoff/frontend.toml`) on a clean clone of commit 7c70d28, on schematic transistors with estimated wire loads, at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given. Mismatch rows use 10 fixed-seed samples at each corner. No figure comes from an extracted layout yet, so the rows that the specification judges on extracted transistors (offset after calibration, comparator delay) are met on the schematic only.
+Every figure below is from schematic transistors with estimated wire loads. The comparator pair is not drawn yet, so the rows that the specification judges on extracted transistors (offset after calibration, comparator delay) are met on the schematic only. The figures come from one `make check` on a clean clone of commit f4c6849 (`signoff run` of `signoff/frontend.toml` and `signoff/crossings.toml`), at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given. Mismatch rows use fixed-seed samples: 10 at each corner unless the row says otherwise.
 
 | Row | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
-| Delay at DC, after trim | 1.6 to 2.4 ns | 2.102 ns (1.977 to 2.102) | ss_hot | `allpass_delay` |
-| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.076 (1.022 to 1.076) | ss_hot | `allpass_delay` |
-| Magnitude ripple, DC to 125 MHz | at most 1.5 dB | 0.70 dB | ss_hot | `allpass_delay` |
-| Offset after calibration, worse path, 10 samples | at most 1.5 mV | 0.61 mV | ss_hot | `slicer_cal` |
-| Offset before trim, worse path, 10 samples (reported) | none | 25.0 mV | | `slicer_cal` |
-| Trim range, smaller side | at least 20 mV | 28.6 mV | ss_cold | `slicer_trim` |
+| Delay at DC, after the production-test trim | 1.6 to 2.4 ns | 2.164 ns (2.020 to 2.164) | ss_hot | `allpass_delay` |
+| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.010 (0.999 to 1.010) | ss_hot | `allpass_delay` |
+| Magnitude ripple, DC to 125 MHz | at most 1.5 dB | 0.53 dB | ss_hot | `allpass_delay` |
+| The three delay rows, 10 samples at tt, ss_hot and ss_cold | as above | 1.934 to 2.160 ns, 1.001 to 1.019, 0.58 dB | ss_hot | `allpass_delay` |
+| Allpass gain at DC, 10 samples at tt, ss_hot and ss_cold | 0.9 to 1.1 | 0.954 | ss_hot | `allpass_delay` |
+| Delay trim code, two codes to spare | 2 to 13 | 3 to 12 | | `allpass_delay` |
+| Common-mode error of every allpass node pair | at most 30 mV | 24.7 mV | ss_hot | `op_allpass` |
+| Saturation margin of every allpass tail, pair and load | at least 0 | 96.6 mV | ss_cold | `op_allpass` |
+| Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold | `allpass_startup` |
+| Offset after calibration, worse path | at most 1.5 mV | 1.21 mV | tt | `slicer_cal` |
+| Offset before trim, worse path (reported) | none | 19.7 mV, the greatest of 40 samples | | `slicer_cal` |
+| Untrimmed offset over trim range, sigma of 30 samples at tt | at most 1/4.5 | 0.149 (path A), 0.178 (path B) | tt | `offset_trip` |
+| Trim range, smaller side | at least 20 mV | 28.2 mV | ss_cold | `slicer_trim` |
 | Hysteresis | at most 0.5 mV | 0.18 mV | ss_cold | `slicer_trim` |
-| Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.33 ns | ss_hot | `slicer_delay` |
-| Input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.46 mV | ss_hot | `slicer_noise` |
-| Total power with data running | at most 10 mW | 6.38 mW | tt | `channel` |
+| Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.19 ns | ss_hot | `slicer_delay` |
+| Comparator input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.47 mV | ss_hot | `slicer_noise` |
+| Input noise in calibration, path A and path B (reported) | none | 0.41 and 1.02 mV | ss_hot | `path_noise` |
+| Total power with data running | at most 10 mW | 6.50 mW | tt | `channel` |
 | Pulse errors over a PRBS7 burst after calibration | 0 | 0 at every corner | | `channel` |
-| Phase margin, every feedback loop | at least 45 degrees | 57.0 degrees | ss_cold | `loop_stability` |
+| The same, 4 samples at ss_hot and at ss_cold | 0 | 0 in every sample | | `channel` |
+| Phase margin, every feedback loop | at least 45 degrees | 47.4 degrees | ff_cold | `loop_stability` |
 | Reference current after 10 ns and 100 us supply ramps | at least 5 uA | 13.9 uA | ss_cold | `bias_startup` |
-| Model against transistors, delay at DC | at most 5% | 2.6% | ss_cold | `model` |
+| Model against transistors, delay at DC | at most 5% | 3.2% | ss_cold | `model` |
 | Calibration logic, bench failures | 0 | 0 | | `sar_bench` |
 | Calibration logic, unknown outputs after reset | 0 | 0 | | `sar_reset` |
 | Calibration logic, route violations | 0 | 0 | | `sar_flow` |
-| Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.45 and 0.75 ns (slow), 15.01 and 0.09 ns (fast) | | `sar_flow` |
+| Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.36 and 0.73 ns (slow), 14.97 and 0.09 ns (fast) | | `sar_flow` |
 
-The channel bench trims the delay at each corner as production test would (the corner's process at 27 C and 1.8 V) and gives these transition pulses over the 127-bit burst, each within 1.4 to 2.1 ns and within 0.2 ns of the burst's median:
+signoff's table gives offset_untrimmed, a row with no limit, its first sample in the Worst column, so the figure above is the greatest value of `spec/values.csv`.
+
+The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). On the same run every row holds there except the allpass gain at DC, which falls to 0.852 at ff_hot_low and 0.857 at ss_lowrc_hot and is listed in `signoff/pending`:
+
+| Row at the crossings | Limit | Worst figure | At |
+|---|---|---|---|
+| Phase margin, every feedback loop | at least 45 degrees | 47.5 degrees | ff_highrc_cold |
+| Reference current after supply ramps | at least 5 uA | 13.4 uA | ff_highrc_cold |
+| Delay at DC, after the trim at 27 C and 1.8 V | 1.6 to 2.4 ns | 2.162 ns (2.002 to 2.162) | ss_lowrc_cold |
+| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.037 | ss_lowrc_hot |
+| Magnitude ripple | at most 1.5 dB | 0.53 dB | ss_lowrc_hot |
+| Delay trim code | 2 to 13 | 3 to 13 | |
+| Allpass gain at DC | 0.9 to 1.1 | 0.852, not met | ff_hot_low |
+| Common-mode error, 5 samples a crossing | at most 30 mV | 26.3 mV | ss_lowrc_hot |
+| Saturation margin, 5 samples a crossing | at least 0 | 13.6 mV | ss_lowrc_hot |
+| Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold |
+| Comparator delay | at most 1.5 ns | 1.14 ns | ss_cold |
+| Trim range, smaller side | at least 20 mV | 28.2 mV | ss_cold |
+| Hysteresis | at most 0.5 mV | 0.18 mV | ss_lowrc_cold |
+
+The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.831 ns, in the Calibration manual), then calibrates and runs a 127-bit burst at the corner. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. On the same run:
 
 | Corner | Delay trim code | Mean pulse width | Spread | Power |
 |---|---|---|---|---|
-| tt | 7 | 1.812 ns | 8 ps | 6.38 mW |
-| ss_hot | 2 | 1.898 ns | 15 ps | 5.24 mW |
-| ff_cold | 15 | 1.747 ns | 5 ps | 7.93 mW |
-| ss_cold | 2 | 1.738 ns | 43 ps | 4.35 mW |
+| tt | 6 | 1.830 ns | 19 ps | 6.50 mW |
+| ss_hot | 3 | 1.977 ns | 27 ps | 5.36 mW |
+| ff_cold | 12 | 1.827 ns | 11 ps | 8.07 mW |
+| ss_cold | 3 | 1.868 ns | 51 ps | 4.49 mW |
+| ss_hot, 4 samples | 3 | 1.933 to 1.997 ns | up to 73 ps | |
+| ss_cold, 4 samples | 3 | 1.804 to 1.875 ns | up to 84 ps | |
 
-The real-number model carries what CI cannot: over 20,000 random bits at tt it gives a mean pulse of 1.734 ns with a spread of 6 ps and no pulse error (`make model-burst`, model figures, in `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic (`make channel`).
+Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), the channel on 20 mismatch samples at each slow corner (`make channel-mismatch`), the drift run (`make drift`) and the model burst (`make model-burst`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. The real-number model carries what CI cannot: over 20,000 random bits at tt it gives the mean pulse and spread recorded in `doc/model_burst.txt` (model figures). `doc/channel.png` shows the start of the burst at tt on the schematic (`make channel`).
 
 What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints. The largest open part is the layout of the comparator pair.
 
 ## Building and checking
 
-The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. Today `signoff/frontend.toml` ends `SIGNOFF PASS` because every row that it holds is met on the schematic. The parts that it cannot judge yet, above all the drawn and extracted comparator pair, are listed in `signoff/pending`, so the front end is not complete.
+The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. Today `signoff/frontend.toml` ends `SIGNOFF PASS` because every row that it holds is met on the schematic, and `signoff/crossings.toml` ends `SIGNOFF OPEN` because one row, the allpass gain at DC at two hot crossings, is pending. The parts that neither can judge yet, above all the drawn and extracted comparator pair, are listed in `signoff/pending`, so the front end is not complete.
 
 | Command | What it does |
 |---|---|
@@ -62,9 +93,12 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make check` | the whole CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` |
 | `make model-burst` | calibration and a 20,000-bit random burst through the real-number model, into `doc/model_burst.txt` |
-| `make op-point` | operating points of the allpass and the comparators at ss_hot and ss_cold, into `doc/op_point.txt` |
+| `make op-point` | every figure of the operating points of the allpass and the comparators, 10 mismatch samples at each corner, into `doc/op_point.txt` |
+| `make crossings` | the benches that no row of `signoff/crossings.toml` judges, once at each crossing, into `doc/crossings.txt` |
+| `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, into `doc/channel_mismatch.txt` |
+| `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
 
-`.ci/run` installs what CI needs and calls `make check`.
+`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. CI_TIME_LINE
 
 ## Contents
 
