@@ -46,10 +46,11 @@ check: all test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# every figure that each run printed, one line a run, from the runs' own logs
+# every figure that each run printed, one line a run, from the runs' own logs, with the device or
+# node pair that a bench names on the line before a figure
 FIGURES = for log in $$(find $(1) \( -name run.log -o -name command.log -o -name post.log \) | sort -V); do \
 		printf '%s %s:' "$$(basename $$(dirname $$log))" "$$(basename $$log .log)"; \
-		grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' $$log | awk '{printf " %s=%s", $$1, $$3}'; echo; \
+		awk '/^(device|node pair) /{where="[" $$NF "]"; next} /^[A-Za-z_][A-Za-z0-9_]* += /{printf " %s%s=%s", $$1, where, $$3; where=""}' $$log; echo; \
 	done
 
 op-point: all

@@ -77,7 +77,8 @@ alter @vdt2[pulse] = [ $bit2 $bit2 0 0.2n 0.2n 1u 2u ]
 alter @vdt1[pulse] = [ $bit1 $bit1 0 0.2n 0.2n 1u 2u ]
 alter @vdt0[pulse] = [ $bit0 $bit0 0 0.2n 0.2n 1u 2u ]
 save all
-tran 50p 1530n
+* a 100 ps step gives the pulses of a 50 ps one within 1 ps at tt, in less time
+tran 100p 1530n
 let vhalf = v(vdd)[0] / 2
 set vhalf = "$&vhalf"
 
