@@ -46,6 +46,10 @@ check: all test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+channel: all
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
+	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
+
 # every figure that each run printed, one line a run, from the runs' own logs, with the device or
 # node pair that a bench names on the line before a figure
 FIGURES = for log in $$(find $(1) \( -name run.log -o -name command.log -o -name post.log \) | sort -V); do \
