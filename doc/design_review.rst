@@ -61,7 +61,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - Forty 60 s mismatch runs do not fit 30 minutes of CI on two cores.
      - minor
      - A bit every 3 cycles and a 16-cycle wait, both offset measurements in one transient.
-     - The whole CI on eight cores, timed on a clean clone (README). Two cores were not measured, since CI runs on eight.
+     - The whole CI on eight cores, timed on a clean clone at 29 minutes 36 seconds (README). Two cores were not measured, since CI runs on eight.
    * - 11
      - One comparator sample decides each bit. Allpass and comparator noise of about 1.5 mV rms at comparator B makes the last bits random, which silent transient benches cannot show.
      - serious
@@ -86,7 +86,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - The allpass common mode left regulation under mismatch. The CMFB amplifier's 160 kOhm degeneration turned about 1 uA of source mismatch into 80 to 180 mV of error, the PMOS loads of G1, Gq and G21 fell into triode at ss_cold, the DC gain spread from 0.21 to 0.99, and the whole channel gave pulse errors in four of eight mismatch samples at ss_cold and two at ss_hot. No row saw it, because the allpass, channel and model benches ran on nominal devices.
      - serious
      - The CMFB sense pair is undegenerated, in weak inversion, on one tail, and its output mirrors scale its current down by 40/wout, so the loop's transconductance stays low while every mismatch is a threshold difference. The common-mode error is now at most a few tens of mV in every sample.
-     - ``op_allpass`` (rows cm_error and device_margin, 10 samples at the four corners and 5 at each crossing); ``allpass_delay`` with 10 samples at tt, ss_hot and ss_cold (delay_dc_mismatch, delay_ratio_mismatch, flatness_mismatch, gain_dc_mismatch); ``channel`` with 4 samples at ss_hot and ss_cold (channel_mismatch); ``make channel-mismatch`` (20 samples a slow corner) and ``make op-point``, recorded.
+     - ``op_allpass`` (rows cm_error and device_margin, 10 samples at the four corners and 5 at each crossing); ``allpass_delay`` with 10 samples at tt, ss_hot and ss_cold (delay_dc_mismatch, delay_ratio_mismatch, flatness_mismatch, gain_dc_mismatch); ``channel`` with 4 samples at ss_hot and ss_cold (channel_mismatch); ``make op-point``, recorded; ``make channel-mismatch`` (20 samples a slow corner), whose record is not made yet (``signoff/pending``).
    * - 16
      - The lowpass-node common-mode loop had 13 to 21 degrees of phase margin at ss with low R and C, 85 C and 1.62 V.
      - serious

@@ -16,7 +16,7 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-Every figure below is from schematic transistors with estimated wire loads. The comparator pair is not drawn yet, so the rows that the specification judges on extracted transistors (offset after calibration, comparator delay) are met on the schematic only. The figures come from one `make check` on a clean clone of commit f4c6849 (`signoff run` of `signoff/frontend.toml` and `signoff/crossings.toml`), at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given. Mismatch rows use fixed-seed samples: 10 at each corner unless the row says otherwise.
+Every figure below is from schematic transistors with estimated wire loads. The comparator pair is not drawn yet, so the rows that the specification judges on extracted transistors (offset after calibration, comparator delay) are met on the schematic only. The figures come from one `make check` on a clean clone of commit 541e01e (`signoff run` of `signoff/frontend.toml` and `signoff/crossings.toml`), at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given. Mismatch rows use fixed-seed samples: 10 at each corner unless the row says otherwise.
 
 | Row | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The channel bench trims the delay as production test would (the corner's process
 | ss_hot, 4 samples | 3 | 1.933 to 1.997 ns | up to 73 ps | |
 | ss_cold, 4 samples | 3 | 1.804 to 1.875 ns | up to 84 ps | |
 
-Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), the channel on 20 mismatch samples at each slow corner (`make channel-mismatch`), the drift run (`make drift`) and the model burst (`make model-burst`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. The real-number model carries what CI cannot: over 20,000 random bits at tt it gives the mean pulse and spread recorded in `doc/model_burst.txt` (model figures). `doc/channel.png` shows the start of the burst at tt on the schematic (`make channel`).
+Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic (`make channel`).
 
 What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints. The largest open part is the layout of the comparator pair.
 
@@ -95,10 +95,10 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make model-burst` | calibration and a 20,000-bit random burst through the real-number model, into `doc/model_burst.txt` |
 | `make op-point` | every figure of the operating points of the allpass and the comparators, 10 mismatch samples at each corner, into `doc/op_point.txt` |
 | `make crossings` | the benches that no row of `signoff/crossings.toml` judges, once at each crossing, into `doc/crossings.txt` |
-| `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, into `doc/channel_mismatch.txt` |
+| `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, into `doc/channel_mismatch.txt` (not made yet) |
 | `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
 
-`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. CI_TIME_LINE
+`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 541e01e beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 29 minutes 36 seconds (211 core-minutes) and ended with `signoff/frontend.toml` at SIGNOFF PASS and `signoff/crossings.toml` at SIGNOFF OPEN. That leaves little room under the 30 minutes that CI aims at, and the 40 runs of `slicer_cal` take the largest share.
 
 ## Contents
 

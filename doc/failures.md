@@ -61,6 +61,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **One comparator sample per trim bit.** In calibration path b carries the allpass's noise, 1.1 to 1.3 mV rms at comparator b's input against a margin of about 0.95 mV at ss_hot, so single samples mislead the low bits. The logic's bench, given that noise, left 45 of 400 residuals beyond 1.5 mV. The vote count was set to 49, and later to 145 when path B's step doubled (Calibration, section Vote count).
 - **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other first left up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV). With the new common-mode loop and path B's doubled step they leave up to 2.89 mV (5 of 20) and at most 1.04 mV on path a. Path b's codes now move by at most one step between -20 and 85 C, but that step is about 2 mV. Not fixed in the cells. A search at the operating temperature leaves at most 0.92 mV, so a large temperature change needs a new search through `cal_req`.
 - **Vote count set before path B's step doubled.** The count of 49 assumed a step of 1.11 mV on path B at ss_hot. With comparator B's DAC at twice the unit current the step is 2.15 mV at the input there, which leaves 0.42 mV between half a step and 1.5 mV, so one sample is wrong with a probability of 0.35 and the count is now 145.
+- **CI over 30 minutes with the mismatch rows.** The first clean-clone run with the new rows took 30.5 minutes on eight cores (223 core-minutes), 80 of them in the 40 slicer_cal runs. The slicer_cal and channel transients now run at a 100 ps step, which gives the same trip points within 0.05 uV and the same pulses within 1 ps at tt, the mismatch samples of allpass_delay run the AC of their own code only, and `make check` runs the two configurations side by side.
 
 ## Model
 
