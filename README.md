@@ -79,7 +79,7 @@ The channel bench trims the delay as production test would (the corner's process
 | ss_hot, 4 samples | 3 | 1.933 to 1.997 ns | up to 73 ps | |
 | ss_cold, 4 samples | 3 | 1.804 to 1.875 ns | up to 84 ps | |
 
-Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic (`make channel`).
+Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
 
 What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints. The largest open part is the layout of the comparator pair.
 
