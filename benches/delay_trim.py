@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from pulses import BadWaveform, crossings, pulses_of
+from pulses import BadWaveform, crossings, pulses_of, read_wrdata
 
 CODES = 16
 UNIT_INTERVAL_NS = 4.0
@@ -31,30 +31,7 @@ TIE_NS = 1e-4
 
 def read_trim_wave(path):
     """(time, xor output, input difference) from an ngspice wrdata file of v(pulse) and v(inp,inn)."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BadWaveform(f"no trim waveform: {error}") from error
-    times, pulse, difference = [], [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise BadWaveform(f"{path}:{number}: expected 4 columns, found {len(words)}")
-        try:
-            time, level, _, volts = map(float, words)
-        except ValueError:
-            raise BadWaveform(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in (time, level, volts)):
-            raise BadWaveform(f"{path}:{number}: a value is not finite")
-        if times and time < times[-1]:
-            raise BadWaveform(f"{path}:{number}: time runs backwards")
-        times.append(time)
-        pulse.append(level)
-        difference.append(volts)
-    if len(times) < 3:
-        raise BadWaveform(f"{path}: too few samples")
+    times, pulse, difference = read_wrdata(path)
     if times[-1] < SEARCH_NS * 1e-9:
         raise BadWaveform(f"{path}: the waveform ends at {times[-1] * 1e9:.1f} ns, before the last code")
     return times, pulse, difference

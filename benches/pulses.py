@@ -23,7 +23,10 @@ class BadWaveform(Exception):
 def read_wrdata(path):
     """(time, xor output, input difference) columns of an ngspice wrdata file of two vectors."""
     times, pulses, inputs = [], [], []
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BadWaveform(f"no waveform: {error}") from error
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -33,7 +36,9 @@ def read_wrdata(path):
         try:
             time, pulse, _, difference = map(float, words)
         except ValueError:
-            raise BadWaveform(f"{path}:{number}: not a number: {line.strip()}") from None
+            raise BadWaveform(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in (time, pulse, difference)):
+            raise BadWaveform(f"{path}:{number}: a value is not finite")
         if times and time < times[-1]:
             raise BadWaveform(f"{path}:{number}: time runs backwards")
         times.append(time)

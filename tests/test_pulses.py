@@ -113,3 +113,15 @@ def test_prbs7_is_maximal_length():
     assert sum(bits[:127]) == 64
     assert all(bits[i:i + 7] != [0] * 7 for i in range(127))
     assert math.isclose(prbs.RAMP * 0.8, 0.4e-9)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(pulses.BadWaveform):
+        pulses.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_a_value_that_is_not_finite_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0 0\n1e-9 nan 1e-9 0.1\n2e-9 0 2e-9 0.1\n")
+    with pytest.raises(pulses.BadWaveform):
+        pulses.read_wrdata(path)
