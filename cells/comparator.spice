@@ -16,8 +16,10 @@ xm1b1 trimp inn t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xm1b2 trimp inn t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b3 trimp inn t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1b4 trimp inn t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1a vdd trimn vss sky130_fd_pr__res_high_po w=1 l=8.8 $ 3 kohm, 0.33 v drop with the dac
-xr1b vdd trimp vss sky130_fd_pr__res_high_po w=1 l=8.8
+xr1a1 vdd r1a vss sky130_fd_pr__res_high_po w=0.69 l=2.32 $ two halves of 1.6 kohm, 3.2 kohm and 0.33 v drop with the dac
+xr1a2 r1a trimn vss sky130_fd_pr__res_high_po w=0.69 l=2.32 $ halves so that the two loads interdigitate
+xr1b1 vdd r1b vss sky130_fd_pr__res_high_po w=0.69 l=2.32
+xr1b2 r1b trimp vss sky130_fd_pr__res_high_po w=0.69 l=2.32
 
 * gain stage
 * the cross-coupled pair cancels under half of the load conductance (gm_x r_load 0.27 to 0.39), so it never latches
@@ -26,8 +28,10 @@ xm2a1 gn trimp t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xm2a2 gn trimp t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b1 gp trimn t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b2 gp trimn t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2a vdd gn vss sky130_fd_pr__res_high_po w=1 l=17 $ 5.8 kohm, its smaller swing recovers 0.06 ns sooner than 7.5 kohm at ss_hot
-xr2b vdd gp vss sky130_fd_pr__res_high_po w=1 l=17
+xr2a1 vdd r2a vss sky130_fd_pr__res_high_po w=0.69 l=5.15 $ two halves, 5.9 kohm, its smaller swing recovers 0.06 ns sooner than 7.5 kohm at ss_hot
+xr2a2 r2a gn vss sky130_fd_pr__res_high_po w=0.69 l=5.15
+xr2b1 vdd r2b vss sky130_fd_pr__res_high_po w=0.69 l=5.15
+xr2b2 r2b gp vss sky130_fd_pr__res_high_po w=0.69 l=5.15
 xmtx tx ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 ua sets gm_x
 xmxa gp gn tx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so gm_x varies little with mismatch
 xmxb gn gp tx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,7 +10,9 @@ xpa va pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xpx nu pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy, less xmdc and xmk, into the bank
 xmd va va vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for a steep vgs slope
 xmdc nu va vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xmd
-xrt va vss vss sky130_fd_pr__res_high_po w=0.35 l=42.3 $ about 43 kohm, 15 ua at tt
+xrt1 va rt1 vss sky130_fd_pr__res_high_po w=0.35 l=13.45 $ three segments, 43 kohm in all, 15 ua at tt
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=13.45
+xrt3 rt2 vss vss sky130_fd_pr__res_high_po w=0.35 l=13.45
 xmk nu ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 6 ua replica share, sets the temperature slope
 * 16 units as the bank's diode, 0.56 ua each at tt
 * scale narrows them, which multiplies every source's current and the step by scale
