@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim test check channel op-point crossings channel-mismatch sar-bench sar-reset model-burst drift clean
+.PHONY: all cosim layout extracted layout-picture test check channel op-point crossings channel-mismatch sar-bench sar-reset model-burst drift clean
 
-all: cosim
+all: cosim layout extracted
 
 cosim: $(COSIM)
 
@@ -17,6 +17,33 @@ $(COSIM): $(RTL)
 	ln -s ../../rtl/cal_sar_cosim.sv build/cosim/cal_sar_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv cal_sar_cosim.v ../../rtl/cal_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# the comparator pair, drawn by magic from the kit's device generators
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/slicer_pair.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/slicer_pair.tcl < /dev/null > magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	! grep -A3 "LAYOUT ERROR" build/layout/magic.log
+	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's netlist of the pair with each set of parallel fingers merged into one device, which
+# simulates twice as fast and gives the same figures
+EXTRACTED := build/extracted/slicer_pair.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) $(wildcard cells/*.spice) layout/merge_parallel.py
+	rm -rf build/extracted && mkdir -p build/extracted
+	$(SIGNOFF) extract layout/extract.toml slicer_pair --to build/extracted/magic
+	$(PYTHON) layout/merge_parallel.py build/extracted/magic/slicer_pair.spice $@
+
+layout-picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $< doc/slicer_pair.png
 
 build/verif/%.vvp: verif/%.sv rtl/cal_sar.sv
 	mkdir -p build/verif
@@ -57,10 +84,13 @@ FIGURES = for log in $$(find $(1) \( -name run.log -o -name command.log -o -name
 		awk '/^(device|node pair) /{where="[" $$NF "]"; next} /^[A-Za-z_][A-Za-z0-9_]* += /{printf " %s%s=%s", $$1, where, $$3; where=""}' $$log; echo; \
 	done
 
+# op_slicer probes the comparators' devices by name, which extraction renumbers, so it runs in the
+# crossings' configuration, where the pair is a schematic, at the crossings' corners
 op-point: all
 	rm -rf build/op-point
-	$(SIGNOFF) sim $(CONFIG) op_allpass op_slicer --corner tt,ss_hot,ff_cold,ss_cold --samples 10 --out build/op-point > /dev/null
-	{ echo "# written by make op-point from build/op-point: op_allpass and op_slicer, 10 mismatch samples at each corner, schematic"; \
+	$(SIGNOFF) sim $(CONFIG) op_allpass --corner tt,ss_hot,ff_cold,ss_cold --samples 10 --out build/op-point > /dev/null
+	$(SIGNOFF) sim signoff/crossings.toml op_slicer --corner $(CROSSINGS) --samples 10 --out build/op-point > /dev/null
+	{ echo "# written by make op-point from build/op-point: op_allpass at the four corners and op_slicer at the crossings, 10 mismatch samples at each, schematic"; \
 	for bench in op_allpass op_slicer; do echo "## $$bench"; $(call FIGURES,build/op-point/spec/$$bench); done; } > doc/op_point.txt
 
 # the benches that no row of signoff/crossings.toml judges, once at each crossing

@@ -73,9 +73,9 @@ let margin_t3_a_mv = (@m.xdut.xca.xmt3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x
 print margin_t1_a_mv margin_t2_a_mv margin_tx_a_mv margin_t3_a_mv
 let margin_m3d_a_mv = (abs(@m.xdut.xca.xm3d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xca.xm3d.msky130_fd_pr__pfet_01v8[vdsat]))*1000
 print margin_m3d_a_mv
-let gmx_rload = @m.xdut.xca.xmxa.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xca.xr2b.rbody[resistance] + @r.xdut.xca.xr2b.rhead[resistance])
+let gmx_rload = @m.xdut.xca.xmxa.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xca.xr2b1.rbody[resistance] + @r.xdut.xca.xr2b1.rhead[resistance] + @r.xdut.xca.xr2b2.rbody[resistance] + @r.xdut.xca.xr2b2.rhead[resistance])
 print gmx_rload
-let gmx_rload = @m.xdut.xca.xmxb.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xca.xr2a.rbody[resistance] + @r.xdut.xca.xr2a.rhead[resistance])
+let gmx_rload = @m.xdut.xca.xmxb.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xca.xr2a1.rbody[resistance] + @r.xdut.xca.xr2a1.rhead[resistance] + @r.xdut.xca.xr2a2.rbody[resistance] + @r.xdut.xca.xr2a2.rhead[resistance])
 print gmx_rload
 
 * comparator b
@@ -90,9 +90,9 @@ let margin_t3_b_mv = (@m.xdut.xcb.xmt3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x
 print margin_t1_b_mv margin_t2_b_mv margin_tx_b_mv margin_t3_b_mv
 let margin_m3d_b_mv = (abs(@m.xdut.xcb.xm3d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcb.xm3d.msky130_fd_pr__pfet_01v8[vdsat]))*1000
 print margin_m3d_b_mv
-let gmx_rload = @m.xdut.xcb.xmxa.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xcb.xr2b.rbody[resistance] + @r.xdut.xcb.xr2b.rhead[resistance])
+let gmx_rload = @m.xdut.xcb.xmxa.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xcb.xr2b1.rbody[resistance] + @r.xdut.xcb.xr2b1.rhead[resistance] + @r.xdut.xcb.xr2b2.rbody[resistance] + @r.xdut.xcb.xr2b2.rhead[resistance])
 print gmx_rload
-let gmx_rload = @m.xdut.xcb.xmxb.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xcb.xr2a.rbody[resistance] + @r.xdut.xcb.xr2a.rhead[resistance])
+let gmx_rload = @m.xdut.xcb.xmxb.msky130_fd_pr__nfet_01v8[gm] * (@r.xdut.xcb.xr2a1.rbody[resistance] + @r.xdut.xcb.xr2a1.rhead[resistance] + @r.xdut.xcb.xr2a2.rbody[resistance] + @r.xdut.xcb.xr2a2.rhead[resistance])
 print gmx_rload
 .endc
 

@@ -62,11 +62,6 @@ save all
 noise v(xdut.xca.gp, xdut.xca.gn) vpa dec 20 1k 1g 1
 let noise_in_mv = inoise_total*1e3
 print noise_in_mv
-let poly_noise_share = (onoise_total_r.xdut.xca.xr1a.rbody^2 + onoise_total_r.xdut.xca.xr1b.rbody^2 + onoise_total_r.xdut.xca.xr2a.rbody^2 + onoise_total_r.xdut.xca.xr2b.rbody^2)/onoise_total^2
-print poly_noise_share
-if poly_noise_share < 1e-3
-  echo "Error: the poly load resistors make no noise"
-end
 
 noise v(xdut.xcb.gp, xdut.xcb.gn) vpb dec 20 1k 1g 1
 let noise_in_mv = inoise_total*1e3

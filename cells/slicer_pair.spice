@@ -42,16 +42,5 @@ xhpbn cbn vdd vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xcb vdd vss cbp cbn dlate tbp tbn ib_cb comparator
 xdb vdd vss trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cal tbp tbn ib_cb trim_dac scale=2
 
-* wire loads
-cw_cap cap vss 3f
-cw_can can vss 3f
-cw_cbp cbp vss 3f
-cw_cbn cbn vss 3f
-cw_tap tap vss 10f
-cw_tan tan vss 10f
-cw_tbp tbp vss 10f
-cw_tbn tbn vss 10f
-cw_binp b_inp vss 5f
-cw_binn b_inn vss 5f
 
 .ends slicer_pair

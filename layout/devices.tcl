@@ -90,9 +90,9 @@ proc device {name generator x y args} {
 
 proc cx {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2}}
 
-# a metal2 track, wide enough to land a via
+# a metal2 track, wide enough to land a via, and long enough past its last one
 proc track {x1 x2 y} {
-    paint_box metal2 [expr {$x1 - 100}] [expr {$y - 30}] [expr {$x2 + 100}] [expr {$y + 30}]
+    paint_box metal2 [expr {$x1 - 50}] [expr {$y - 30}] [expr {$x2 + 50}] [expr {$y + 30}]
 }
 
 # a metal1 stub from a terminal straight up or down to a track at y, with its via
@@ -119,6 +119,11 @@ proc spine {x y1 y2 {vias {}}} {
 # a bar joining a device's gate pads
 proc gate_bar {dev} {
     set gates [dict get $dev gate]
+    foreach g $gates {
+        if {[lindex $g 1] != [lindex $gates 0 1]} {
+            error "[dict get $dev name]: the generator staggers its gate contacts; draw single fingers"
+        }
+    }
     lassign [lindex $gates 0] x1 y1
     lassign [lindex $gates end] - - x2 y2
     paint_box metal1 $x1 $y1 $x2 $y2
@@ -129,4 +134,70 @@ proc label_at {name layer x y} {
     box values [expr {$x-20}] [expr {$y-20}] [expr {$x+20}] [expr {$y+20}]
     label $name c $layer
     port make
+}
+
+# one row of abutted devices from x y, left to right; each entry is
+# {instance generator {parameters} {stripe nets, left to right} gate net}
+# devices of one kind abut and share their ring; unlike ones stand 0.5 um apart, because guard
+# rings of unequal height may not partly overlap between cells
+proc row {entries x y} {
+    set devices {}
+    set last ""
+    foreach entry $entries {
+        lassign $entry name generator parameters nets gate
+        if {$last ne "" && $last ne [list $generator $parameters]} {incr x 100}
+        set last [list $generator $parameters]
+        set dev [device $name $generator $x $y {*}$parameters botc 0 viagl 100 viagr 100]
+        dict set dev nets $nets
+        dict set dev gatenet $gate
+        lappend devices $dev
+        set x [lindex [dict get $dev box] 2]
+    }
+    return $devices
+}
+
+# stubs from each stripe to its net's track below the row, from each gate to its track above,
+# and from the outer guard ring to the ring net's track; every landing is kept for the tracks
+proc wire_row {devices below above ringnet} {
+    global landings
+    foreach dev $devices {
+        foreach stripe [dict get $dev sd] net [dict get $dev nets] {
+            set y [dict get $below $net]
+            stub $stripe $y
+            dict lappend landings [list $net $y] [cx $stripe]
+        }
+        set net [dict get $dev gatenet]
+        set y [dict get $above $net]
+        set bar [gate_bar $dev]
+        stub $bar $y
+        dict lappend landings [list $net $y] [cx $bar]
+    }
+    set y [dict get $below $ringnet]
+    foreach strip [list [lindex [dict get [lindex $devices 0] ring] 0] [lindex [dict get [lindex $devices end] ring] end]] {
+        stub $strip $y
+        dict lappend landings [list $ringnet $y] [cx $strip]
+    }
+}
+
+# each net's spine from the cell's bottom edge to the highest track of all, so that mirrored
+# spines cross the same tracks, and every track drawn across its landings and its spine
+proc spines_and_tracks {spine_x bottom} {
+    global landings
+    set ports {}
+    set top $bottom
+    dict for {key xs} $landings {set top [expr {max($top, [lindex $key 1])}]}
+    dict for {net x} $spine_x {
+        set heights {}
+        dict for {key xs} $landings {
+            lassign $key n y
+            if {$n ne $net} continue
+            lappend heights $y
+            set xs [concat $xs $x]
+            track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+        }
+        spine $x $bottom $top $heights
+        label_at $net metal3 $x [expr {$bottom + 40}]
+        dict set ports $net [list [list metal3 [expr {$x-40}] $bottom [expr {$x+40}] [expr {$bottom+80}]]]
+    }
+    return $ports
 }

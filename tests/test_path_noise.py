@@ -71,12 +71,12 @@ def test_silent_resistors_fail(tmp_path):
 
 
 def test_quiet_poly_loads_fail(tmp_path):
-    # the poly loads of comparator a stay in place but carry next to no noise; plain resistors load it
+    # the allpass's poly resistor stays in place but carries next to no noise; a plain resistor takes its place
     case = CASE.read_text()
-    for name, node in (("xr1a", "gp"), ("xr1b", "gn")):
-        case = case.replace(f"{name} {node} 0 res r={{rload}}", f"{name} {node} 0 res r=1t\nr{name} {node} 0 {{rload}}")
+    assert "xr1 out 0 res r={rsource}" in case
+    case = case.replace("xr1 out 0 res r={rsource}", "xr1 out 0 res r=1t\nrxr1 out 0 {rsource}")
     _, log = run(tmp_path, case)
-    assert log.count("Error: the poly load resistors make no noise") >= 1
+    assert "Error: the poly resistors make no noise" in log
 
 
 def test_a_missing_input_source_fails(tmp_path):

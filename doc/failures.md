@@ -50,6 +50,17 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Stale figures after a failed measure.** slicer_delay and slicer_trim printed every edge under one name, so a measure that found no event left the previous edge's value in place and it was printed again as a pass. Each figure is now cleared with `unlet` before it is made, and the known-answer test of slicer_delay checks that a dead path prints no figure.
 - **Kit path written into three benches.** slicer_trim, slicer_delay, slicer_noise and op_slicer loaded the models from a fixed path, which exists on one machine only. The line is gone, since signoff supplies the models.
 
+## Drawn comparator pair
+
+- **Load resistors off the kit's drawn widths.** The schematic's loads were res_high_po of W1, which the kit draws only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. They are now W0.69 in series halves (l 2.32 in the preamplifier, l 5.15 in the gain stage at first), which keep the same resistance and let each pair of loads interdigitate, and the DAC's reference resistor is three W0.35 segments in series.
+- **Trim DACs overlapping.** Each DAC (60.3 um wide) is centred under its comparator, and the two halves of the upper row stood 56.5 um apart, so the DACs overlapped by 3.8 um and Magic and KLayout found 30 kinds of error there. The halves now stand one pitch apart, the wider of the upper row and the DAC plus 4 um.
+- **Via3 at the end of the calibration riser.** The metal3 riser ended flush with its via3, 0.06 um short of the enclosure on two adjacent sides. It now runs 0.2 um past both vias.
+- **Comparator delay on the first drawing: attempt 1.** The first extraction carried 1.70 pF of wiring capacitance. At tt the delay was 1.525 ns (`signoff sim signoff/slicer_pair.toml slicer_delay --corner tt`), and 1.912 ns at ss_hot, from the same extracted netlist run through that bench's deck with the ss models, 1.62 V and 85 C, outside signoff. With every wiring capacitor removed the same netlist gave 1.081 ns at ss_hot. A stage-by-stage probe of the falling decision at ss_hot put the excess in the preamplifier's recovery (+0.23 ns, 24 fF on each of tap and tan against 10 fF estimated), the gain stage (+0.15 ns, 12 fF on gp and gn against 3 fF), the slew of `d1` (+0.21 ns, 9 fF against 2 fF) and `d2` (+0.12 ns, 7 fF, routed through both channels of the comparator). Twice the current in the third stage, tried on the extracted netlist, gained only 0.04 ns.
+- **Attempt 2: shunt feedback on the first inverter.** An 18 kOhm res_high_po (three W0.35 segments) from `d2` back to `d1` holds `d1` near the inverter's threshold, so the mirror's current swings `d2` and the wiring at `d1` no longer sets a slew, and the inverters were redrawn so that `d2` stays on one track. The delay fell to 1.207 ns at tt and 1.551 ns at ss_hot (same two runs as above). 13, 18, 24 and 30 kOhm gave 1.561, 1.551, 1.603 and 1.654 ns at ss_hot. The first inverter now draws a standing current, about 55 uA a comparator at tt (0.11 mA more for the pair in an operating point of the extracted netlist than with the resistors taken out).
+- **Attempt 3: the gain stage at twice the current on half the load.** With 240 uA on 2.9 kOhm loads (120 uA on 5.9 kOhm before) the stage keeps its 0.7 V swing and charges its wiring twice as fast, and gm_x R_load falls to about a quarter. The delay is 1.068 ns at tt and 1.387 ns at ss_hot (same two runs). 1.5 times the current on two thirds of the load gave 1.436 ns.
+- **Tail tracks shorted.** When the gain tail grew to 20 fingers the tx and t3 tracks, which shared a level of the comparator's upper channel, overlapped and joined, and LVS found the t3 node with only the tail's drains. t3 has its own level, and the comparator's script now stops when two tracks of one level meet.
+- **Probes that extraction renumbers.** op_slicer reads device operating points by name (`@m`), and slicer_noise and path_noise summed the noise of named load resistors, which extraction renumbers. op_slicer runs in the crossings' configuration, where the pair is a schematic, and the noise benches check the poly noise of the allpass's resistor only.
+
 ## Calibration logic and benches
 
 - **d_cosim bit order.** The first channel run never left reset, because d_cosim lists a vector port's bits from the most significant down, so the clock went to `cmp_b`. The wrapper now takes `din[4]` as the clock and maps every bit in that order.
