@@ -1,5 +1,4 @@
 noise of both decision paths in calibration, referred to each comparator's input
-.include ../cells/frontend.spice
 
 vsup vdd 0 {vdd}
 
@@ -16,27 +15,39 @@ xbhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xblow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbcal high_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
-xfe vdd 0 inp inn low high low low cal
+* the front end's blocks at the top, as in the frontend subcircuit, so that the pair's inner nets
+* are one level down, where the extracted netlist's names are found
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+xap vdd 0 inp inn dly_p dly_n vcm cal low high low low ib_ap allpass
+xsl vdd 0 inp inn dly_p dly_n vcm cal
 + high low low low low low
-+ high low low low low low dnow dlate frontend
++ high low low low low low dnow dlate ib_ca ib_cb slicer_pair
+cw_inp inp 0 30f
+cw_inn inn 0 30f
+cw_dly_p dly_p 0 20f
+cw_dly_n dly_n 0 20f
+cw_vcm vcm 0 40f
+cw_ib_ap ib_ap 0 20f
+cw_ib_ca ib_ca 0 20f
+cw_ib_cb ib_cb 0 20f
 cw_dnow dnow 0 20f
 cw_dlate dlate 0 20f
 xxor dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
 
 * differential test currents into each comparator's input pins, for the gain to its decision node
 * (ideal current sources, so they load nothing; they carry no noise and no dc)
-iap 0 xfe.xsl.cap dc 0 ac 1u
-ian 0 xfe.xsl.can dc 0 ac 1u 180
-ibp 0 xfe.dly_p dc 0 ac 1u
-ibn 0 xfe.dly_n dc 0 ac 1u 180
+iap 0 xsl.cap dc 0 ac 1u
+ian 0 xsl.can dc 0 ac 1u 180
+ibp 0 dly_p dc 0 ac 1u
+ibn 0 dly_n dc 0 ac 1u 180
 
 .control
 save all
 
 * gain from each comparator's input to its decision node, the gain stage's output pair
 ac dec 20 1k 10g
-let gain_a = mag(v(xfe.xsl.xca.gp) - v(xfe.xsl.xca.gn)) / mag(v(xfe.xsl.cap) - v(xfe.xsl.can))
-let gain_b = mag(v(xfe.xsl.xcb.gp) - v(xfe.xsl.xcb.gn)) / mag(v(xfe.dly_p) - v(xfe.dly_n))
+let gain_a = mag(v(xsl.xca.gp) - v(xsl.xca.gn)) / mag(v(xsl.cap) - v(xsl.can))
+let gain_b = mag(v(xsl.xcb.gp) - v(xsl.xcb.gn)) / mag(v(dly_p) - v(dly_n))
 let gain_a_dc = gain_a[0]
 let gain_b_dc = gain_b[0]
 print gain_a_dc gain_b_dc
@@ -56,19 +67,19 @@ set gain_b_dc = "$&gain_b_dc"
 * an estimate from .noise, since ngspice's devices are silent in a transient
 * the poly check takes the degeneration resistor of g12, the allpass's largest source; the drawn
 * comparators' resistors are renumbered by extraction, so no check can name them
-noise v(xfe.xsl.xcb.gp, xfe.xsl.xcb.gn) vsp dec 20 1k 10g 1
+noise v(xsl.xcb.gp, xsl.xcb.gn) vsp dec 20 1k 10g 1
 let path_b_noise_mv = onoise_total / $gain_b_dc * 1e3
 print path_b_noise_mv
 if path_b_noise_mv le 0
   echo "Error: path b shows no noise"
 end
-let poly_share_b = onoise_total_r.xfe.xap.xg12.xr1.rbody^2 / onoise_total^2
+let poly_share_b = onoise_total_r.xap.xg12.xr1.rbody^2 / onoise_total^2
 print poly_share_b
 if poly_share_b lt 1e-3
   echo "Error: the poly resistors make no noise"
 end
 
-noise v(xfe.xsl.xca.gp, xfe.xsl.xca.gn) vsp dec 20 1k 10g 1
+noise v(xsl.xca.gp, xsl.xca.gn) vsp dec 20 1k 10g 1
 let path_a_noise_mv = onoise_total / $gain_a_dc * 1e3
 print path_a_noise_mv
 if path_a_noise_mv le 0

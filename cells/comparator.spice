@@ -46,12 +46,12 @@ xm3d d1 dm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 
 * output inverters
 * the first one has shunt feedback, so the mirror's current swings d2 while d1 stays near
 * the inverter's threshold, and the wiring at d1 no longer sets a slew
-xm4n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the mirror output drives it
-xm4p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong enough to swing d2 against the feedback at ss_cold
+xm4p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrf1 d1 rf1 vss sky130_fd_pr__res_high_po w=0.35 l=5.15 $ 18 kohm in three segments as tall as the gain loads
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=5.15
 xrf3 rf2 d2 vss sky130_fd_pr__res_high_po w=0.35 l=5.15
-xm5n out d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives an xor2_1 input and 20 ff
-xm5p out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5n out d2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives an xor2_1 input and 20 ff
+xm5p out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends comparator

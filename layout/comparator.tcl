@@ -159,7 +159,7 @@ proc draw_comparator {cell} {
     }
     lappend fingers xmxa 2 1 0 {gp gn tx} 1 xmxb 2 1 0 {gn gp tx} 0
     lappend fingers xm3a 4 0.15 0 {dm gp t3} 1 xm3b 4 0.15 0 {d1 gn t3} 0
-    lappend fingers xm4n 1 0.15 0 {d2 d1 vss} 1 xm5n 2 0.15 1 {out d2 vss} 1
+    lappend fingers xm4n 3 0.15 0 {d2 d1 vss} 1 xm5n 3 0.15 1 {out d2 vss} 1
     foreach {name width length flipped nets drain_left} $fingers {
         set orientation [expr {$flipped ? $gate_down : $gate_up}]
         set device [device $name $nfet $x 0 w $width l $length nf 1 {*}$orientation {*}[ring_space $width 4]]
@@ -196,7 +196,7 @@ proc draw_comparator {cell} {
         lappend mirror $device
         set x [lindex [dict get $device box] 2]
     }
-    foreach {name width flipped nets} {xm4p 2 1 {d2 d1 vdd} xm5p 4 0 {out d2 vdd}} {
+    foreach {name width flipped nets} {xm4p 6 1 {d2 d1 vdd} xm5p 6 0 {out d2 vdd}} {
         set orientation [expr {$flipped ? $gate_down : $gate_up}]
         set device [device $name $pfet $x 0 w $width l 0.15 nf 1 {*}$orientation rlcov 99 {*}[ring_space $width 6]]
         dict set device nets $nets

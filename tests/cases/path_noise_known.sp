@@ -33,11 +33,7 @@ xca cap can comparator
 xcb b_inp b_inn comparator
 .ends
 
-.subckt frontend in
+vsp src_p 0 dc 0 ac 1
 xap dly_p dly_n allpass
 xsl dly_p dly_n slicer_pair
-rin in 0 1k noisy=0
-.ends
-
-vsp src_p 0 dc 0 ac 1
-xfe src_p frontend
+rin src_p 0 1k noisy=0

@@ -12,7 +12,7 @@ A delay-matched edge-detect front end for a SKY130 burst-mode optical receiver a
   clk, rst_n, cal_req --> cal_sar (SystemVerilog, sky130_fd_sc_hd) --> cal, trim_a, trim_b, cal_done
 ```
 
-Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (`cells/`). The calibration logic is synthesisable SystemVerilog (`rtl/`) that runs inside ngspice through d_cosim and Verilator. The comparator pair is not drawn yet, so every figure below is from schematic transistors.
+Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (`cells/`). The calibration logic is synthesisable SystemVerilog (`rtl/`) that runs inside ngspice through d_cosim and Verilator. The comparator pair, with its trim DACs and calibration gates, is drawn in Magic from the kit's device generators (`layout/`), and every bench of the front end simulates it as extracted.
 
 ## Results
 
@@ -81,7 +81,24 @@ The channel bench trims the delay as production test would (the corner's process
 
 Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
 
-What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints. The largest open part is the layout of the comparator pair.
+What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints.
+
+## Layout of the comparator pair
+
+`layout/slicer_pair.tcl` draws `slicer_pair` in Magic from the kit's device generators, and `make layout` runs it in batch into `build/layout/`. The upper row holds the calibration buffer, then each half's input gates and comparator, and each trim DAC hangs below its comparator. The two halves are the same cells placed one pitch apart in the same orientation, so their delays match. Each cell is drawn in rows of abutted devices with their guard rings, wired by straight metal1 stubs to metal2 tracks in the channels between rows and by metal3 spines to the cell's bottom edge. At the top, each port runs on metal3 to a metal4 track that carries its label.
+
+| Devices | Arrangement |
+|---|---|
+| Input pair, four W4/L0.5 fingers a side | one row, dummy a b b a a b b a dummy |
+| Gain pair, two W2/L0.15 fingers a side | a b b a |
+| Preamplifier and gain-stage loads, two W0.69 halves a side | interdigitated, dummy a b b a dummy |
+| Mirror, two W6/L0.25 fingers a device | c d d c |
+| DAC unit sources, W1/L4 | one 11 by 11 array inside a ring of dummies, each binary group spread about its centre |
+| DAC steering switches | the trimn half mirrors the trimp half |
+
+The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gives slicer_delay's delays to the five digits printed (1.0676 ns) in 20 s against 36 s for the finger-by-finger netlist. `doc/slicer_pair.png` is drawn from the GDS by `make layout-picture`.
+
+@@LAYOUT_FIGURES@@
 
 ## Building and checking
 
@@ -89,11 +106,14 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 
 | Command | What it does |
 |---|---|
-| `make` | builds the calibration logic's d_cosim library from source |
+| `make` | builds the calibration logic's d_cosim library, the pair's layout and its merged extraction from source |
+| `make layout` | draws the comparator pair into `build/layout/slicer_pair.gds` |
+| `make extracted` | extracts the pair and merges its parallel fingers into `build/extracted/slicer_pair.spice` |
+| `make layout-picture` | draws `doc/slicer_pair.png` from the GDS |
 | `make check` | the whole CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` |
 | `make model-burst` | calibration and a 20,000-bit random burst through the real-number model, into `doc/model_burst.txt` |
-| `make op-point` | every figure of the operating points of the allpass and the comparators, 10 mismatch samples at each corner, into `doc/op_point.txt` |
+| `make op-point` | every figure of the operating points of the allpass (at the four corners) and the comparators (at the crossings, where the pair is a schematic), 10 mismatch samples at each, into `doc/op_point.txt` |
 | `make crossings` | the benches that no row of `signoff/crossings.toml` judges, once at each crossing, into `doc/crossings.txt` |
 | `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, into `doc/channel_mismatch.txt` (not made yet) |
 | `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
@@ -110,6 +130,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `verif/` | the logic's self-checking bench and reset test, in Icarus |
 | `model/` | the real-number model of the channel |
 | `flow/` | the logic through the stock OpenROAD flow, and its slack at slow and fast Liberty |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of the comparator pair, its extraction and its picture |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design failures, recorded runs |
 | `tests/` | tests of the measurement code, test inputs (`cases/`) and planted faults (`faults/`) |
