@@ -16,7 +16,7 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-Every figure below is from schematic transistors with estimated wire loads. The comparator pair is not drawn yet, so the rows that the specification judges on extracted transistors (offset after calibration, comparator delay) are met on the schematic only. The figures come from one `make check` on a clean clone of commit 541e01e (`signoff run` of `signoff/frontend.toml` and `signoff/crossings.toml`), at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given. Mismatch rows use fixed-seed samples: 10 at each corner unless the row says otherwise.
+The table below still holds the figures of one `make check` on a clean clone of commit 541e01e, before the pair was drawn, on schematic transistors with estimated wire loads, at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. Since then every row of `signoff/frontend.toml` simulates the comparator pair as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), and the comparator changed for its layout. The clean-clone run of commit 7723f65 gives, on the extracted pair, a comparator delay of at most 1.406 ns (ss_cold; 0.729 ns at ff_cold), and every row of the front end holds except one: the untrimmed offset of path A over its trim range has a sigma of 0.247 over 30 samples at tt against at most 1/4.5, so `signoff/frontend.toml` ends SIGNOFF FAIL (Design failures, section Drawn comparator pair). The other figures of that run have not been copied into the table.
 
 | Row | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The channel bench trims the delay as production test would (the corner's process
 | ss_hot, 4 samples | 3 | 1.933 to 1.997 ns | up to 73 ps | |
 | ss_cold, 4 samples | 3 | 1.804 to 1.875 ns | up to 84 ps | |
 
-Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
+`doc/op_point.txt` and `doc/crossings.txt` were recorded on the schematic before the comparator changed for its layout (shunt feedback, gain stage, inverters) and have not been made again for this design. Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
 
 What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints.
 
@@ -98,11 +98,11 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gives slicer_delay's delays to the five digits printed (1.0676 ns) in 20 s against 36 s for the finger-by-finger netlist. `doc/slicer_pair.png` is drawn from the GDS by `make layout-picture`.
 
-@@LAYOUT_FIGURES@@
+`signoff run signoff/slicer_pair.toml --only drc,lvs,pex` on commit 7723f65 gives an area of 17,842 um² (slicer_pair.area_um2, 127 by 134 um) and 1,755 fF of wiring capacitance (slicer_pair.wiring_fF), most of it on the supplies and the DACs' bias nodes. KLayout's deck and Magic's full rules find no violation, and LVS matches 338 devices and 24 ports. Summed from the extracted netlist, each comparator's inputs carry 24.5 and 25.6 fF, the preamplifier outputs (tap, tan) 24.5 and 23.9 fF, the gain-stage outputs (gp, gn) 13.0 and 11.5 fF, and `d2` 8.1 fF, against 3, 10, 3 and 0 fF estimated on the schematic. Design failures, section Drawn comparator pair, records what the drawn pair changed in the circuit: shunt feedback on the first inverter, the gain stage at twice the current on half the load, and stronger inverters.
 
 ## Building and checking
 
-The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. Today `signoff/frontend.toml` ends `SIGNOFF PASS` because every row that it holds is met on the schematic, and `signoff/crossings.toml` ends `SIGNOFF OPEN` because one row, the allpass gain at DC at two hot crossings, is pending. The parts that neither can judge yet, above all the drawn and extracted comparator pair, are listed in `signoff/pending`, so the front end is not complete.
+The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. On commit 7723f65 `signoff/frontend.toml` ends SIGNOFF FAIL on one row, path A's untrimmed offset over its trim range, `signoff/crossings.toml` ends SIGNOFF OPEN on the allpass gain at DC at two hot crossings, and `signoff/slicer_pair.toml` ends SIGNOFF OPEN on its comparator delay row, which signoff cannot hold to extracted netlists while the bias generator in its bench stays a schematic (a `tool:` row of `signoff/pending`). The front end is not complete.
 
 | Command | What it does |
 |---|---|
@@ -118,7 +118,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, into `doc/channel_mismatch.txt` (not made yet) |
 | `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
 
-`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 541e01e beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 29 minutes 36 seconds (211 core-minutes) and ended with `signoff/frontend.toml` at SIGNOFF PASS and `signoff/crossings.toml` at SIGNOFF OPEN. That leaves little room under the 30 minutes that CI aims at, and the 40 runs of `slicer_cal` take the largest share.
+`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 7723f65 beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 19 minutes 19 seconds and ended with `signoff/frontend.toml` at SIGNOFF FAIL (offset_yield_a), and `signoff/crossings.toml` and `signoff/slicer_pair.toml` at SIGNOFF OPEN. The merged extraction simulates faster than the schematic did, which took the run down from 29 minutes 36 seconds on commit 541e01e.
 
 ## Contents
 
