@@ -32,7 +32,7 @@ $(LAYOUT): $(wildcard layout/*.tcl)
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # Magic's netlist of the pair with each set of parallel fingers merged into one device, which
-# simulates twice as fast and gives the same figures
+# simulates twice as fast and gives the same figures; mult keeps the mismatch of the fingers drawn
 EXTRACTED := build/extracted/slicer_pair.spice
 
 extracted: $(EXTRACTED)
@@ -88,10 +88,10 @@ FIGURES = for log in $$(find $(1) \( -name run.log -o -name command.log -o -name
 # crossings' configuration, where the pair is a schematic, at the crossings' corners
 op-point: all
 	rm -rf build/op-point
-	$(SIGNOFF) sim $(CONFIG) op_allpass --corner tt,ss_hot,ff_cold,ss_cold --samples 10 --out build/op-point > /dev/null
-	$(SIGNOFF) sim signoff/crossings.toml op_slicer --corner $(CROSSINGS) --samples 10 --out build/op-point > /dev/null
-	{ echo "# written by make op-point from build/op-point: op_allpass at the four corners and op_slicer at the crossings, 10 mismatch samples at each, schematic"; \
-	for bench in op_allpass op_slicer; do echo "## $$bench"; $(call FIGURES,build/op-point/spec/$$bench); done; } > doc/op_point.txt
+	$(SIGNOFF) sim $(CONFIG) op_allpass --corner tt,ss_hot,ff_cold,ss_cold --samples 10 --out build/op-point/op_allpass > /dev/null
+	$(SIGNOFF) sim signoff/crossings.toml op_slicer --corner $(CROSSINGS) --samples 10 --out build/op-point/op_slicer > /dev/null
+	{ echo "# written by make op-point from build/op-point: op_allpass at the four corners (allpass schematic, slicer pair extracted) and op_slicer at the crossings (schematic), 10 mismatch samples at each"; \
+	for bench in op_allpass op_slicer; do echo "## $$bench"; $(call FIGURES,build/op-point/$$bench/spec/$$bench); done; } > doc/op_point.txt
 
 # the benches that no row of signoff/crossings.toml judges, once at each crossing
 CROSSINGS := ss_cold,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
@@ -106,7 +106,7 @@ crossings: all
 channel-mismatch: all
 	rm -rf build/channel-mismatch
 	$(SIGNOFF) sim $(CONFIG) channel --corner ss_hot,ss_cold --samples 20 --out build/channel-mismatch > /dev/null
-	{ echo "# written by make channel-mismatch from build/channel-mismatch: channel, 20 mismatch samples at ss_hot and ss_cold, schematic"; \
+	{ echo "# written by make channel-mismatch from build/channel-mismatch: channel, 20 mismatch samples at ss_hot and ss_cold, slicer pair extracted and the other blocks schematic"; \
 	$(call FIGURES,build/channel-mismatch/spec/channel); } > doc/channel_mismatch.txt
 
 # calibration and a 20000-bit random burst through the channel model, with the allpass parameters

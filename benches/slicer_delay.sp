@@ -1,4 +1,4 @@
-slicer pair comparator delay at 10 mV overdrive
+* slicer pair comparator delay at 10 mV overdrive
 
 .param vdd=1.8
 .param cm=1.2 ramp=1 step=0 trip_a=0 trip_b=0

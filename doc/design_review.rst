@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed by reading and hand calculation before any circuit existed. A second reading of the plan and the specification added cases 11 to 14, and a review of the first landing, which read the netlists and run logs and ran the short benches at crossings of the specification's ranges, added cases 15 to 22. Each row gives the failing case, its severity, the fix taken and the run that covers it. A run named here is a bench of ``signoff/frontend.toml`` unless it says otherwise.
+The architecture was reviewed by reading and hand calculation before any circuit existed. A second reading of the plan and the specification added cases 11 to 14, and a review of the first landing, which read the netlists and run logs and ran the short benches at crossings of the specification's ranges, added cases 15 to 22. Runs of the drawn and extracted comparator pair added cases 23 and 24. Each row gives the failing case, its severity, the fix taken and the run that covers it. A run named here is a bench of ``signoff/frontend.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,13 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - minor
      - ``make op-point`` writes every figure of every run from the runs' own logs, ``op_allpass`` and ``op_slicer`` print every load margin, the documents take offset_untrimmed's greatest value from ``values.csv``, and no bench names a kit path.
      - ``make op-point``; ``tests/test_slicer_benches.py``.
+   * - 23
+     - The first drawing of the comparator pair carried 1.70 pF of wiring capacitance, and its extracted comparator delay was 1.525 ns at tt and 1.912 ns at ss_hot, against 1.5 ns; the preamplifier outputs carried 24 fF each against 10 fF estimated.
+     - serious
+     - Shunt feedback of 18 kOhm on the first inverter, the gain stage at 240 uA on 2.9 kOhm loads, and W3/W6 inverters (Design failures, section Drawn comparator pair). The extracted pair's delay is at most 1.41 ns, at ss_cold.
+     - ``slicer_delay`` (comparator_delay) in ``signoff/slicer_pair.toml`` and ``signoff/frontend.toml``, on the extracted pair at every corner.
+   * - 24
+     - The merge of the extracted pair's parallel fingers gave each group one instance with ``m``, and the kit draws a fet's mismatch once an instance, so merged fingers shared one draw: path A's untrimmed offset over its trim range had a sigma of 0.247 over 30 samples at tt, against 1/4.5.
+     - serious
+     - The merge also gives ``mult`` = the number of fingers, which the kit's fet divides its mismatch by, so a merged device spreads as the fingers drawn. The sigma is 0.168 on path A and 0.191 on path B at tt.
+     - ``offset_trip`` with 30 samples at tt; ``tests/test_merge_parallel.py``.

@@ -3,7 +3,10 @@
 Magic extracts every finger as its own transistor, so the drawn pair simulates about twice as
 slowly as its schematic. Fingers of one model, size, gate and body between the same two nets
 become one device with m = their count and the mean of their junction areas and perimeters, so
-the junction totals stay as extracted. Resistors, capacitors and every other line pass through.
+the junction totals stay as extracted. The kit's fet draws its mismatch once an instance and
+divides it by sqrt(l*w*mult), and ngspice's m copies that one draw, so the merged device also
+gets mult = their count: its threshold then spreads as the mean of that many independent
+fingers, as drawn. Resistors, capacitors and every other line pass through.
 """
 import re
 import sys
@@ -34,10 +37,11 @@ def transistor(fields):
     for key in ("w", "l") + JUNCTION:
         if key not in values:
             raise ValueError(f"{fields[0]}: no {key}")
-    if set(values) - {"w", "l", "m", *JUNCTION}:
-        raise ValueError(f"{fields[0]}: unexpected parameters {sorted(set(values) - {'w', 'l', 'm', *JUNCTION})}")
-    if "m" in values and number(values["m"]) != 1:
-        raise ValueError(f"{fields[0]}: already multiplied")
+    if set(values) - {"w", "l", "m", "mult", *JUNCTION}:
+        raise ValueError(f"{fields[0]}: unexpected parameters {sorted(set(values) - {'w', 'l', 'm', 'mult', *JUNCTION})}")
+    for key in ("m", "mult"):
+        if key in values and number(values[key]) != 1:
+            raise ValueError(f"{fields[0]}: already multiplied")
     areas = {key: number(values[key]) for key in JUNCTION}
     return drain, gate, source, body, model, values["w"], values["l"], areas
 
@@ -61,7 +65,7 @@ def merge(lines):
             for (ends, gate, body, model, width, length), group in groups.items():
                 count = group["count"]
                 areas = " ".join(f"{key}={group[key] / count:.6g}" for key in JUNCTION)
-                multiple = f" m={count}" if count > 1 else ""
+                multiple = f" m={count} mult={count}" if count > 1 else ""
                 out.append(f"{group['name']} {ends[0]} {gate} {ends[1]} {body} {model} {areas} w={width} l={length}{multiple}")
             groups = None
             out.append(line)

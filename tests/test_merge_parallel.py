@@ -27,12 +27,15 @@ def test_parallel_fingers_become_one_device_with_the_junction_totals():
     assert finger[1:6] == ["out", "inp", "t", "vss", "sky130_fd_pr__nfet_01v8"]
     values = fields(finger)
     assert values["m"] == "3"
+    # the kit divides the one mismatch draw of an instance by sqrt(mult): three fingers, sqrt(3)
+    assert values["mult"] == "3"
     # X1 is drawn with source and drain exchanged, so its as belongs with the others' ad
     assert float(values["ad"]) * 3 == pytest.approx(0.3 + 0.1 + 0.2, rel=1e-5)
     assert float(values["as"]) * 3 == pytest.approx(0.5 + 0.7 + 0.3, rel=1e-5)
     assert float(values["pd"]) * 3 == pytest.approx(2 + 1 + 2, rel=1e-5)
     assert float(values["ps"]) * 3 == pytest.approx(3 + 5 + 2, rel=1e-5)
     assert "m" not in fields(merged["X3"])
+    assert "mult" not in fields(merged["X3"])
 
 
 def test_other_lines_pass_unchanged():
@@ -46,6 +49,7 @@ def test_another_length_is_not_merged():
     lines = [line.replace("l=0.5", "l=1") if line.startswith("X2 ") else line for line in KNOWN]
     merged = devices(merge_parallel.merge(lines))
     assert fields(merged["X0"])["m"] == "2"
+    assert fields(merged["X0"])["mult"] == "2"
     assert fields(merged["X2"])["l"] == "1"
     assert "m" not in fields(merged["X2"])
 
@@ -55,6 +59,7 @@ def test_another_length_is_not_merged():
     "X9 out inp t vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=x w=1 l=0.5",
     "X9 out inp t vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.5 nf",
     "X9 out inp t vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.5 m=2",
+    "X9 out inp t vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1 l=0.5 mult=2",
 ])
 def test_a_garbled_device_fails(line):
     with pytest.raises(ValueError):

@@ -82,3 +82,33 @@ def test_quiet_poly_loads_fail(tmp_path):
 def test_a_missing_input_source_fails(tmp_path):
     found, log = run(tmp_path, CASE.read_text().replace("vsp src_p 0 dc 0 ac 1", "vother src_p 0 dc 0 ac 1"))
     assert "path_b_noise_mv" not in found or re.search(r"(?i)error", log)
+
+
+def joined(text):
+    """Lines of a netlist with continuations joined and spacing made single."""
+    out = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return [" ".join(line.split()) for line in out]
+
+
+def test_bench_wires_the_blocks_as_the_frontend_does():
+    # the bench repeats the front end's blocks at its top level so that the drawn pair's inner nets
+    # are one level down; its lines must be the subcircuit's with the ports tied as the bench ties them
+    body = joined((ROOT / "cells" / "frontend.spice").read_text())
+    start = next(i for i, line in enumerate(body) if line.startswith(".subckt frontend"))
+    end = body.index(".ends frontend")
+    ties = {"vss": "0", "dtrim3": "low", "dtrim2": "high", "dtrim1": "low", "dtrim0": "low",
+            "trim_a5": "high", "trim_b5": "high",
+            **{f"trim_{path}{bit}": "low" for path in "ab" for bit in range(5)}}
+    bench = set(joined(BENCH.read_text()))
+    lines = [" ".join(ties.get(word, word) for word in line.split()) for line in body[start + 1:end]]
+    assert len(lines) == 11
+    missing = [line for line in lines if line not in bench]
+    assert not missing, f"the bench no longer wires the front end's blocks as cells/frontend.spice: {missing}"

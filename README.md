@@ -96,7 +96,7 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 | DAC unit sources, W1/L4 | one 11 by 11 array inside a ring of dummies, each binary group spread about its centre |
 | DAC steering switches | the trimn half mirrors the trimp half |
 
-The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gives slicer_delay's delays to the five digits printed (1.0676 ns) in 20 s against 36 s for the finger-by-finger netlist. `doc/slicer_pair.png` is drawn from the GDS by `make layout-picture`.
+The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gave slicer_delay's delays to the five digits printed (1.0676 ns, commit 91111c0) in 20 s against 36 s for the finger-by-finger netlist. The kit's fet draws its mismatch once an instance and divides it by sqrt(l w mult), so each merged device also gets mult = its number of fingers and spreads as the fingers drawn; without it, a merged input pair spread as one of its fingers (Design failures, section Drawn comparator pair). `doc/slicer_pair.png` is drawn from the GDS by `make layout-picture`.
 
 `signoff run signoff/slicer_pair.toml --only drc,lvs,pex` on commit 7723f65 gives an area of 17,842 um² (slicer_pair.area_um2, 127 by 134 um) and 1,755 fF of wiring capacitance (slicer_pair.wiring_fF), most of it on the supplies and the DACs' bias nodes. KLayout's deck and Magic's full rules find no violation, and LVS matches 338 devices and 24 ports. Summed from the extracted netlist, each comparator's inputs carry 24.5 and 25.6 fF, the preamplifier outputs (tap, tan) 24.5 and 23.9 fF, the gain-stage outputs (gp, gn) 13.0 and 11.5 fF, and `d2` 8.1 fF, against 3, 10, 3 and 0 fF estimated on the schematic. Design failures, section Drawn comparator pair, records what the drawn pair changed in the circuit: shunt feedback on the first inverter, the gain stage at twice the current on half the load, and stronger inverters.
 
@@ -115,7 +115,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make model-burst` | calibration and a 20,000-bit random burst through the real-number model, into `doc/model_burst.txt` |
 | `make op-point` | every figure of the operating points of the allpass (at the four corners) and the comparators (at the crossings, where the pair is a schematic), 10 mismatch samples at each, into `doc/op_point.txt` |
 | `make crossings` | the benches that no row of `signoff/crossings.toml` judges, once at each crossing, into `doc/crossings.txt` |
-| `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, into `doc/channel_mismatch.txt` (not made yet) |
+| `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, with the pair extracted, into `doc/channel_mismatch.txt` |
 | `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
 
 `.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 7723f65 beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 19 minutes 19 seconds and ended with `signoff/frontend.toml` at SIGNOFF FAIL (offset_yield_a), and `signoff/crossings.toml` and `signoff/slicer_pair.toml` at SIGNOFF OPEN. The merged extraction simulates faster than the schematic did, which took the run down from 29 minutes 36 seconds on commit 541e01e.

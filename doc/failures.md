@@ -59,7 +59,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Attempt 2: shunt feedback on the first inverter.** An 18 kOhm res_high_po (three W0.35 segments) from `d2` back to `d1` holds `d1` near the inverter's threshold, so the mirror's current swings `d2` and the wiring at `d1` no longer sets a slew, and the inverters were redrawn so that `d2` stays on one track. The delay fell to 1.207 ns at tt and 1.551 ns at ss_hot (same two runs as above). 13, 18, 24 and 30 kOhm gave 1.561, 1.551, 1.603 and 1.654 ns at ss_hot. The first inverter now draws a standing current, about 55 uA a comparator at tt (0.11 mA more for the pair in an operating point of the extracted netlist than with the resistors taken out).
 - **Attempt 3: the gain stage at twice the current on half the load.** With 240 uA on 2.9 kOhm loads (120 uA on 5.9 kOhm before) the stage keeps its 0.7 V swing and charges its wiring twice as fast, and gm_x R_load falls to about a quarter. The delay is 1.068 ns at tt and 1.387 ns at ss_hot (same two runs). 1.5 times the current on two thirds of the load gave 1.436 ns.
 - **Comparator delay at ss_cold on the extracted pair.** The first clean-clone run after attempt 3 gave 1.812 ns at ss_cold (1.62 V, -20 C), while ss_hot was 1.389 ns. At ss_cold the W1/W2 first inverter could not hold `d2` against the feedback resistor, which pulled it only to 1.06 V, and `d2` crossed the second inverter's threshold slowly. A lower feedback resistance was worse (2.71 ns at 12 kOhm). The first inverter is now W3/W6 and the second W3/W6, which gives 1.404 ns at ss_cold, 1.219 ns at ss_hot and 0.980 ns at tt (the extracted netlist through slicer_delay's decks of those corners, outside signoff, and `signoff sim` at tt).
-- **Untrimmed offset of path A over its trim range, not fixed.** On the clean-clone run of commit 7723f65 the sigma of path A's untrimmed offset over its trim range is 0.247 over 30 samples at tt, against at most 1/4.5 (0.149 on the schematic of commit 541e01e). The comparator changes above (the gain stage at 240 uA on half the load, the feedback inverter) raised it, and the run before the inverters were resized did not fail it. Not yet analysed by stage, and not fixed; `signoff/frontend.toml` fails on it.
+- **Extracted delay far above the schematic's.** At tt the schematic gives a comparator delay of 0.541 ns and the extracted pair 0.980 ns (`signoff sim signoff/slicer_pair.toml slicer_delay --corner tt`, with `--schematic` and without), 81% more where 10% was expected. The schematic has carried no wire loads since the pair was drawn, and extraction puts about 24 fF on each preamplifier output, 12 fF on each gain-stage output, 15 fF on `d1`, 12 fF on `dm` and 8 fF on `d2`, where each stage swings on a few kOhm. Not closed: the limit of 1.5 ns holds on the extracted pair at every corner, with 0.09 ns to spare at ss_cold, and a smaller drawing, with the DACs' outputs brought closer to the preamplifier loads, is the next step if the margin must grow.
+- **Merged fingers shared one mismatch draw.** On the clean-clone run of commit 7723f65 the sigma of path A's untrimmed offset over its trim range was 0.247 over 30 samples at tt, against at most 1/4.5 (0.149 on the schematic of commit 541e01e), and the sigma of path A's trim range was 3.04 mV. The cause was in the extracted netlist, not in the circuit: the finger merge gave each group of parallel fingers `m` = their count, and the kit's fet draws its threshold mismatch once an instance and divides it by sqrt(l*w*mult), so a merged input pair of four W4 fingers spread as one W4 finger, twice the sigma of the four drawn, and each binary group of the DAC's unit sources as one unit. The merge now also gives `mult` = the count. `signoff sim signoff/frontend.toml offset_trip --corner tt --samples 30` then gives 0.168 on path A (range sigma 2.04 mV) and 0.191 on path B, on the extracted pair; no device changed.
 - **Tail tracks shorted.** When the gain tail grew to 20 fingers the tx and t3 tracks, which shared a level of the comparator's upper channel, overlapped and joined, and LVS found the t3 node with only the tail's drains. t3 has its own level, and the comparator's script now stops when two tracks of one level meet.
 - **Probes that extraction renumbers.** op_slicer reads device operating points by name (`@m`), and slicer_noise and path_noise summed the noise of named load resistors, which extraction renumbers. op_slicer runs in the crossings' configuration, where the pair is a schematic, and the noise benches check the poly noise of the allpass's resistor only.
 
