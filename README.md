@@ -16,70 +16,70 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-The table below still holds the figures of one `make check` on a clean clone of commit 541e01e, before the pair was drawn, on schematic transistors with estimated wire loads, at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. Since then every row of `signoff/frontend.toml` simulates the comparator pair as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), and the comparator changed for its layout. The clean-clone run of commit 7723f65 gives, on the extracted pair, a comparator delay of at most 1.406 ns (ss_cold; 0.729 ns at ff_cold), and every row of the front end holds except one: the untrimmed offset of path A over its trim range has a sigma of 0.247 over 30 samples at tt against at most 1/4.5, so `signoff/frontend.toml` ends SIGNOFF FAIL (Design failures, section Drawn comparator pair). The other figures of that run have not been copied into the table.
+The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 39f476b, at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `signoff/frontend.toml` ends SIGNOFF PASS and `signoff/slicer_pair.toml` ends SIGNOFF PASS.
 
-| Row | Limit | Worst figure | At | Bench |
-|---|---|---|---|---|
-| Delay at DC, after the production-test trim | 1.6 to 2.4 ns | 2.164 ns (2.020 to 2.164) | ss_hot | `allpass_delay` |
-| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.010 (0.999 to 1.010) | ss_hot | `allpass_delay` |
-| Magnitude ripple, DC to 125 MHz | at most 1.5 dB | 0.53 dB | ss_hot | `allpass_delay` |
-| The three delay rows, 10 samples at tt, ss_hot and ss_cold | as above | 1.934 to 2.160 ns, 1.001 to 1.019, 0.58 dB | ss_hot | `allpass_delay` |
-| Allpass gain at DC, 10 samples at tt, ss_hot and ss_cold | 0.9 to 1.1 | 0.954 | ss_hot | `allpass_delay` |
-| Delay trim code, two codes to spare | 2 to 13 | 3 to 12 | | `allpass_delay` |
-| Common-mode error of every allpass node pair | at most 30 mV | 24.7 mV | ss_hot | `op_allpass` |
-| Saturation margin of every allpass tail, pair and load | at least 0 | 96.6 mV | ss_cold | `op_allpass` |
-| Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold | `allpass_startup` |
-| Offset after calibration, worse path | at most 1.5 mV | 1.21 mV | tt | `slicer_cal` |
-| Offset before trim, worse path (reported) | none | 19.7 mV, the greatest of 40 samples | | `slicer_cal` |
-| Untrimmed offset over trim range, sigma of 30 samples at tt | at most 1/4.5 | 0.149 (path A), 0.178 (path B) | tt | `offset_trip` |
-| Trim range, smaller side | at least 20 mV | 28.2 mV | ss_cold | `slicer_trim` |
-| Hysteresis | at most 0.5 mV | 0.18 mV | ss_cold | `slicer_trim` |
-| Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.19 ns | ss_hot | `slicer_delay` |
-| Comparator input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.47 mV | ss_hot | `slicer_noise` |
-| Input noise in calibration, path A and path B (reported) | none | 0.41 and 1.02 mV | ss_hot | `path_noise` |
-| Total power with data running | at most 10 mW | 6.50 mW | tt | `channel` |
-| Pulse errors over a PRBS7 burst after calibration | 0 | 0 at every corner | | `channel` |
-| The same, 4 samples at ss_hot and at ss_cold | 0 | 0 in every sample | | `channel` |
-| Phase margin, every feedback loop | at least 45 degrees | 47.4 degrees | ff_cold | `loop_stability` |
-| Reference current after 10 ns and 100 us supply ramps | at least 5 uA | 13.9 uA | ss_cold | `bias_startup` |
-| Model against transistors, delay at DC | at most 5% | 3.2% | ss_cold | `model` |
-| Calibration logic, bench failures | 0 | 0 | | `sar_bench` |
-| Calibration logic, unknown outputs after reset | 0 | 0 | | `sar_reset` |
-| Calibration logic, route violations | 0 | 0 | | `sar_flow` |
-| Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.36 and 0.73 ns (slow), 14.97 and 0.09 ns (fast) | | `sar_flow` |
+| Row | Limit | Worst figure | At | Pair | Bench |
+|---|---|---|---|---|---|
+| Delay at DC, after the production-test trim | 1.6 to 2.4 ns | 2.053 ns (1.976 to 2.053) | tt | not in the bench | `allpass_delay` |
+| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 0.992 (0.992 to 1.002) | ss_cold | not in the bench | `allpass_delay` |
+| Magnitude ripple, DC to 125 MHz | at most 1.5 dB | 0.68 dB | ss_hot | not in the bench | `allpass_delay` |
+| The three delay rows, 10 samples at tt, ss_hot and ss_cold | as above | 1.967 to 2.181 ns, 0.988 to 1.010, 0.73 dB | ss_hot | not in the bench | `allpass_delay` |
+| Allpass gain at DC, 10 samples at tt, ss_hot and ss_cold | 0.9 to 1.1 | 0.954 | ss_hot | not in the bench | `allpass_delay` |
+| Delay trim code, two codes to spare | 2 to 13 | 2 to 11 (2 at ss_hot and ss_cold) | | extracted | `allpass_delay` |
+| Common-mode error of every allpass node pair | at most 30 mV | 24.7 mV | ss_hot | extracted | `op_allpass` |
+| Saturation margin of every allpass tail, pair and load | at least 0 | 96.6 mV | ss_cold | extracted | `op_allpass` |
+| Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold | not in the bench | `allpass_startup` |
+| Offset after calibration, worse path | at most 1.5 mV | 1.26 mV (tt); 0.94 (ss_hot), 1.22 (ff_cold), 0.81 (ss_cold) | tt | extracted | `slicer_cal` |
+| Offset before trim, worse path (reported) | none | 26.2 mV, the greatest of 80 values | | extracted | `slicer_cal` |
+| Untrimmed offset over trim range, sigma of 30 samples at tt | at most 1/4.5 | 0.168 (path A), 0.191 (path B) | tt | extracted | `offset_trip` |
+| Trim range, smaller side | at least 20 mV | 28.8 mV | ss_cold | extracted | `slicer_trim` |
+| Hysteresis | at most 0.5 mV | 0.14 mV | ss_cold | extracted | `slicer_trim` |
+| Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.404 ns (tt 0.979, ss_hot 1.218, ff_cold 0.785) | ss_cold | extracted | `slicer_delay` |
+| Comparator input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.496 mV | ss_hot | extracted | `slicer_noise` |
+| Input noise in calibration, path A and path B (reported) | none | 0.43 and 1.06 mV | | extracted | `path_noise` |
+| Total power with data running | at most 10 mW | 6.84 mW | tt | extracted | `channel` |
+| Pulse errors over a PRBS7 burst after calibration | 0 | 0 at every corner | | extracted | `channel` |
+| The same, 4 samples at ss_hot and at ss_cold | 0 | 0 in every sample | | extracted | `channel` |
+| Phase margin, every feedback loop | at least 45 degrees | 47.4 degrees | ff_cold | extracted | `loop_stability` |
+| Reference current after 10 ns and 100 us supply ramps | at least 5 uA | 13.9 uA | ss_cold | not in the bench | `bias_startup` |
+| Model against transistors, delay at DC | at most 5% | 3.2% | ss_cold | extracted | `model` |
+| Calibration logic, bench failures | 0 | 0 | | | `sar_bench` |
+| Calibration logic, unknown outputs after reset | 0 | 0 | | | `sar_reset` |
+| Calibration logic, route violations | 0 | 0 | | | `sar_flow` |
+| Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.36 and 0.73 ns (slow), 14.97 and 0.09 ns (fast) | | | `sar_flow` |
 
 signoff's table gives offset_untrimmed, a row with no limit, its first sample in the Worst column, so the figure above is the greatest value of `spec/values.csv`.
 
-The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). On the same run every row holds there except the allpass gain at DC, which falls to 0.852 at ff_hot_low and 0.857 at ss_lowrc_hot and is listed in `signoff/pending`:
+`signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and on the same run gives 0.980 ns at tt, 1.219 ns at ss_hot, 0.786 ns at ff_cold and 1.406 ns at ss_cold, all on the extracted pair; signoff notes the 26 kit devices of that deck that are in no layout. The schematic of the pair gives 0.541 ns at tt (`signoff sim signoff/slicer_pair.toml slicer_delay --corner tt --schematic`) and at most 0.781 ns at the crossings, so the drawn pair is 81% slower than its schematic at tt, against the 10% that was expected (Design failures, section Drawn comparator pair). The offset after calibration on the extracted pair is at most 1.26 mV at tt against 0.61 mV on the schematic (`signoff sim signoff/frontend.toml slicer_cal --corner tt`, with `--schematic` and without). The two netlists draw their mismatch in another order, so their samples are different circuits, and the 0.65 mV between them is more than the 0.3 mV that was expected; both lie below half of path B's trim step plus the DAC's differential error at the major transitions.
+
+The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). On the same run every row holds there except the allpass gain at DC, which falls to 0.852 at ff_hot_low and is listed in `signoff/pending`, so that configuration ends SIGNOFF OPEN:
 
 | Row at the crossings | Limit | Worst figure | At |
 |---|---|---|---|
 | Phase margin, every feedback loop | at least 45 degrees | 47.5 degrees | ff_highrc_cold |
 | Reference current after supply ramps | at least 5 uA | 13.4 uA | ff_highrc_cold |
-| Delay at DC, after the trim at 27 C and 1.8 V | 1.6 to 2.4 ns | 2.162 ns (2.002 to 2.162) | ss_lowrc_cold |
-| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.037 | ss_lowrc_hot |
-| Magnitude ripple | at most 1.5 dB | 0.53 dB | ss_lowrc_hot |
+| Delay at DC, after the trim at 27 C and 1.8 V | 1.6 to 2.4 ns | 2.153 ns (1.989 to 2.153) | ss_lowrc_cold |
+| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.039 | ss_lowrc_hot |
+| Magnitude ripple | at most 1.5 dB | 0.51 dB | ss_lowrc_hot |
 | Delay trim code | 2 to 13 | 3 to 13 | |
 | Allpass gain at DC | 0.9 to 1.1 | 0.852, not met | ff_hot_low |
 | Common-mode error, 5 samples a crossing | at most 30 mV | 26.3 mV | ss_lowrc_hot |
 | Saturation margin, 5 samples a crossing | at least 0 | 13.6 mV | ss_lowrc_hot |
 | Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold |
-| Comparator delay | at most 1.5 ns | 1.14 ns | ss_cold |
+| Comparator delay, schematic pair | at most 1.5 ns | 0.781 ns | ss_cold |
 | Trim range, smaller side | at least 20 mV | 28.2 mV | ss_cold |
-| Hysteresis | at most 0.5 mV | 0.18 mV | ss_lowrc_cold |
+| Hysteresis | at most 0.5 mV | 0.12 mV | ss_cold |
 
-The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.831 ns, in the Calibration manual), then calibrates and runs a 127-bit burst at the corner. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. On the same run:
+The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.831 ns, in the Calibration manual), then calibrates and runs a 127-bit burst at the corner. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. On the same run, with the pair extracted:
 
 | Corner | Delay trim code | Mean pulse width | Spread | Power |
 |---|---|---|---|---|
-| tt | 6 | 1.830 ns | 19 ps | 6.50 mW |
-| ss_hot | 3 | 1.977 ns | 27 ps | 5.36 mW |
-| ff_cold | 12 | 1.827 ns | 11 ps | 8.07 mW |
-| ss_cold | 3 | 1.868 ns | 51 ps | 4.49 mW |
-| ss_hot, 4 samples | 3 | 1.933 to 1.997 ns | up to 73 ps | |
-| ss_cold, 4 samples | 3 | 1.804 to 1.875 ns | up to 84 ps | |
+| tt | 6 | 1.865 ns | 15 ps | 6.84 mW |
+| ss_hot | 2 | 1.863 ns | 25 ps | 5.63 mW |
+| ff_cold | 11 | 1.788 ns | 8 ps | 8.53 mW |
+| ss_cold | 2 | 1.765 ns | 56 ps | 4.70 mW |
 
-`doc/op_point.txt` and `doc/crossings.txt` were recorded on the schematic before the comparator changed for its layout (shunt feedback, gain stage, inverters) and have not been made again for this design. Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`), the benches that no crossing row judges, the channel among them (`make crossings`), and the drift run (`make drift`). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. `make channel-mismatch` runs the channel on 20 mismatch samples at each slow corner; its record has not been made for this design yet and is listed in `signoff/pending`. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
+`make channel-mismatch` (`doc/channel_mismatch.txt`, commit 39f476b's tree, pair extracted) ran the channel on 20 mismatch samples at ss_hot and at ss_cold: no pulse error in any of the 40, mean pulses of 1.842 to 1.988 ns at ss_hot and 1.745 to 1.899 ns at ss_cold, single pulses from 1.722 to 1.994 ns, and a spread of at most 73 ps. Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`, allpass bench with the pair extracted, comparator bench at the crossings on the schematic), the benches that no crossing row judges, the channel among them (`make crossings`, schematic pair), both made again on commit 39f476b's tree, and the drift run (`make drift`, made before the pair was drawn). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
 
 What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints.
 
@@ -98,11 +98,11 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gave slicer_delay's delays to the five digits printed (1.0676 ns, commit 91111c0) in 20 s against 36 s for the finger-by-finger netlist. The kit's fet draws its mismatch once an instance and divides it by sqrt(l w mult), so each merged device also gets mult = its number of fingers and spreads as the fingers drawn; without it, a merged input pair spread as one of its fingers (Design failures, section Drawn comparator pair). `doc/slicer_pair.png` is drawn from the GDS by `make layout-picture`.
 
-`signoff run signoff/slicer_pair.toml --only drc,lvs,pex` on commit 7723f65 gives an area of 17,842 um² (slicer_pair.area_um2, 127 by 134 um) and 1,755 fF of wiring capacitance (slicer_pair.wiring_fF), most of it on the supplies and the DACs' bias nodes. KLayout's deck and Magic's full rules find no violation, and LVS matches 338 devices and 24 ports. Summed from the extracted netlist, each comparator's inputs carry 24.5 and 25.6 fF, the preamplifier outputs (tap, tan) 24.5 and 23.9 fF, the gain-stage outputs (gp, gn) 13.0 and 11.5 fF, and `d2` 8.1 fF, against 3, 10, 3 and 0 fF estimated on the schematic. Design failures, section Drawn comparator pair, records what the drawn pair changed in the circuit: shunt feedback on the first inverter, the gain stage at twice the current on half the load, and stronger inverters.
+The same clean-clone run of commit 39f476b gives an area of 17,842 um² (slicer_pair.area_um2, 127 by 134 um) and 1,755 fF of wiring capacitance (slicer_pair.wiring_fF), most of it on the supplies and the DACs' bias nodes. KLayout's deck and Magic's full rules find no violation, and LVS matches 338 devices and 24 ports. Summed from the extracted netlist, each comparator's inputs carry 24.5 and 25.6 fF, the preamplifier outputs (tap, tan) 24.5 and 23.9 fF, the gain-stage outputs (gp, gn) 13.0 and 11.5 fF, and `d2` 8.1 fF, against 3, 10, 3 and 0 fF estimated on the schematic. Design failures, section Drawn comparator pair, records what the drawn pair changed in the circuit: shunt feedback on the first inverter, the gain stage at twice the current on half the load, and stronger inverters.
 
 ## Building and checking
 
-The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. On commit 7723f65 `signoff/frontend.toml` ends SIGNOFF FAIL on one row, path A's untrimmed offset over its trim range, `signoff/crossings.toml` ends SIGNOFF OPEN on the allpass gain at DC at two hot crossings, and `signoff/slicer_pair.toml` ends SIGNOFF OPEN on its comparator delay row, which signoff cannot hold to extracted netlists while the bias generator in its bench stays a schematic (a `tool:` row of `signoff/pending`). The front end is not complete.
+The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. On commit 39f476b `signoff/frontend.toml` and `signoff/slicer_pair.toml` end SIGNOFF PASS, and `signoff/crossings.toml` ends SIGNOFF OPEN on the allpass gain at DC at two hot crossings, a row of `signoff/pending`. The front end is not complete: the model's share of the specification and the datasheet are not built yet, and stand in `signoff/pending` too.
 
 | Command | What it does |
 |---|---|
@@ -118,7 +118,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, with the pair extracted, into `doc/channel_mismatch.txt` |
 | `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
 
-`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 7723f65 beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 19 minutes 19 seconds and ended with `signoff/frontend.toml` at SIGNOFF FAIL (offset_yield_a), and `signoff/crossings.toml` and `signoff/slicer_pair.toml` at SIGNOFF OPEN. The merged extraction simulates faster than the schematic did, which took the run down from 29 minutes 36 seconds on commit 541e01e.
+`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 39f476b beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 23 minutes 41 seconds and ended with `signoff/frontend.toml` and `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/crossings.toml` at SIGNOFF OPEN. The merged extraction simulates faster than the schematic did: the run took 29 minutes 36 seconds on commit 541e01e.
 
 ## Contents
 
