@@ -1,11 +1,13 @@
 PYTHON ?= python3
+# the layout picture needs a Python with the klayout module
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim layout extracted layout-picture test check channel op-point crossings channel-mismatch sar-bench sar-reset model-burst drift clean
+.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots clean
 
 all: cosim layout extracted
 
@@ -109,23 +111,53 @@ channel-mismatch: all
 	{ echo "# written by make channel-mismatch from build/channel-mismatch: channel, 20 mismatch samples at ss_hot and ss_cold, slicer pair extracted and the other blocks schematic"; \
 	$(call FIGURES,build/channel-mismatch/spec/channel); } > doc/channel_mismatch.txt
 
-# calibration and a 20000-bit random burst through the channel model, with the allpass parameters
-# of the model bench and the comparator figures of slicer_delay and slicer_trim at tt
+# the channel at the slow corners with the input's common mode, swing or edge moved from its nominal
+# (1.2 V, 400 mV peak-to-peak, 400 ps from 10 to 90%) one at a time; the delay trim runs on the nominal input
+CONDITIONS := in_cm=1.05,1.1,1.15,1.25,1.3,1.35 in_swing=0.05 in_ramp=2.5e-10,7.5e-10
+
+channel-conditions: all
+	rm -rf build/channel-conditions && mkdir -p build/channel-conditions
+	for sweep in $(CONDITIONS); do \
+		$(SIGNOFF) sim $(CONFIG) channel --corner ss_hot,ss_cold --samples 0 --at $$sweep -j 4 \
+			--out build/channel-conditions/$${sweep%%=*} > /dev/null; \
+		echo "# signoff sim channel --corner ss_hot,ss_cold --at $$sweep: exit status $$?" >> build/channel-conditions/status; \
+	done
+	{ echo "# written by make channel-conditions from build/channel-conditions: channel at ss_hot and ss_cold, slicer pair extracted and the other blocks schematic,"; \
+	echo "# the input's common mode (in_cm, V), half swing a side (in_swing, V) or 0 to 100% edge (in_ramp, s) moved one at a time"; \
+	cat build/channel-conditions/status; $(call FIGURES,build/channel-conditions); } > doc/channel_conditions.txt
+
+# the model's records at the four corners: the block runs that give its parameters, then 1000 power-up
+# calibrations with noise and 100000 random bits at each corner
 MODEL_SV := model/allpass_model.sv model/comparator_model.sv model/channel_model.sv rtl/cal_sar.sv
-SIM_RUNS := build/signoff/frontend.sim
+MODEL_RUNS := build/model-runs
+MODEL_CORNERS := tt,ss_hot,ff_cold,ss_cold
 
 build/model/model_burst.vvp: model/model_burst.sv $(MODEL_SV)
 	mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 
+build/model/model_cal.vvp: model/model_cal.sv model/comparator_model.sv rtl/cal_sar.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+model-runs: all
+	rm -rf $(MODEL_RUNS)
+	$(SIGNOFF) sim $(CONFIG) model slicer_delay slicer_trim path_noise --corner $(MODEL_CORNERS) --samples 0 -j 6 \
+		--out $(MODEL_RUNS)/blocks > /dev/null
+	$(SIGNOFF) sim $(CONFIG) offset_trip --corner $(MODEL_CORNERS) --samples 30 -j 6 --out $(MODEL_RUNS)/mismatch > /dev/null
+
+model-calibration: build/model/model_cal.vvp
+	$(PYTHON) benches/model_records.py calibration $< $(MODEL_RUNS)/blocks/spec $(MODEL_RUNS)/mismatch/spec \
+		> build/model/model_calibration.md
+	mv build/model/model_calibration.md doc/model_calibration.md
+
 model-burst: build/model/model_burst.vvp
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(SIGNOFF) sim $(CONFIG) slicer_delay --corner tt
-	$(SIGNOFF) sim $(CONFIG) slicer_trim --corner tt
-	$(PYTHON) benches/model.py burst $< $(SIM_RUNS).model/spec/model/tt/model_params.txt \
-		$(SIM_RUNS).slicer_delay/spec/slicer_delay/tt/run.log $(SIM_RUNS).slicer_trim/spec/slicer_trim/tt/run.log \
-		> build/model/model_burst.txt
-	mv build/model/model_burst.txt doc/model_burst.txt
+	$(PYTHON) benches/model_records.py burst $< $(MODEL_RUNS)/blocks/spec $(MODEL_RUNS)/mismatch/spec \
+		> build/model/model_burst.md
+	mv build/model/model_burst.md doc/model_burst.md
+
+model-records: model-runs
+	$(MAKE) model-calibration model-burst
 
 # calibrate at -20 C, hold the codes at 85 C, and the reverse, on mismatch samples at the tt and ss
 # processes with their corner supplies
@@ -141,6 +173,28 @@ drift: all
 	echo "# untrimmed trip points of the calibrating and the holding deck at one temperature"; \
 	$(PYTHON) benches/drift_table.py build/drift/spec/drift; } > build/drift_run.txt
 	mv build/drift_run.txt doc/drift_run.txt
+
+# the datasheet's curves, each simulation into its own folder of build/plots and each plot drawn from
+# that run; the offset plot reads slicer_cal's mismatch samples from a whole signoff run
+CAL_VALUES ?= build/signoff/frontend/spec/values.csv
+PLOT_CORNERS := tt,ss_hot,ff_cold,ss_cold
+TRIM_GROUPS := 0,16,32,48
+OVERDRIVES := 0.002,0.005,0.01,0.02,0.05,0.1
+PLOT_SIM = $(SIGNOFF) sim $(CONFIG) $(1) --samples 0 -j 3 --out build/plots/$(2) > build/plots/$(2).log || { cat build/plots/$(2).log; exit 1; }
+comma := ,
+
+plots: all
+	@test -f $(CAL_VALUES) || { echo "plots: $(CAL_VALUES) is missing; run make check first or set CAL_VALUES"; exit 1; }
+	mkdir -p build/plots
+	$(call PLOT_SIM,allpass_delay --corner $(PLOT_CORNERS),allpass)
+	$(call PLOT_SIM,trim_sweep --corner tt --at first_code=$(TRIM_GROUPS) --at codes=16,trim_sweep)
+	$(call PLOT_SIM,slicer_overdrive --corner tt$(comma)ss_cold --at overdrive=$(OVERDRIVES),overdrive)
+	$(call PLOT_SIM,channel --corner tt,channel)
+	$(PYTHON) benches/plot_allpass.py build/plots/allpass/spec/allpass_delay doc/allpass_response.png $(subst $(comma), ,$(PLOT_CORNERS))
+	$(PYTHON) benches/plot_trim.py doc/trim_dac.png build/plots/trim_sweep/spec/trim_sweep/*/run.log
+	$(PYTHON) benches/plot_delay.py build/plots/overdrive/spec/slicer_overdrive doc/comparator_delay.png tt ss_cold
+	$(PYTHON) benches/plot_offset.py $(CAL_VALUES) doc/offset_calibration.png
+	$(PYTHON) benches/plot_channel.py build/plots/channel/spec/channel/tt/channel.txt doc/channel.png
 
 clean:
 	rm -rf build

@@ -5,6 +5,10 @@ whole channel: delay trim, reset, calibration, then a PRBS7 burst from idle
 
 .param dtrim_code=8
 .csparam corner_vdd={vdd}
+* the trim pattern rides on the idle input, so these bases hold it at 1.1 to 1.3 v a side
+* whatever the burst's common mode and swing
+.csparam trim_base_p={1.1-in_cm+in_swing}
+.csparam trim_base_n={1.3-in_cm-in_swing}
 
 vsup vdd 0 {vdd}
 
@@ -40,8 +44,14 @@ alter vsup dc=1.8
 * the search keeps the logic in reset and cal low, and counts dtrim through its codes
 alter @vrst[pwl] = [ 0 0 2u 0 ]
 alter @vhold[pwl] = [ 0 1.8 2u 1.8 ]
-alter @vpat_p[pulse] = [ 0 0.2 8n 0.5n 0.5n 15.5n 32n ]
-alter @vpat_n[pulse] = [ 0 -0.2 8n 0.5n 0.5n 15.5n 32n ]
+let trim_high_p = trim_base_p + 0.2
+let trim_high_n = trim_base_n - 0.2
+set trim_base_p = "$&trim_base_p"
+set trim_base_n = "$&trim_base_n"
+set trim_high_p = "$&trim_high_p"
+set trim_high_n = "$&trim_high_n"
+alter @vpat_p[pulse] = [ $trim_base_p $trim_high_p 8n 0.5n 0.5n 15.5n 32n ]
+alter @vpat_n[pulse] = [ $trim_base_n $trim_high_n 8n 0.5n 0.5n 15.5n 32n ]
 alter @vdt3[pulse] = [ 0 1.8 256n 0.2n 0.2n 255.8n 512n ]
 alter @vdt2[pulse] = [ 0 1.8 128n 0.2n 0.2n 127.8n 256n ]
 alter @vdt1[pulse] = [ 0 1.8 64n 0.2n 0.2n 63.8n 128n ]
@@ -93,6 +103,6 @@ meas tran supply_a avg i(vsup) from=1000n to=1510n
 let power_mw = -supply_a * v(vdd)[0] * 1e3
 print power_mw
 wrdata pulses.txt v(pulse) v(inp,inn)
-wrdata channel.txt v(inp,inn) v(dnow) v(dlate) v(pulse)
+wrdata channel.txt v(inp,inn) v(dnow) v(dlate) v(pulse) v(xfe.dly_p,xfe.dly_n)
 .endc
 .end

@@ -287,23 +287,18 @@ def printed(text, name):
 
 
 def comparator_figures(delay_log, trim_log):
-    """Plusargs of both comparators from the slicer_delay and slicer_trim logs at one corner."""
-    delays, trips, steps = printed(delay_log, "delay_ns"), printed(delay_log, "trip_a_mv") + printed(delay_log, "trip_b_mv"), \
-        printed(trim_log, "step_mv")
-    if len(delays) != 4 or len(trips) != 2 or len(steps) != 2:
-        raise MeasureError(f"expected 4 delays, 2 trip points and 2 steps, found {len(delays)}, {len(trips)} and {len(steps)}")
+    """Delays and trim steps of both comparators from the slicer_delay and slicer_trim logs at one corner."""
+    delays, steps = printed(delay_log, "delay_ns"), printed(trim_log, "step_mv")
+    if len(delays) != 4 or len(steps) != 2:
+        raise MeasureError(f"expected 4 delays and 2 steps, found {len(delays)} and {len(steps)}")
     if not all(value > 0 for value in delays + steps):
         raise MeasureError("a comparator delay or trim step is not positive")
-
-    # the comparator trips where vin + offset = 0
     return {"delay_rise_a_ns": delays[0], "delay_fall_a_ns": delays[1], "delay_rise_b_ns": delays[2],
-            "delay_fall_b_ns": delays[3], "offset_a_mv": -trips[0], "offset_b_mv": -trips[1],
-            "step_a_mv": steps[0], "step_b_mv": steps[1]}
+            "delay_fall_b_ns": delays[3], "step_a_mv": steps[0], "step_b_mv": steps[1]}
 
 
-BURST = ("trim_a", "trim_b", "transitions", "pulses", "pulse_errors", "pulse_width_mean_ns", "pulse_width_sigma_ps",
-         "pulse_width_min_ns", "pulse_width_max_ns", "pulse_width_spread_ps")
-OFFSETS_MV = ((0.0, 0.0), (5.0, -5.0), (-5.0, 5.0))
+BURST = ("trim_a", "trim_b", "transitions", "pulses", "pulse_errors", "pulse_width_mean_ns", "pulse_width_median_ns",
+         "pulse_width_sigma_ps", "pulse_width_min_ns", "pulse_width_max_ns", "pulse_width_spread_ps")
 
 
 def burst_figures(returncode, output):
@@ -314,42 +309,6 @@ def burst_figures(returncode, output):
             raise MeasureError(f"the burst gave no {name} (exit {returncode}): {output.strip()[-200:]}")
         found[name] = values[0]
     return found
-
-
-def burst(binary, params_path, delay_log, trim_log, bits=20000, seed=1):
-    """The burst's report: calibration, then random data, at each offset case."""
-    params = [line.strip() for line in Path(params_path).read_text().splitlines() if line.strip()]
-    if len(params) != 10 or not all(re.fullmatch(rf"\+\w+={NUMBER}", line) for line in params):
-        raise MeasureError(f"{params_path} does not hold the ten allpass parameters")
-    comparators = comparator_figures(Path(delay_log).read_text(), Path(trim_log).read_text())
-    rows = []
-    for extra_a, extra_b in OFFSETS_MV:
-        case = comparators | {"offset_a_mv": comparators["offset_a_mv"] + extra_a,
-                              "offset_b_mv": comparators["offset_b_mv"] + extra_b}
-        plusargs = params + [f"+{name}={value:.6g}" for name, value in case.items()] + [f"+bits={bits}", f"+seed={seed}"]
-        done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True)
-        found = burst_figures(done.returncode, done.stdout + done.stderr)
-        rows.append(f"| {extra_a:+.0f} / {extra_b:+.0f} | {found['trim_a']:.0f} | {found['trim_b']:.0f} | "
-                    f"{found['pulses']:.0f} of {found['transitions']:.0f} | {found['pulse_errors']:.0f} | "
-                    f"{found['pulse_width_mean_ns']:.4f} | {found['pulse_width_sigma_ps']:.2f} | "
-                    f"{found['pulse_width_min_ns']:.4f} | {found['pulse_width_max_ns']:.4f} | "
-                    f"{found['pulse_width_spread_ps']:.1f} |")
-    comparator_text = ", ".join(f"{name} = {value:.4g}" for name, value in comparators.items())
-    return "\n".join([
-        "# Transition pulses over a long burst, model figures",
-        "",
-        f"These are figures of the real-number channel model, not of transistors. The allpass parameters come from the "
-        f"model bench's block simulations at tt, and the comparators' delays, trip points and trim steps from the "
-        f"slicer_delay and slicer_trim benches at tt, on schematic transistors without mismatch ({comparator_text}). "
-        f"Each run calibrates from reset with the input idle, then sends {bits} random bits (seed {seed}) at 250 Mb/s "
-        f"with 400 ps edges and 400 mV peak-to-peak. The offsets in the first column are added to both comparators "
-        f"before calibration. Pulse errors count missing and extra pulses, runts (narrower than 0.5 ns) and pulses "
-        f"outside 1.4 to 2.1 ns, the window of the channel bench.",
-        "",
-        "| Added offset a / b (mV) | trim_a | trim_b | Pulses | Pulse errors | Mean width (ns) | Sigma (ps) | "
-        "Narrowest (ns) | Widest (ns) | Spread (ps) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-        *rows, ""])
 
 
 def main():
@@ -422,12 +381,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:2] == ["burst"]:
-            if len(sys.argv) != 6:
-                raise MeasureError("usage: model.py burst VVP PARAMS SLICER_DELAY_LOG SLICER_TRIM_LOG")
-            print(burst(*sys.argv[2:]), end="")
-        else:
-            main()
+        main()
     except (MeasureError, allpass.MeasureError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

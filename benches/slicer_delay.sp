@@ -1,20 +1,21 @@
 * slicer pair comparator delay at 10 mV overdrive
 
 .param vdd=1.8
-.param cm=1.2 ramp=1 step=0 trip_a=0 trip_b=0
+.param cm=1.2 ramp=1 step=0 trip_a=0 trip_b=0 overdrive=0.01
 
 vdd vdd 0 {vdd}
 
-* inputs: a slow ramp finds each trip point, then steps of -100 mV to +10 mV at 10 ns,
-* +100 mV at 20 ns and -10 mV at 30 ns about it; each side is a ramp source in series with a step source
+* inputs: a slow ramp finds each trip point, then steps of -100 mV to +overdrive at 10 ns,
+* +100 mV at 20 ns and -overdrive at 30 ns about it; each side is a ramp source in series with a step source
+* the overdrive defaults to the 10 mV of the comparator_delay row
 vpa ra 0 dc {cm} pwl(0 {cm-ramp*0.0125} 2.5u {cm+ramp*0.0125})
-vpas spa ra dc 0 pwl(0 {step*(trip_a-0.1)/2} 10n {step*(trip_a-0.1)/2} 10.5n {step*(trip_a+0.01)/2} 20n {step*(trip_a+0.01)/2} 20.5n {step*(trip_a+0.1)/2} 30n {step*(trip_a+0.1)/2} 30.5n {step*(trip_a-0.01)/2})
+vpas spa ra dc 0 pwl(0 {step*(trip_a-0.1)/2} 10n {step*(trip_a-0.1)/2} 10.5n {step*(trip_a+overdrive)/2} 20n {step*(trip_a+overdrive)/2} 20.5n {step*(trip_a+0.1)/2} 30n {step*(trip_a+0.1)/2} 30.5n {step*(trip_a-overdrive)/2})
 vna rna 0 dc {cm} pwl(0 {cm+ramp*0.0125} 2.5u {cm-ramp*0.0125})
-vnas sna rna dc 0 pwl(0 {-step*(trip_a-0.1)/2} 10n {-step*(trip_a-0.1)/2} 10.5n {-step*(trip_a+0.01)/2} 20n {-step*(trip_a+0.01)/2} 20.5n {-step*(trip_a+0.1)/2} 30n {-step*(trip_a+0.1)/2} 30.5n {-step*(trip_a-0.01)/2})
+vnas sna rna dc 0 pwl(0 {-step*(trip_a-0.1)/2} 10n {-step*(trip_a-0.1)/2} 10.5n {-step*(trip_a+overdrive)/2} 20n {-step*(trip_a+overdrive)/2} 20.5n {-step*(trip_a+0.1)/2} 30n {-step*(trip_a+0.1)/2} 30.5n {-step*(trip_a-overdrive)/2})
 vpb rb 0 dc {cm} pwl(0 {cm-ramp*0.0125} 2.5u {cm+ramp*0.0125})
-vpbs spb rb dc 0 pwl(0 {step*(trip_b-0.1)/2} 10n {step*(trip_b-0.1)/2} 10.5n {step*(trip_b+0.01)/2} 20n {step*(trip_b+0.01)/2} 20.5n {step*(trip_b+0.1)/2} 30n {step*(trip_b+0.1)/2} 30.5n {step*(trip_b-0.01)/2})
+vpbs spb rb dc 0 pwl(0 {step*(trip_b-0.1)/2} 10n {step*(trip_b-0.1)/2} 10.5n {step*(trip_b+overdrive)/2} 20n {step*(trip_b+overdrive)/2} 20.5n {step*(trip_b+0.1)/2} 30n {step*(trip_b+0.1)/2} 30.5n {step*(trip_b-overdrive)/2})
 vnb rnb 0 dc {cm} pwl(0 {cm+ramp*0.0125} 2.5u {cm-ramp*0.0125})
-vnbs snb rnb dc 0 pwl(0 {-step*(trip_b-0.1)/2} 10n {-step*(trip_b-0.1)/2} 10.5n {-step*(trip_b+0.01)/2} 20n {-step*(trip_b+0.01)/2} 20.5n {-step*(trip_b+0.1)/2} 30n {-step*(trip_b+0.1)/2} 30.5n {-step*(trip_b-0.01)/2})
+vnbs snb rnb dc 0 pwl(0 {-step*(trip_b-0.1)/2} 10n {-step*(trip_b-0.1)/2} 10.5n {-step*(trip_b+overdrive)/2} 20n {-step*(trip_b+overdrive)/2} 20.5n {-step*(trip_b+0.1)/2} 30n {-step*(trip_b+0.1)/2} 30.5n {-step*(trip_b-overdrive)/2})
 rsa spa inp 50
 rna sna inn 50
 rsb spb b_inp 50

@@ -36,12 +36,12 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - The trim step referred to the input drifted with temperature and fell short of range at ss_cold.
      - serious
      - The DAC's unit current tracks the preamplifier's gm, the range is at least +/-30 mV at tt, and ``cal_req`` reruns the search.
-     - ``slicer_trim`` at every corner; the drift run (not built yet, listed as pending).
+     - ``slicer_trim`` at every corner; ``make drift`` (``doc/drift_run.txt``), which holds codes found at one temperature end at the other. Path B then leaves up to 2.89 mV, so the datasheet requires a new search through ``cal_req`` when the die temperature moves (Datasheet, section Calibration).
    * - 6
      - A half step present during the search is absorbed by it, so the residual stays one-sided.
      - minor
      - The half step is switched in when ``cal`` falls.
-     - ``slicer_cal``; ``sar_bench`` (not built yet).
+     - ``slicer_cal``; ``sar_bench`` with known offsets; ``make model-calibration``, whose residuals lie within half a step when the comparators are quiet (``tests/test_model_records.py``).
    * - 7
      - A step from -100 to +10 mV measured the falling decision at 100 mV of overdrive.
      - minor
@@ -66,7 +66,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - One comparator sample decides each bit. Allpass and comparator noise of about 1.5 mV rms at comparator B makes the last bits random, which silent transient benches cannot show.
      - serious
      - ``cal_sar`` decides each bit by a majority of ``VOTES`` samples. The count, 145, comes from ``path_noise`` (the allpass and comparator B in the calibration state) and path B's step at ss_hot, so that a wrong low bit beyond 1.5 mV has a probability below 1e-4 with the offset placed worst. The basis is in the Calibration manual, section Vote count.
-     - ``path_noise`` (rows path_noise_a and path_noise_b); ``sar_bench`` with a seeded noisy comparator at the product count. The model's calibration with noise is still open (``signoff/pending``).
+     - ``path_noise`` (rows path_noise_a and path_noise_b); ``sar_bench`` with a seeded noisy comparator at the product count; ``make model-calibration`` (``doc/model_calibration.md``), 1000 power-ups at each corner with each path's noise from ``path_noise`` and its offsets from ``offset_trip``, none above 1.5 mV.
    * - 12
      - The delay trim is chosen from an AC figure that production test cannot measure. A tester that trims the XOR pulse to 2.0 ns would set the DC delay near 2.27 ns.
      - serious
@@ -86,7 +86,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - The allpass common mode left regulation under mismatch. The CMFB amplifier's 160 kOhm degeneration turned about 1 uA of source mismatch into 80 to 180 mV of error, the PMOS loads of G1, Gq and G21 fell into triode at ss_cold, the DC gain spread from 0.21 to 0.99, and the whole channel gave pulse errors in four of eight mismatch samples at ss_cold and two at ss_hot. No row saw it, because the allpass, channel and model benches ran on nominal devices.
      - serious
      - The CMFB sense pair is undegenerated, in weak inversion, on one tail, and its output mirrors scale its current down by 40/wout, so the loop's transconductance stays low while every mismatch is a threshold difference. The common-mode error is now at most a few tens of mV in every sample.
-     - ``op_allpass`` (rows cm_error and device_margin, 10 samples at the four corners and 5 at each crossing); ``allpass_delay`` with 10 samples at tt, ss_hot and ss_cold (delay_dc_mismatch, delay_ratio_mismatch, flatness_mismatch, gain_dc_mismatch); ``channel`` with 4 samples at ss_hot and ss_cold (channel_mismatch); ``make op-point``, recorded; ``make channel-mismatch`` (20 samples a slow corner), whose record is not made yet (``signoff/pending``).
+     - ``op_allpass`` (rows cm_error and device_margin, 10 samples at the four corners and 5 at each crossing); ``allpass_delay`` with 10 samples at tt, ss_hot and ss_cold (delay_dc_mismatch, delay_ratio_mismatch, flatness_mismatch, gain_dc_mismatch); ``channel`` with 4 samples at ss_hot and ss_cold (channel_mismatch); ``make op-point``, recorded; ``make channel-mismatch`` (20 samples at each slow corner, ``doc/channel_mismatch.txt``), with no pulse error in any of the 40.
    * - 16
      - The lowpass-node common-mode loop had 13 to 21 degrees of phase margin at ss with low R and C, 85 C and 1.62 V.
      - serious
@@ -95,7 +95,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 17
      - The allpass reference current follows 1/(mu R^2) from the beta multiplier, from 13.4 uA at ff with high R and C, -20 C, to 33.5 uA at ss with low R and C, 85 C, where power reached 8.4 mW and a tail had 7 mV of margin.
      - serious
-     - Not taken yet. The beta multiplier's law is the one that the delay wants over temperature, and the wider bank absorbs the process spread, but the lowpass node's loss grows with the current while its cross-coupled cancellation follows 1/R, so the gain at DC falls to 0.852 at ff, 85 C, 1.62 V. Two bias laws and wider tails were tried (Design failures, sections Bias generator and Allpass) and none held the gain without a delay drift above 4%. The crossing rows bound the consequences: every device stays saturated (13.6 mV worst) and power stays below 10 mW, and the gain row stays pending with its best figure.
+     - Not taken yet. The beta multiplier's law is the one that the delay wants over temperature, and the wider bank absorbs the process spread, but the lowpass node's loss grows with the current while its cross-coupled cancellation follows 1/R, so the gain at DC falls to 0.852 at ff, 85 C, 1.62 V. Two bias laws and wider tails were tried (Design failures, sections Bias generator and Allpass) and none held the gain without a delay drift above 4%. The crossing rows bound the consequences: every device stays saturated (13.6 mV worst) and power stays below 10 mW. The gain row is printed as unmet with its best figure, 0.852, and carries the three attempts as ``out_of_reach`` in ``signoff/crossings.toml``.
      - ``op_allpass`` (device_margin) and ``allpass_delay`` at every crossing; ``bias_startup`` in both configurations; power in ``channel`` and in ``make crossings``.
    * - 18
      - The delay trim ran out of range: the top code at both ss crossings with low R and C and at ff, 85 C, 1.62 V, code 2 at ss_hot, ss_cold and ff with high R and C, and after a 27 C trim the DC delay fell 14% at ss with low R and C, 85 C.

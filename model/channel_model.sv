@@ -28,6 +28,9 @@ module channel_model #(
     input  real        delay_fall_a_ns,
     input  real        delay_rise_b_ns,
     input  real        delay_fall_b_ns,
+    input  real        noise_a_mv,
+    input  real        noise_b_mv,
+    input  int         noise_seed,
     output logic       dnow,
     output logic       dlate,
     output logic       pulse,
@@ -48,12 +51,12 @@ module channel_model #(
 
     comparator_model comparator_a (
         .vin(ainput), .trim(trim_a), .cal, .offset_mv(offset_a_mv), .step_mv(step_a_mv), .delay_rise_ns(delay_rise_a_ns),
-        .delay_fall_ns(delay_fall_a_ns), .out(dnow)
+        .delay_fall_ns(delay_fall_a_ns), .redraw(clk), .noise_rms_mv(noise_a_mv), .seed(2 * noise_seed + 1), .out(dnow)
     );
 
     comparator_model comparator_b (
         .vin(delayed), .trim(trim_b), .cal, .offset_mv(offset_b_mv), .step_mv(step_b_mv), .delay_rise_ns(delay_rise_b_ns),
-        .delay_fall_ns(delay_fall_b_ns), .out(dlate)
+        .delay_fall_ns(delay_fall_b_ns), .redraw(clk), .noise_rms_mv(noise_b_mv), .seed(2 * noise_seed + 2), .out(dlate)
     );
 
     cal_sar search (.clk, .rst_n, .cal_req, .cmp_a(dnow), .cmp_b(dlate), .cal, .trim_a, .trim_b, .cal_done);

@@ -8,9 +8,10 @@ module model_burst;
     localparam real EDGE_NS = 0.5;
     localparam real SWING = 0.2;
     localparam real RUNT_NS = 0.5;
-    // the channel bench's window: 0.88 of the 1.6 to 2.4 ns delay limits
+    // the channel bench's window: 0.88 of the 1.6 to 2.4 ns delay limits, and 0.2 ns about the burst's median
     localparam real MIN_WIDTH_NS = 1.4;
     localparam real MAX_WIDTH_NS = 2.1;
+    localparam real MEDIAN_NS = 0.2;
 
     logic       tick = 1'b0, clk = 1'b0, rst_n = 1'b0, cal_req = 1'b0;
     logic       dnow, dlate, pulse, cal, cal_done;
@@ -19,6 +20,8 @@ module model_burst;
     real        g1, gq, g12, g21, g2, c1, c2, gain_in, gain_bp, tau_out;
     real        offset_a_mv, offset_b_mv, step_a_mv, step_b_mv;
     real        delay_rise_a_ns, delay_fall_a_ns, delay_rise_b_ns, delay_fall_b_ns;
+    real        noise_a_mv, noise_b_mv;
+    int         noise_seed;
 
     channel_model #(.SAMPLE_NS(SAMPLE_NS)) channel (.*);
 
@@ -31,10 +34,10 @@ module model_burst;
         return value;
     endfunction
 
-    // pulse widths
+    // pulse widths, kept for the median of the burst
     realtime rose;
-    real     sum = 0.0, squares = 0.0, widest = 0.0, narrowest = 1e9;
-    int      pulses = 0, runts = 0, misshapen = 0, transitions = 0;
+    real     widths[$];
+    int      runts = 0, transitions = 0;
     logic    counting = 1'b0;
 
     always @(posedge pulse) rose = $realtime;
@@ -43,15 +46,24 @@ module model_burst;
         real width;
         width = $realtime - rose;
         if (width < RUNT_NS) runts++;
-        else begin
-            pulses++;
-            if (width < MIN_WIDTH_NS || width > MAX_WIDTH_NS) misshapen++;
-            sum += width;
-            squares += width * width;
-            if (width > widest) widest = width;
-            if (width < narrowest) narrowest = width;
-        end
+        else widths.push_back(width);
     end
+
+    // median to 1 ps from a histogram, which needs no sort of the whole burst
+    localparam int BINS = 5000;
+    int counts[BINS];
+
+    function automatic real median();
+        int seen;
+        seen = 0;
+        foreach (counts[bin]) counts[bin] = 0;
+        foreach (widths[n]) counts[widths[n] * 1e3 < BINS - 1 ? int'(widths[n] * 1e3) : BINS - 1]++;
+        foreach (counts[bin]) begin
+            seen += counts[bin];
+            if (2 * seen >= widths.size()) return real'(bin) / 1e3;
+        end
+        return 0.0;
+    endfunction
 
     // one bit with a linear edge of EDGE_NS, 0 to 100%, which is 400 ps from 10 to 90%
     task automatic send(real level);
@@ -85,6 +97,9 @@ module model_burst;
         delay_fall_a_ns = required("delay_fall_a_ns");
         delay_rise_b_ns = required("delay_rise_b_ns");
         delay_fall_b_ns = required("delay_fall_b_ns");
+        noise_a_mv = required("noise_a_mv");
+        noise_b_mv = required("noise_b_mv");
+        if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 1;
         if (!$value$plusargs("bits=%d", bits)) bits = 20000;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
@@ -108,20 +123,40 @@ module model_burst;
         end
         repeat (int'(2 * UNIT_NS / SAMPLE_NS)) @(negedge tick);
 
-        $display("trim_a = %0d", trim_a);
-        $display("trim_b = %0d", trim_b);
-        $display("bits = %0d", bits);
-        $display("transitions = %0d", transitions);
-        $display("pulses = %0d", pulses);
-        $display("runt_pulses = %0d", runts);
-        $display("misshapen_pulses = %0d", misshapen);
-        $display("pulse_errors = %0d", (transitions > pulses ? transitions - pulses : pulses - transitions) + runts + misshapen);
-        if (pulses > 1) begin
-            $display("pulse_width_mean_ns = %.4f", sum / pulses);
-            $display("pulse_width_sigma_ps = %.3f", 1e3 * $sqrt((squares - sum * sum / pulses) / (pulses - 1)));
-            $display("pulse_width_min_ns = %.4f", narrowest);
-            $display("pulse_width_max_ns = %.4f", widest);
-            $display("pulse_width_spread_ps = %.3f", 1e3 * (widest - narrowest));
+        begin
+            real middle, sum, squares, widest, narrowest;
+            int pulses, misshapen;
+            sum = 0.0;
+            squares = 0.0;
+            widest = 0.0;
+            narrowest = 1e9;
+            misshapen = 0;
+            pulses = widths.size();
+            middle = median();
+            foreach (widths[n]) begin
+                if (widths[n] < MIN_WIDTH_NS || widths[n] > MAX_WIDTH_NS || widths[n] < middle - MEDIAN_NS ||
+                    widths[n] > middle + MEDIAN_NS) misshapen++;
+                sum += widths[n];
+                squares += widths[n] * widths[n];
+                if (widths[n] > widest) widest = widths[n];
+                if (widths[n] < narrowest) narrowest = widths[n];
+            end
+            $display("trim_a = %0d", trim_a);
+            $display("trim_b = %0d", trim_b);
+            $display("bits = %0d", bits);
+            $display("transitions = %0d", transitions);
+            $display("pulses = %0d", pulses);
+            $display("runt_pulses = %0d", runts);
+            $display("misshapen_pulses = %0d", misshapen);
+            $display("pulse_errors = %0d", (transitions > pulses ? transitions - pulses : pulses - transitions) + runts + misshapen);
+            if (pulses > 1) begin
+                $display("pulse_width_mean_ns = %.4f", sum / pulses);
+                $display("pulse_width_median_ns = %.3f", middle);
+                $display("pulse_width_sigma_ps = %.3f", 1e3 * $sqrt((squares - sum * sum / pulses) / (pulses - 1)));
+                $display("pulse_width_min_ns = %.4f", narrowest);
+                $display("pulse_width_max_ns = %.4f", widest);
+                $display("pulse_width_spread_ps = %.3f", 1e3 * (widest - narrowest));
+            end
         end
         $finish;
     end

@@ -151,7 +151,6 @@ def test_comparator_figures_in_order_and_incomplete():
     found = bench.comparator_figures(DELAY_LOG, TRIM_LOG)
     assert (found["delay_rise_a_ns"], found["delay_fall_a_ns"], found["delay_rise_b_ns"], found["delay_fall_b_ns"]) == \
         (0.8, 1.0, 0.7, 0.9)
-    assert (found["offset_a_mv"], found["offset_b_mv"]) == (-1.5, 0.5)
     assert (found["step_a_mv"], found["step_b_mv"]) == (0.99, 1.01)
     for delay_log, trim_log in ((DELAY_LOG.replace("delay_ns = 0.9\n", ""), TRIM_LOG), (DELAY_LOG, "step_mv = 1\n"),
                                 (DELAY_LOG.replace("0.7", "-0.7"), TRIM_LOG), ("", "")):
@@ -174,7 +173,8 @@ def test_channel_model_calibrates_and_pulses(tmp_path):
                "rtl/cal_sar.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / name) for name in sources)], check=True)
     comparators = {"offset_a_mv": 7.3, "offset_b_mv": -12.6, "step_a_mv": 1.0, "step_b_mv": 1.0, "delay_rise_a_ns": 0.8,
-                   "delay_fall_a_ns": 0.8, "delay_rise_b_ns": 0.8, "delay_fall_b_ns": 0.8}
+                   "delay_fall_a_ns": 0.8, "delay_rise_b_ns": 0.8, "delay_fall_b_ns": 0.8, "noise_a_mv": 0.0,
+                   "noise_b_mv": 0.0}
     plusargs = [f"+{name}={value:.9e}" for name, value in (textbook(2.0) | comparators).items()]
     done = subprocess.run(["vvp", "-n", str(binary), *plusargs, "+bits=200"], capture_output=True, text=True)
     found = bench.burst_figures(done.returncode, done.stdout)
@@ -185,3 +185,13 @@ def test_channel_model_calibrates_and_pulses(tmp_path):
     assert found["pulse_width_mean_ns"] == pytest.approx(1.76, abs=0.03)
     done = subprocess.run(["vvp", "-n", str(binary), *plusargs[1:], "+bits=200"], capture_output=True, text=True)
     assert done.returncode != 0
+
+    # dnow 0.3 ns faster on its falling edge: every falling transition's pulse is 0.3 ns wider, inside 1.4 to
+    # 2.1 ns but beyond 0.2 ns of the median, so the median rule alone counts about half the pulses
+    skewed = [arg.replace("delay_fall_a_ns=8.0", "delay_fall_a_ns=5.0") for arg in plusargs]
+    assert skewed != plusargs
+    done = subprocess.run(["vvp", "-n", str(binary), *skewed, "+bits=200"], capture_output=True, text=True)
+    found = bench.burst_figures(done.returncode, done.stdout)
+    assert found["pulse_width_min_ns"] > 1.4 and found["pulse_width_max_ns"] < 2.1
+    assert found["pulse_width_max_ns"] - found["pulse_width_min_ns"] == pytest.approx(0.3, abs=0.02)
+    assert 0.4 * found["transitions"] < found["pulse_errors"] < 0.6 * found["transitions"]

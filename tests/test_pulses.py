@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -113,6 +114,18 @@ def test_prbs7_is_maximal_length():
     assert sum(bits[:127]) == 64
     assert all(bits[i:i + 7] != [0] * 7 for i in range(127))
     assert math.isclose(prbs.RAMP * 0.8, 0.4e-9)
+
+
+def test_stimulus_follows_its_parameters():
+    import prbs
+    text = prbs.source("vsig_p", "src_p", prbs.points([0, 1, 1, 0], 1e-6, 1))
+    values = {"in_cm": 1.2, "in_swing": 0.1, "in_ramp": 0.5e-9}
+    corners = [[eval(term, {}, values) for term in re.findall(r"\{([^}]*)\}", line)]
+               for line in text.splitlines()[1:-1]]
+    assert corners == [pytest.approx(pair) for pair in ([0.0, 1.1], [1004e-9, 1.1], [1004.5e-9, 1.3], [1012e-9, 1.3],
+                                                        [1012.5e-9, 1.1])]
+    negative = prbs.source("vsig_n", "src_n", prbs.points([0, 1], 0.0, -1))
+    assert "dc {in_cm+in_swing}" in negative and negative.splitlines()[3].endswith("{in_cm-in_swing}")
 
 
 def test_missing_waveform_fails(tmp_path):

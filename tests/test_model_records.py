@@ -1,0 +1,167 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_records as records  # noqa: E402
+from model import MeasureError  # noqa: E402
+
+PARAMS = {"g1": 0.84e-3, "gq": 0.77e-3, "g12": 0.37e-3, "g21": 0.40e-3, "g2": 4e-6, "c1": 286e-15, "c2": 144e-15,
+          "gain_in": 1.01, "gain_bp": 2.02, "tau_out": 320e-12}
+
+
+def params_text(values):
+    return "".join(f"+{name}={value:.9e}\n" for name, value in values.items())
+
+
+def test_gain_at_dc_of_the_node_equations():
+    lossless = PARAMS | {"g2": 0.0}
+    assert records.gain_dc(lossless) == pytest.approx(1.01, rel=1e-12)
+    d0 = 0.77e-3 * 4e-6 + 0.37e-3 * 0.40e-3
+    assert records.gain_dc(PARAMS) == pytest.approx((1.01 * d0 - 2.02 * 0.84e-3 * 4e-6) / d0, rel=1e-12)
+    assert records.gain_dc(PARAMS) < records.gain_dc(lossless)
+    with pytest.raises(MeasureError):
+        records.gain_dc(PARAMS | {"g12": 0.0, "g2": 0.0})
+
+
+def test_offset_at_the_pins_and_the_residual_after_trim():
+    # a trip point of +5 mV at code 32 needs five codes down on a 1 mV step, and the half step centres it
+    offset = records.at_pins(5.0, 1.0, 1.0)
+    assert offset == pytest.approx(-4.5)
+    assert records.residual_mv(offset, 1.0, 32, 1.0) == pytest.approx(5.0)
+    assert records.residual_mv(offset, 1.0, 27, 1.0) == pytest.approx(0.0)
+    assert records.residual_mv(offset, 1.0, 28, 1.0) == pytest.approx(1.0)
+
+    # path b through an allpass gain of 0.5: the pins see half the input
+    offset_b = records.at_pins(-8.0, 2.0, 0.5)
+    assert offset_b == pytest.approx(5.0)
+    assert records.residual_mv(offset_b, 2.0, 32, 0.5) == pytest.approx(-8.0)
+    assert records.residual_mv(offset_b, 2.0, 30, 0.5) == pytest.approx(-16.0)
+
+
+def test_read_powerups_in_order_and_refuse_gaps_and_garble():
+    text = ("powerup 1 offset_a_mv = -6.9804 offset_b_mv = -13.2790 trim_a = 24 trim_b = 25\n"
+            "powerup 2 offset_a_mv = 0.5 offset_b_mv = 5.3969 trim_a = 31 trim_b = 34\nvotes = 145\n")
+    rows, votes = records.read_powerups(text, 2)
+    assert rows == [(-6.9804, -13.279, 24, 25), (0.5, 5.3969, 31, 34)] and votes == 145
+    for bad, count in ((text, 3), (text.replace("powerup 2", "powerup 3"), 2), (text.replace("= 0.5", "= x"), 2),
+                       (text.replace("votes = 145\n", ""), 2), ("", 1)):
+        with pytest.raises(MeasureError):
+            records.read_powerups(bad, count)
+
+
+def test_distribution_and_histogram_in_both_orders():
+    values = [0.1, -2.0, 1.0, 1.6, -0.3]
+    for order in (values, values[::-1]):
+        found = records.distribution(order)
+        assert found["mean"] == pytest.approx(0.08)
+        assert found["sigma"] == pytest.approx(math.sqrt(sum((v - 0.08) ** 2 for v in values) / 4))
+        assert found["median"] == pytest.approx(1.0)
+        assert found["max"] == pytest.approx(2.0)
+        assert found["p99"] == pytest.approx(2.0)
+        assert found["above"] == 2 and found["count"] == 5
+        assert records.histogram(order) == [1, 1, 0, 0, 1, 0, 2]
+    with pytest.raises(MeasureError):
+        records.distribution([1.0])
+
+
+def sample_logs(folder, corner, values):
+    for number, (a, b) in enumerate(values, 1):
+        run = folder / "offset_trip" / f"{corner}_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"offset_a_mv = {a:.6e}\nrange_a_mv = 30\noffset_b_mv = {b:.6e}\n")
+
+
+def test_spread_of_the_samples(tmp_path):
+    values = [(float(n), -2.0 * n) for n in range(1, 12)]
+    sample_logs(tmp_path, "tt", values)
+    found = records.spread(tmp_path, "tt")
+    assert found["a"][0] == pytest.approx(6.0) and found["b"][0] == pytest.approx(-12.0)
+    assert found["a"][1] == pytest.approx(math.sqrt(11.0)) and found["b"][1] == pytest.approx(2 * math.sqrt(11.0))
+    assert found["a"][2] == 11
+    with pytest.raises(MeasureError):
+        records.spread(tmp_path, "ss_hot")
+    (tmp_path / "offset_trip/tt_sample_3/run.log").write_text("offset_a_mv = 1\n")
+    with pytest.raises(MeasureError):
+        records.spread(tmp_path, "tt")
+
+
+def test_read_params_needs_all_ten(tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text(params_text(PARAMS))
+    assert records.read_params(path) == pytest.approx(PARAMS)
+    for text in (params_text({k: v for k, v in PARAMS.items() if k != "c2"}), params_text(PARAMS) + "+c2=1e-13\n",
+                 params_text(PARAMS).replace("+g1=", "+g1=x")):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            records.read_params(path)
+
+
+def test_corner_inputs_from_the_block_logs(tmp_path):
+    (tmp_path / "model/tt").mkdir(parents=True)
+    (tmp_path / "model/tt/model_params.txt").write_text(params_text(PARAMS | {"g2": 0.0}))
+    (tmp_path / "slicer_delay/tt").mkdir(parents=True)
+    (tmp_path / "slicer_delay/tt/run.log").write_text("delay_ns = 0.8\ndelay_ns = 1.0\ndelay_ns = 0.7\ndelay_ns = 0.9\n")
+    (tmp_path / "slicer_trim/tt").mkdir(parents=True)
+    (tmp_path / "slicer_trim/tt/run.log").write_text("step_mv = 0.99\nstep_mv = 2.01\n")
+    (tmp_path / "path_noise/tt").mkdir(parents=True)
+    (tmp_path / "path_noise/tt/run.log").write_text("path_b_noise_mv = 1.01\npath_a_noise_mv = 0.38\n")
+    found = records.corner_inputs(tmp_path, "tt")
+    assert found["noise"] == {"a": 0.38, "b": 1.01}
+    assert found["gain"]["b"] == pytest.approx(1.01) and found["gain"]["a"] == 1.0
+    assert (found["comparators"]["step_a_mv"], found["comparators"]["step_b_mv"]) == (0.99, 2.01)
+    (tmp_path / "path_noise/tt/run.log").write_text("path_a_noise_mv = 0.38\n")
+    with pytest.raises(MeasureError):
+        records.corner_inputs(tmp_path, "tt")
+
+
+def test_pooled_bursts():
+    runs = [{"pulses": 100, "pulse_width_mean_ns": 1.80, "pulse_width_sigma_ps": 0.0, "pulse_width_min_ns": 1.80,
+             "pulse_width_max_ns": 1.80},
+            {"pulses": 100, "pulse_width_mean_ns": 1.90, "pulse_width_sigma_ps": 0.0, "pulse_width_min_ns": 1.90,
+             "pulse_width_max_ns": 1.90}]
+    for order in (runs, runs[::-1]):
+        found = records.pooled(order)
+        assert found["pulses"] == 200 and found["mean"] == pytest.approx(1.85)
+        assert found["sigma_ps"] == pytest.approx(1e3 * 0.05 * math.sqrt(200 / 199))
+        assert (found["min"], found["max"]) == (1.80, 1.90)
+
+
+@pytest.fixture(scope="module")
+def calibration_binary(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("cal") / "model_cal.vvp"
+    sources = ["model/model_cal.sv", "model/comparator_model.sv", "rtl/cal_sar.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / name) for name in sources)], check=True)
+    return binary
+
+
+def calibrate(binary, noise_mv, count=40):
+    plusargs = {"mean_a_mv": 3.0, "sigma_a_mv": 8.0, "mean_b_mv": -4.0, "sigma_b_mv": 15.0, "step_a_mv": 1.0,
+                "step_b_mv": 2.0, "noise_a_mv": noise_mv, "noise_b_mv": 2 * noise_mv, "delay_a_ns": 0.9,
+                "delay_b_ns": 0.9, "powerups": count}
+    done = subprocess.run(["vvp", "-n", str(binary), *(f"+{name}={value}" for name, value in plusargs.items())],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-300:]
+    return records.read_powerups(done.stdout, count)
+
+
+def test_quiet_calibration_leaves_half_a_step(calibration_binary):
+    rows, votes = calibrate(calibration_binary, 0.0)
+    assert votes == 145
+    for offset_a, offset_b, trim_a, trim_b in rows:
+        assert abs(records.residual_mv(offset_a, 1.0, trim_a, 1.0)) <= 0.5 + 1e-3
+        assert abs(records.residual_mv(offset_b, 2.0, trim_b, 1.0)) <= 1.0 + 1e-3
+
+
+def test_noisy_calibration_moves_the_codes(calibration_binary):
+    # with noise far above a step the votes still centre the code, but some codes move
+    quiet, _ = calibrate(calibration_binary, 0.0, 20)
+    noisy, _ = calibrate(calibration_binary, 3.0, 20)
+    assert [row[:2] for row in quiet] == [row[:2] for row in noisy]
+    assert [row[2:] for row in quiet] != [row[2:] for row in noisy]
+    assert all(abs(records.residual_mv(row[0], 1.0, row[2], 1.0)) < 3.0 for row in noisy)

@@ -84,3 +84,6 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **The planted summer fault would have crashed the bench.** With the fault the transistors give a phase advance, and the group-delay code rejected a negative delay. The bench takes the delay at DC as it comes and the error against its magnitude.
 - **Every burst pulse counted as a runt.** A variable declared with an initialiser inside an `always` block is set once at time 0, so every width read zero. The variable is now declared, then assigned.
 - **Pulse widths stepped by the 10 ps sample period.** The comparator model places each crossing by linear interpolation while data is running.
+- **Burst pulses judged by the window alone.** The model's long-burst run counted pulses outside 1.4 to 2.1 ns but not those more than 0.2 ns from the burst's median, which the channel bench also counts. It now keeps every width and counts both, and a test with comparator A 0.3 ns faster on its falling edge finds about half the pulses beyond the median rule.
+- **Untrimmed offset without the half step.** The model took each comparator's offset as the negative of its measured trip point, but the trip points are measured with `cal` low, where the DAC's half step is in, so every offset was half a step off. The offset at the comparator's pins is now step/2 less the trip point (times the allpass gain on path b), with a test in both signs and at a gain of 0.5.
+- **Calibration runs too long for a thousand power-ups.** At 10 ps a sample the allpass model takes about 16 s of simulation for one 21.8 us calibration. In calibration the allpass input is tied to vcm, so its output is zero, and the calibration record runs `cal_sar` with the two comparator models alone (`model/model_cal.sv`), 1000 power-ups in about 10 s a corner, while the long bursts calibrate through the whole channel model.
