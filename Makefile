@@ -113,12 +113,13 @@ channel-mismatch: all
 
 # the channel at the slow corners with the input's common mode, swing or edge moved from its nominal
 # (1.2 V, 400 mV peak-to-peak, 400 ps from 10 to 90%) one at a time; the delay trim runs on the nominal input
+CONDITIONS_JOBS ?= 4
 CONDITIONS := in_cm=1.05,1.1,1.15,1.25,1.3,1.35 in_swing=0.05 in_ramp=2.5e-10,7.5e-10
 
 channel-conditions: all
 	rm -rf build/channel-conditions && mkdir -p build/channel-conditions
 	for sweep in $(CONDITIONS); do \
-		$(SIGNOFF) sim $(CONFIG) channel --corner ss_hot,ss_cold --samples 0 --at $$sweep -j 4 \
+		$(SIGNOFF) sim $(CONFIG) channel --corner ss_hot,ss_cold --samples 0 --at $$sweep -j $(CONDITIONS_JOBS) \
 			--out build/channel-conditions/$${sweep%%=*} > /dev/null; \
 		echo "# signoff sim channel --corner ss_hot,ss_cold --at $$sweep: exit status $$?" >> build/channel-conditions/status; \
 	done

@@ -61,7 +61,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - Forty 60 s mismatch runs do not fit 30 minutes of CI on two cores.
      - minor
      - A bit every 3 cycles and a 16-cycle wait, both offset measurements in one transient.
-     - The whole CI on eight cores, timed on a clean clone at 29 minutes 36 seconds (README). Two cores were not measured, since CI runs on eight.
+     - The whole CI on eight cores, timed on a clean clone at 23 minutes 41 seconds on commit 39f476b (README). Two cores were not measured, since CI runs on eight.
    * - 11
      - One comparator sample decides each bit. Allpass and comparator noise of about 1.5 mV rms at comparator B makes the last bits random, which silent transient benches cannot show.
      - serious

@@ -16,7 +16,7 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 39f476b, at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `signoff/frontend.toml` ends SIGNOFF PASS and `signoff/slicer_pair.toml` ends SIGNOFF PASS.
+The figures below come from the release check, `signoff run --release` on each configuration, on a clean clone of commit db752f3 (section Release check), at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). They are the same, to the digits given, as those of the clean-clone CI run of commit 39f476b, since no circuit or judged bench has changed since. The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
 
 | Row | Limit | Worst figure | At | Pair | Bench |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ signoff's table gives offset_untrimmed, a row with no limit, its first sample in
 
 `signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and on the same run gives 0.980 ns at tt, 1.219 ns at ss_hot, 0.786 ns at ff_cold and 1.406 ns at ss_cold, all on the extracted pair; signoff notes the 26 kit devices of that deck that are in no layout. The schematic of the pair gives 0.541 ns at tt (`signoff sim signoff/slicer_pair.toml slicer_delay --corner tt --schematic`) and at most 0.781 ns at the crossings, so the drawn pair is 81% slower than its schematic at tt, against the 10% that was expected (Design failures, section Drawn comparator pair). The offset after calibration on the extracted pair is at most 1.26 mV at tt against 0.61 mV on the schematic (`signoff sim signoff/frontend.toml slicer_cal --corner tt`, with `--schematic` and without). The two netlists draw their mismatch in another order, so their samples are different circuits, and the 0.65 mV between them is more than the 0.3 mV that was expected; both lie below half of path B's trim step plus the DAC's differential error at the major transitions.
 
-The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). On the same run every row holds there except the allpass gain at DC, which falls to 0.852 at ff_hot_low and is listed in `signoff/pending`, so that configuration ends SIGNOFF OPEN:
+The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). In the release run of that configuration every row holds there except the allpass gain at DC, which falls to 0.852 at ff_hot_low and is listed in `signoff/pending`, so that configuration ends SIGNOFF OPEN:
 
 | Row at the crossings | Limit | Worst figure | At |
 |---|---|---|---|
@@ -79,9 +79,25 @@ The channel bench trims the delay as production test would (the corner's process
 | ff_cold | 11 | 1.788 ns | 8 ps | 8.53 mW |
 | ss_cold | 2 | 1.765 ns | 56 ps | 4.70 mW |
 
-`make channel-mismatch` (`doc/channel_mismatch.txt`, commit 39f476b's tree, pair extracted) ran the channel on 20 mismatch samples at ss_hot and at ss_cold: no pulse error in any of the 40, mean pulses of 1.842 to 1.988 ns at ss_hot and 1.745 to 1.899 ns at ss_cold, single pulses from 1.722 to 1.994 ns, and a spread of at most 73 ps. Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`, allpass bench with the pair extracted, comparator bench at the crossings on the schematic), the benches that no crossing row judges, the channel among them (`make crossings`, schematic pair), both made again on commit 39f476b's tree, and the drift run (`make drift`, made before the pair was drawn). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV. The real-number model carries what CI cannot: `make model-burst` runs calibration and a 20,000-bit random burst through it at tt (model figures, `doc/model_burst.txt`). `doc/channel.png` shows the start of the burst at tt on the schematic, drawn by `make channel` on an earlier design (before the common-mode loop, the trim bank and the comparators changed). It was not redrawn for this design, because matplotlib, which the plot script imports, is not installed on this machine.
+`make channel-mismatch` (`doc/channel_mismatch.txt`, commit 39f476b's tree, pair extracted) ran the channel on 20 mismatch samples at ss_hot and at ss_cold: no pulse error in any of the 40, mean pulses of 1.842 to 1.988 ns at ss_hot and 1.745 to 1.899 ns at ss_cold, single pulses from 1.722 to 1.994 ns, and a spread of at most 73 ps. Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`, allpass bench with the pair extracted, comparator bench at the crossings on the schematic), the benches that no crossing row judges, the channel among them (`make crossings`, schematic pair), both made again on commit 39f476b's tree, and the drift run (`make drift`, made before the pair was drawn). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV, so the datasheet requires a new search through `cal_req` when the die temperature moves.
 
-What is not built yet, and every figure not yet met, stands in `signoff/pending`, which CI prints.
+`make channel-conditions` (`doc/channel_conditions.txt`, design of db752f3, pair extracted) ran the channel at ss_hot and ss_cold with the input's common mode, swing or edge moved from its nominal one at a time. Every pulse stayed within the window from 1.1 to 1.25 V of common mode, at 200 mV peak-to-peak and with 200 and 600 ps edges. The pulse moves with the common mode, most at ss_hot, where 1.3 V gives 5 pulses above 2.1 ns and 1.35 V fails every pulse, while 1.05 V fails 16 pulses at ss_cold (Design failures, section Allpass). The datasheet therefore limits the input common mode to 1.1 to 1.25 V.
+
+The real-number model carries what CI cannot, at each of the four corners (`make model-records`, model figures). With each path's noise from `path_noise` and offsets drawn from the spread of 30 `offset_trip` samples, 1000 power-ups at each corner leave none above 1.5 mV, the greatest being 1.26 mV on path B at ss_hot (`doc/model_calibration.md`). Four calibrated power-ups of 25,000 random bits at each corner give no pulse error, a mean pulse of 1.810 to 1.908 ns and a sigma of 3.9 to 5.1 ps (`doc/model_burst.md`).
+
+Every figure not met stands in `signoff/pending`, which CI prints. It holds one row, the allpass gain at DC at the hot crossings, which three recorded attempts show out of reach (`doc/attempts/`).
+
+### Release check
+
+`signoff run --release` was run once on each configuration, in a clean clone beside the shared documents, on eight cores that also ran the channel-conditions sweep on two:
+
+| Configuration | Commit | Verdict | What it reported | Time |
+|---|---|---|---|---|
+| `signoff/frontend.toml` | db752f3 | SIGNOFF PASS | lock, 31 of 31 rows, 3 of 3 faults | 2369 s |
+| `signoff/slicer_pair.toml` | db752f3 | SIGNOFF PASS | lock, DRC, LVS (338 devices and 24 ports), pex, 2 of 2 rows, 1 of 1 fault | 148 s |
+| `signoff/crossings.toml` | 447869b | SIGNOFF OPEN | lock, 12 of 13 rows; open: gain_dc, 0.852 at ff_hot_low against at least 0.9, printed with its pending reason and out of reach | 508 s |
+
+The first release run of `signoff/crossings.toml`, on db752f3, ended SIGNOFF FAIL, because the gain row's `out_of_reach` named its three attempts in words, where signoff needs the records as files. Commit 447869b puts each attempt in a file of `doc/attempts/` and names those, and changes nothing else that the configuration reads.
 
 ## Layout of the comparator pair
 
@@ -102,7 +118,7 @@ The same clean-clone run of commit 39f476b gives an area of 17,842 um² (slicer_
 
 ## Building and checking
 
-The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. On commit 39f476b `signoff/frontend.toml` and `signoff/slicer_pair.toml` end SIGNOFF PASS, and `signoff/crossings.toml` ends SIGNOFF OPEN on the allpass gain at DC at two hot crossings, a row of `signoff/pending`. The front end is not complete: the model's share of the specification and the datasheet are not built yet, and stand in `signoff/pending` too.
+The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. `signoff/frontend.toml` and `signoff/slicer_pair.toml` end SIGNOFF PASS, and `signoff/crossings.toml` ends SIGNOFF OPEN on the allpass gain at DC at two hot crossings, the one row of `signoff/pending`, which is out of reach. The datasheet's curves (`make plots`) need matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The layout picture needs a Python with the klayout module, named by `PYTHON_EXE`.
 
 | Command | What it does |
 |---|---|
@@ -111,8 +127,10 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make extracted` | extracts the pair and merges its parallel fingers into `build/extracted/slicer_pair.spice` |
 | `make layout-picture` | draws `doc/slicer_pair.png` from the GDS |
 | `make check` | the whole CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` |
-| `make model-burst` | calibration and a 20,000-bit random burst through the real-number model, into `doc/model_burst.txt` |
+| `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` (also part of `make plots`) |
+| `make model-records` | the block runs that give the real-number model its parameters at the four corners (`make model-runs`), then `make model-calibration` (1000 power-ups with noise a corner, `doc/model_calibration.md`) and `make model-burst` (100,000 random bits a corner, `doc/model_burst.md`) |
+| `make channel-conditions` | the whole channel at ss_hot and ss_cold with the input's common mode, swing or edge moved, into `doc/channel_conditions.txt` |
+| `make plots` | the datasheet's curves, from their own runs and from the `values.csv` of the last `make check` (`CAL_VALUES`), into `doc/*.png` |
 | `make op-point` | every figure of the operating points of the allpass (at the four corners) and the comparators (at the crossings, where the pair is a schematic), 10 mismatch samples at each, into `doc/op_point.txt` |
 | `make crossings` | the benches that no row of `signoff/crossings.toml` judges, once at each crossing, into `doc/crossings.txt` |
 | `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, with the pair extracted, into `doc/channel_mismatch.txt` |
@@ -132,5 +150,5 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `flow/` | the logic through the stock OpenROAD flow, and its slack at slow and fast Liberty |
 | `layout/` | the Magic script of the comparator pair, its extraction and its picture |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, recorded runs |
+| `doc/` | the datasheet, the Calibration manual, design review, design failures, recorded runs, the attempts at the unmet row, and the datasheet's curves |
 | `tests/` | tests of the measurement code, test inputs (`cases/`) and planted faults (`faults/`) |

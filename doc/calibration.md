@@ -39,6 +39,8 @@ The worst corner is ss_hot. Comparator B's DAC runs at twice the unit current, s
 
 The logic's bench checks the count with a seeded noisy comparator: 200 power-ups with random offsets within +/-30 mV on path a and +/-60 mV on path b, the ss_hot steps (0.99 and 2.15 mV) and Gaussian noise of 0.41 and 1.09 mV rms drawn afresh every cycle. With 145 votes none of the 400 residuals exceeds 1.5 mV. The same bench with 1 vote leaves 49 of 400 beyond the limit, with 9 votes 10 and with 25 votes 2.
 
+The real-number model repeats the check at each corner with that corner's own figures (`make model-calibration`, `doc/model_calibration.md`). Its comparators take their steps from `slicer_trim` and their noise from `path_noise`, drawn afresh every clock period, and each of 1000 power-ups draws both paths' offsets from the mean and sigma of 30 `offset_trip` samples at the corner. With 145 votes no power-up leaves more than 1.5 mV at any corner. The greatest residual is 1.26 mV, on path b at ss_hot, where half a step is 1.06 mV at the input. These are model figures.
+
 ## Delay trim at production test
 
 The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with both comparators untrimmed at code 32. It measures the pulse at the recovery XOR (`dnow` XOR `dlate` through a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF) for each dtrim code and takes the mean of the rising transition's pulse and the falling transition's pulse. That mean cancels both comparators' offsets to first order, so the comparators need no calibration first, and it includes the part's own skew between the two decision paths. The code whose mean pulse lies nearest the target of 1.831 ns is written to the fuse register, and the lower code wins a tie.

@@ -33,6 +33,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **A failed figure printed again in op_allpass.** When a device or node of its lists was missing, `let` failed and the previous device's margin was printed under the new name, since a failed `let` keeps the vector's old value. Each figure is now cleared before it is computed, and a test runs the control code with a missing device and a missing node.
 - **Wider tails for headroom.** Tails of 1.5 times the width (with the bias diode, the cross-pair tails and the CMFB tails scaled alike) raised the tail margin at ss, low R and C, 85 C from 35 to 82 mV nominal, but their junctions on the source nodes lowered the DC gain there from 0.848 to 0.813 and at ff, 85 C, 1.62 V to 0.834. They are not in the design.
 - **Slow corners trimmed to code 1 once the paths were matched.** The always-on gates and shunts before comparator B load the allpass outputs, which lengthened the delay by about 0.06 ns, so with the wider bank the channel bench chose code 1 at ss_cold, outside the two codes to spare at each end. Every delay transconductor (G1, Gq, G21, G12) now has its degeneration at 0.88 of its length, so the typical part trims to code 6, the slow corners to 3 and the fast and low-R crossings to 12 or 13. The trim target was measured again for these cells.
+- **Pulse width follows the input's common mode at the slow corners.** `make channel-conditions` moved the input's common mode from 1.2 V with the delay trimmed on the nominal input. At ss_hot the mean pulse goes from 1.749 ns at 1.05 V to 1.944 ns at 1.25 V and 2.077 ns at 1.3 V, where 5 of 64 pulses exceed 2.1 ns, and every pulse fails at 1.35 V. At ss_cold the pulse is shortest between 1.2 and 1.25 V (1.765 and 1.768 ns) and reaches 2.050 ns at 1.05 V, where 16 pulses fail. vcm, the reference of every common-mode loop of the allpass, is the sensed input common mode, so each node pair of the allpass moves with it, but the mechanism of the delay change was not traced. Not fixed: the datasheet gives 1.1 to 1.25 V as the input common mode over which the channel was shown clean at both slow corners.
 
 ## Comparators and trim DACs
 
