@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots clean
+.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions input-window input-window-plot op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots clean
 
 all: cosim layout extracted
 
@@ -126,6 +126,44 @@ channel-conditions: all
 	{ echo "# written by make channel-conditions from build/channel-conditions: channel at ss_hot and ss_cold, slicer pair extracted and the other blocks schematic,"; \
 	echo "# the input's common mode (in_cm, V), half swing a side (in_swing, V) or 0 to 100% edge (in_ramp, s) moved one at a time"; \
 	cat build/channel-conditions/status; $(call FIGURES,build/channel-conditions); } > doc/channel_conditions.txt
+
+# the channel over the input window at the four corners: amplitude and common mode at the window's
+# corners, the shortest and longest edge, runs of 30 identical bits, and the amplitude and common-mode
+# sweeps through the nominal input (400 mV peak-to-peak at 1.2 V, 400 ps edges), which runs once, in the
+# amplitude sweep; in_swing is a quarter of the peak-to-peak differential amplitude and in_ramp the 0 to
+# 100% edge, 1.25 times the 10 to 90% one
+WINDOW_JOBS ?= 3
+WINDOW_CORNERS := tt,ss_hot,ff_cold,ss_cold
+WINDOW_SWEEPS := corners edges runs amplitude common_mode
+WINDOW_AT_corners := --at in_swing=0.05,0.2 --at in_cm=1.05,1.35
+WINDOW_AT_edges := --at in_ramp=6.25e-11,7.5e-10
+WINDOW_AT_runs := --at pattern=1
+WINDOW_AT_amplitude := --at in_swing=0.075,0.1,0.125,0.15
+WINDOW_AT_common_mode := --at in_cm=1.05,1.35
+define WINDOW_SIM
+$(SIGNOFF) sim $(CONFIG) channel --corner $(WINDOW_CORNERS) --samples 0 $(WINDOW_AT_$(1)) -j $(WINDOW_JOBS) --out build/input-window/$(1) \
+	> build/input-window/$(1).log 2>&1; echo "# $(1): signoff sim channel --corner $(WINDOW_CORNERS) $(WINDOW_AT_$(1)): exit status $$?" \
+	>> build/input-window/status
+
+endef
+WINDOW_OPTIONS = build/input-window $(WINDOW_CORNERS) $(foreach sweep,$(WINDOW_SWEEPS),--sweep "$(sweep) $(WINDOW_AT_$(sweep))")
+
+input-window: all
+	rm -rf build/input-window && mkdir -p build/input-window
+	$(foreach sweep,$(WINDOW_SWEEPS),$(call WINDOW_SIM,$(sweep)))
+	{ echo "# written by make input-window from build/input-window: channel at $(WINDOW_CORNERS), slicer pair extracted and the"; \
+	echo "# allpass and bias generator schematic; amplitude and common mode at the window's corners, 50 and 600 ps edges,"; \
+	echo "# runs of 30 identical bits, and amplitude and common-mode sweeps at 1.2 V and 400 mV"; \
+	cat build/input-window/status; echo; \
+	$(PYTHON) benches/input_window.py $(WINDOW_OPTIONS) || exit 1; \
+	echo; echo "## every figure of every run"; \
+	for sweep in $(WINDOW_SWEEPS); do echo "### $$sweep"; $(call FIGURES,build/input-window/$$sweep/spec/channel); done; \
+	} > build/input-window/input_window.txt
+	mv build/input-window/input_window.txt doc/input_window.txt
+
+# the mean pulse against amplitude and common mode, from the runs of make input-window
+input-window-plot:
+	$(PYTHON) benches/plot_window.py doc/input_window.png $(WINDOW_OPTIONS)
 
 # the model's records at the four corners: the block runs that give its parameters, then 1000 power-up
 # calibrations with noise and 100000 random bits at each corner

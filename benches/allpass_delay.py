@@ -147,8 +147,8 @@ vsn sn 0 {inputs[1]}
 rsp sp inp 50
 rsn sn inn 50
 
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
-xap vdd 0 inp inn dlyp dlyn vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
+xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
 xsl vdd 0 inp inn dlyp dlyn vcm cal high low low low low low high low low low low low dnow dlate ib_ca ib_cb slicer_pair
 
 * logic levels through kit buffers: cal low, both comparator trims at code 32
@@ -172,6 +172,7 @@ cw_inn inn 0 30f
 cw_dlyp dlyp 0 20f
 cw_dlyn dlyn 0 20f
 cw_vcm vcm 0 40f
+cw_vcm_ap vcm_ap 0 20f
 cw_ib_ap ib_ap 0 20f
 cw_ib_ca ib_ca 0 20f
 cw_ib_cb ib_cb 0 20f

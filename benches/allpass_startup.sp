@@ -18,42 +18,42 @@ rinns icm inns 50
 
 * fast ramp, the comparator biases into diodes as in the comparators, comparator b's input and its
 * wire on the output
-xbiasf vddf 0 inpf innf vcmf ibf ib_caf ib_cbf bias_gen
-xapf vddf 0 inpf innf dlypf dlynf vcmf 0 0 0 0 0 ibf allpass
+xbiasf vddf 0 inpf innf vcmf ibf ib_caf ib_cbf vcmapf bias_gen
+xapf vddf 0 inpf innf dlypf dlynf vcmf vcmapf 0 0 0 0 0 ibf allpass
 xlcaf ib_caf ib_caf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcbf ib_cbf ib_cbf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_dlypf dlypf 0 40f
 cw_dlynf dlynf 0 40f
 
 * fast ramp at the top delay code, the most capacitance on the node pairs
-xbiast vddf 0 inpt innt vcmt ibt ib_cat ib_cbt bias_gen
-xapt vddf 0 inpt innt dlypt dlynt vcmt 0 vddf vddf vddf vddf ibt allpass
+xbiast vddf 0 inpt innt vcmt ibt ib_cat ib_cbt vcmapt bias_gen
+xapt vddf 0 inpt innt dlypt dlynt vcmt vcmapt 0 vddf vddf vddf vddf ibt allpass
 xlcat ib_cat ib_cat 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcbt ib_cbt ib_cbt 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_dlypt dlypt 0 40f
 cw_dlynt dlynt 0 40f
 
 * slow ramp
-xbiass vdds 0 inps inns vcms ibs ib_cas ib_cbs bias_gen
-xaps vdds 0 inps inns dlyps dlyns vcms 0 0 0 0 0 ibs allpass
+xbiass vdds 0 inps inns vcms ibs ib_cas ib_cbs vcmaps bias_gen
+xaps vdds 0 inps inns dlyps dlyns vcms vcmaps 0 0 0 0 0 ibs allpass
 xlcas ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcbs ib_cbs ib_cbs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_dlyps dlyps 0 40f
 cw_dlyns dlyns 0 40f
 
 .option method=gear
-.save v(vcmf) v(xapf.bpp) v(xapf.bpn) v(xapf.lpp) v(xapf.lpn) v(dlypf) v(dlynf)
-+ v(vcmt) v(xapt.bpp) v(xapt.bpn) v(xapt.lpp) v(xapt.lpn) v(dlypt) v(dlynt)
-+ v(vcms) v(xaps.bpp) v(xaps.bpn) v(xaps.lpp) v(xaps.lpn) v(dlyps) v(dlyns)
+.save v(vcmapf) v(xapf.bpp) v(xapf.bpn) v(xapf.lpp) v(xapf.lpn) v(dlypf) v(dlynf)
++ v(vcmapt) v(xapt.bpp) v(xapt.bpn) v(xapt.lpp) v(xapt.lpn) v(dlypt) v(dlynt)
++ v(vcmaps) v(xaps.bpp) v(xaps.bpn) v(xaps.lpp) v(xaps.lpn) v(dlyps) v(dlyns)
 
 .control
 tran 2n 120u 0 20n
 
-* each node pair against its vcm, timed from the end of its supply ramp
+* each node pair against its reference, timed from the end of its supply ramp
 set pairs = ( bp_fast lp_fast out_fast bp_top lp_top out_top bp_slow lp_slow out_slow )
 set plus = ( xapf.bpp xapf.lpp dlypf xapt.bpp xapt.lpp dlypt xaps.bpp xaps.lpp dlyps )
 set minus = ( xapf.bpn xapf.lpn dlynf xapt.bpn xapt.lpn dlynt xaps.bpn xaps.lpn dlyns )
-set refs = ( vcmf vcmf vcmf vcmt vcmt vcmt vcms vcms vcms )
+set refs = ( vcmapf vcmapf vcmapf vcmapt vcmapt vcmapt vcmaps vcmaps vcmaps )
 set ramp_ends = ( 10e-9 10e-9 10e-9 10e-9 10e-9 10e-9 100e-6 100e-6 100e-6 )
 let tolerance = 0.03
 let worst = 0

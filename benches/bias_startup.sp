@@ -12,7 +12,7 @@ rinp icm inp 50
 rinn icm inn 50
 
 * fast ramp, loads as the bias diodes of the allpass and the comparators
-xfast vddf 0 inp inn vcmf apf caf cbf bias_gen
+xfast vddf 0 inp inn vcmf apf caf cbf vcmapf bias_gen
 vmapf apf apf_l 0
 vmcaf caf caf_l 0
 vmcbf cbf cbf_l 0
@@ -21,7 +21,7 @@ xlcaf caf_l caf_l 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xlcbf cbf_l cbf_l 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * slow ramp
-xslow vdds 0 inp inn vcms aps cas cbs bias_gen
+xslow vdds 0 inp inn vcms aps cas cbs vcmaps bias_gen
 vmaps aps aps_l 0
 vmcas cas cas_l 0
 vmcbs cbs cbs_l 0

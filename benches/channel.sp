@@ -2,6 +2,9 @@ whole channel: delay trim, reset, calibration, then a PRBS7 burst from idle
 .include ../cells/frontend.spice
 .include logic.inc
 .include channel_stimulus.inc
+* the burst, prbs7 at 0 or runs of up to 30 identical bits at 1; the two includes' sources are in series
+.param pattern=0
+.include channel_runs.inc
 
 .param dtrim_code=8
 .csparam corner_vdd={vdd}

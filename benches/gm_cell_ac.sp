@@ -11,7 +11,7 @@ vsp sp 0 dc 1.2 ac 0.5
 vsn sn 0 dc 1.2 ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
 xlca ib_ca ib_ca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcb ib_cb ib_cb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_vcm vcm 0 40f

@@ -25,8 +25,8 @@ vcmi icm 0 1.2
 rinp icm inp 50
 rinn icm inn 50
 
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
-xap vdd 0 inp inn dly_p dly_n vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
+xap vdd 0 inp inn dly_p dly_n vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
 xsl vdd 0 inp inn dly_p dly_n vcm cal
 + hi lo lo lo lo lo hi lo lo lo lo lo dnow dlate ib_ca ib_cb slicer_pair
 
@@ -58,6 +58,7 @@ cw_inn inn 0 30f
 cw_dly_p dly_p 0 20f
 cw_dly_n dly_n 0 20f
 cw_vcm vcm 0 40f
+cw_vcm_ap vcm_ap 0 20f
 cw_ib_ap ib_ap 0 20f
 cw_ib_ca ib_ca 0 20f
 cw_ib_cb ib_cb 0 20f

@@ -15,8 +15,8 @@ GM_HZ = 1e6
 NODE_HZ = 10e6
 POLE_HZ = 50e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURES = ("g_1", "g_q", "g_21", "g_12", "g_sum", "gain_in", "gain_bp", "phase_in", "y1_re", "y1_im", "y2_re", "y2_im")
-CELLS = ("xg1", "xgq", "xg21", "xg12", "xsin", "xsbp1", "xsbp2")
+MEASURES = ("g_1", "g_21", "g_12", "g_sum", "gain_in", "gain_bp", "phase_in", "y1_re", "y1_im", "y2_re", "y2_im")
+CELLS = ("xg1", "xg21", "xg12", "xsin", "xsbp1", "xsbp2")
 
 
 class MeasureError(Exception):
@@ -29,7 +29,7 @@ def allpass_body(netlist_text):
         raise MeasureError("the netlist holds no allpass subcircuit")
     lines = {}
     for line in match[1].splitlines():
-        line = line.split("$")[0].strip()
+        line = re.sub(r"\s*=\s*", "=", line.split("$")[0].strip())
         if line and line[0] not in "*+.":
             lines[line.split()[0].lower()] = line
     return lines
@@ -48,7 +48,8 @@ def cell_sizes(body, name):
 def copy_lines(body, pattern, nodes, tag, own):
     """Instance lines of the allpass whose names match, with their nodes renamed for a replica.
 
-    A gm cell input that is not one of the replica's own nodes goes to vcm, which is quiet in differential mode,
+    A gm cell input that is not one of the replica's own nodes goes to the common mode that its node holds in the
+    allpass, vcm for the switched input and vcm_ap for the integrator nodes. Both are quiet in differential mode,
     so no signal returns to the replica through another cell."""
     copied = []
     for name, line in body.items():
@@ -63,7 +64,9 @@ def copy_lines(body, pattern, nodes, tag, own):
         for index in span:
             word = words[index].lower()
             if words[last].lower() == "gm_cell" and index in (3, 4) and word not in own:
-                words[index] = "vcm"
+                if word not in OPERATING:
+                    raise MeasureError(f"{name} takes {word}, whose common mode the replica does not know")
+                words[index] = OPERATING[word]
             else:
                 words[index] = nodes.get(word, word if word == "0" else f"{tag}_{word}")
         words[0] = f"{words[0]}_{tag}"
@@ -73,22 +76,27 @@ def copy_lines(body, pattern, nodes, tag, own):
     return "\n".join(copied)
 
 
-GLOBAL = {"vdd": "vdd", "vss": "0", "ib": "ib_ap", "vcm": "vcm", "dtrim3": "dtrim3", "dtrim2": "dtrim2",
-          "dtrim1": "dtrim1", "dtrim0": "dtrim0"}
+GLOBAL = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vcm": "vcm", "vcm_ap": "vcm_ap", "cal": "cal",
+          "dtrim3": "dtrim3", "dtrim2": "dtrim2", "dtrim1": "dtrim1", "dtrim0": "dtrim0", "ib": "ib_ap"}
+OPERATING = {"ainp": "vcm", "ainn": "vcm", "bpp": "vcm_ap", "bpn": "vcm_ap", "lpp": "vcm_ap", "lpn": "vcm_ap"}
 
 
 def blocks(body, levels):
-    """Gm cells into an ac ground, each integrator node and the summer output as replicas, and their loads."""
+    """Gm cells into an ac ground, each integrator node and the summer output as replicas, and their loads.
+
+    The summer replica takes the input through copies of the input switches, loaded by both input cells as drawn,
+    so its output pole carries the switches' pole, which both paths of the allpass share."""
     size = {name: cell_sizes(body, name) for name in CELLS}
     sink = {"outp": "sinkp", "outn": "sinkn", "vcmfb3": "vcmfbs"}
-    bandpass = copy_lines(body, r"xg1|xgq|xg21|xg12|xsbp[12]|cw_bp[pn]|xcm1|[vi]prb_cmfb1|xcc1[pn]|(xc|xs|cw_b)\dbp[pn]",
+    bandpass = copy_lines(body, r"xg1|xrq|xg21|xg12|xsbp[12]|cw_bp[pn]|xcm1|[vi]prb_cmfb1|xcc1[pn]|(xc|xs|cw_b)\dbp[pn]",
                           GLOBAL | sink | {"bpp": "n1p", "bpn": "n1n", "lpp": "sinkp", "lpn": "sinkn", "vcmfb2": "vcmfbs"}, "n1",
                           ("bpp", "bpn"))
     lowpass = copy_lines(body, r"xg12|xg21|cw_lp[pn]|xcm2|[vi]prb_cmfb2|xcc2[pn]|(xc|xs|cw_b)\dlp[pn]",
                          GLOBAL | {"lpp": "n2p", "lpn": "n2n", "bpp": "sinkp", "bpn": "sinkn", "vcmfb1": "vcmfbs"}, "n2",
                          ("lpp", "lpn"))
-    summer = copy_lines(body, r"xrl|cw_out[pn]|xcm3|[vi]prb_cmfb3|xcc3[pn]",
-                        GLOBAL | {"outp": "sop", "outn": "son"}, "so", ())
+    summer = copy_lines(body, r"xmi[12]|xms[1-8]|cw_ain[pn]|xg1|xsin|xrl|cw_out[pn]|xcm3|[vi]prb_cmfb3|xcc3[pn]",
+                        GLOBAL | {"outp": "sop", "outn": "son", "bpp": "sinkp", "bpn": "sinkn", "vcmfb1": "vcmfbs"},
+                        "so", ("ainp", "ainn"))
     dtrim = "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2"
                       for bit, level in zip((3, 2, 1, 0), levels))
     return f"""
@@ -99,31 +107,37 @@ vsp sp 0 dc 1.2 ac 0.5
 vsn sn 0 dc 1.2 ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
 xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gm cells as used, each into an ammeter on an ac ground held at the common mode
+* input shifted to the integrator common mode
+eapp app vcm_ap inp vcm 1
+eapn apn vcm_ap inn vcm 1
+
+* gm cells as used, each into an ammeter on an ac ground held at the integrator common mode
 xr1 vdd 0 inp inn r1p r1n vcmfbs ib_ap gm_cell {size["xg1"]}
-xrq vdd 0 inp inn rqp rqn vcmfbs ib_ap gm_cell {size["xgq"]}
-xr21 vdd 0 inp inn r21p r21n vcmfbs ib_ap gm_cell {size["xg21"]}
-xr12 vdd 0 inp inn r12p r12n vcmfbs ib_ap gm_cell {size["xg12"]}
+xr21 vdd 0 app apn r21p r21n vcmfbs ib_ap gm_cell {size["xg21"]}
+xr12 vdd 0 app apn r12p r12n vcmfbs ib_ap gm_cell {size["xg12"]}
 xrs vdd 0 inp inn rsp rsn vcmfbs ib_ap gm_cell {size["xsin"]}
 vm1p r1p sinkp 0
 vm1n r1n sinkn 0
-vmqp rqp sinkp 0
-vmqn rqn sinkn 0
 vm21p r21p sinkp 0
 vm21n r21n sinkn 0
 vm12p r12p sinkp 0
 vm12n r12n sinkn 0
 vmsp rsp sinkp 0
 vmsn rsn sinkn 0
-xcms vdd 0 sinkp sinkn vcm vcmfbs ib_ap cmfb_amp
+xcms vdd 0 sinkp sinkn vcm_ap vcmfbs ib_ap cmfb_amp
 csinkp sinkp 0 1u
 csinkn sinkn 0 1u
+* the cross-coupled pairs can give a node a negative differential conductance, and such a node latches
+* hundreds of mV apart at dc unless held. an inductor across each pair holds it level at dc and leaves
+* the test frequencies alone
+lsink sinkp sinkn 1
 
 * bandpass node replica, driven through a blocking capacitor to read its admittance
 {bandpass}
+ldc1 n1p n1n 1k
 cb1p n1p t1p 1n
 cb1n n1n t1n 1n
 vt1p t1p 0 dc 0 ac 0
@@ -131,17 +145,17 @@ vt1n t1n 0 dc 0 ac 0
 
 * lowpass node replica
 {lowpass}
+ldc2 n2p n2n 1k
 cb2p n2p t2p 1n
 cb2n n2n t2n 1n
 vt2p t2p 0 dc 0 ac 0
 vt2n t2n 0 dc 0 ac 0
 
-* summer as the architecture draws it, out = in - 2 bp, the bandpass input driven about vcm
-xso_in vdd 0 inp inn sop son so_vcmfb3 ib_ap gm_cell {size["xsin"]}
+* summer with the sign that the architecture draws, the bandpass input driven about vcm_ap
 xso_bp1 vdd 0 bdn bdp sop son so_vcmfb3 ib_ap gm_cell {size["xsbp1"]}
 xso_bp2 vdd 0 bdn bdp sop son so_vcmfb3 ib_ap gm_cell {size["xsbp2"]}
-vbdp bdp vcm dc 0 ac 0
-vbdn bdn vcm dc 0 ac 0
+vbdp bdp vcm_ap dc 0 ac 0
+vbdn bdn vcm_ap dc 0 ac 0
 {summer}
 
 * comparator b on the summer output, comparator a on the input, trims at code 32 and cal low
@@ -162,6 +176,7 @@ cw_inn inn 0 30f
 cw_sop sop 0 20f
 cw_son son 0 20f
 cw_vcm vcm 0 40f
+cw_vcm_ap vcm_ap 0 20f
 cw_ib_ap ib_ap 0 20f
 cw_ib_ca ib_ca 0 20f
 cw_ib_cb ib_cb 0 20f
@@ -175,10 +190,10 @@ def control():
 
     return [
         f"ac lin 1 {GM_HZ:g} {GM_HZ:g}",
-        f"let g_1 = {half('vm1p')}", f"let g_q = {half('vmqp')}", f"let g_21 = {half('vm21p')}",
+        f"let g_1 = {half('vm1p')}", f"let g_21 = {half('vm21p')}",
         f"let g_12 = {half('vm12p')}", f"let g_sum = {half('vmsp')}",
         "let gain_in = real((v(sop) - v(son))/(v(inp) - v(inn)))",
-        "print g_1 g_q g_21 g_12 g_sum gain_in",
+        "print g_1 g_21 g_12 g_sum gain_in",
         f"ac lin 1 {POLE_HZ:g} {POLE_HZ:g}",
         "let phase_in = cph((v(sop) - v(son))/(v(inp) - v(inn)))",
         "print phase_in",
@@ -218,7 +233,9 @@ def read_measures(log):
 
 
 def parameters(measured):
-    """Model parameters in siemens, farads and seconds from the block figures."""
+    """Model parameters in siemens, farads and seconds from the block figures.
+
+    tau_out is the summer's output pole and the input switches' pole in one, since both lie in either path."""
     omega = 2 * math.pi * NODE_HZ
     result = {
         "g1": measured["g_1"], "gq": measured["y1_re"], "g12": measured["g_12"], "g21": measured["g_21"],
@@ -230,7 +247,7 @@ def parameters(measured):
         if not result[name] > 0:
             raise MeasureError(f"{name} = {result[name]:g} is not positive")
     if not 0 <= result["tau_out"] < 1e-9:
-        raise MeasureError(f"the summer's output pole gives {result['tau_out']:g} s")
+        raise MeasureError(f"the output and input poles give {result['tau_out']:g} s")
     return result
 
 
@@ -366,7 +383,7 @@ def main():
     print(f"delay_error_pct = {error_pct(model_ns, transistor_ns):.4g}")
     print(f"dtrim_code = {code}")
     print(f"formula_delay_dc_ns = {delay_dc(params) * 1e9:.6g}")
-    for name in ("g_1", "g_q", "g_21", "g_12", "g_sum"):
+    for name in ("g_1", "g_21", "g_12", "g_sum"):
         print(f"{name}_ms = {measured[name] * 1e3:.6g}")
     print(f"g_damp_ms = {params['gq'] * 1e3:.6g}")
     print(f"g_lowpass_loss_us = {measured['y2_re'] * 1e6:.6g}")

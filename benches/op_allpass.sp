@@ -2,13 +2,14 @@ allpass operating point with its bias generator, as in the front end
 
 vvdd vdd 0 {vdd}
 
-* input at rest, 1.2 v common mode through 50 ohm a side
-vcmi icm 0 1.2
+* input at rest through 50 ohm a side
+.param in_cm=1.2
+vcmi icm 0 {in_cm}
 rinp icm inp 50
 rinn icm inn 50
 
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
-xap vdd 0 inp inn dlyp dlyn vcm cal code3 code2 code1 code0 ib_ap allpass
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
+xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal code3 code2 code1 code0 ib_ap allpass
 xsl vdd 0 inp inn dlyp dlyn vcm cal high low low low low low high low low low low low dnow dlate ib_ca ib_cb slicer_pair
 
 * logic levels through kit buffers: cal low, dtrim at code 8, comparator trims at code 32
@@ -33,17 +34,18 @@ cw_inn inn 0 30f
 cw_dlyp dlyp 0 20f
 cw_dlyn dlyn 0 20f
 cw_vcm vcm 0 40f
+cw_vcm_ap vcm_ap 0 20f
 cw_ib_ap ib_ap 0 20f
 cw_ib_ca ib_ca 0 20f
 cw_ib_cb ib_cb 0 20f
 
 .control
-* node pairs against vcm, every tail, load and pair, and the offset at the output
+* node pairs against the allpass reference, every tail, load and pair, and the offset at the output
 set pairs = ( bp lp out )
 set plus = ( xap.bpp xap.lpp dlyp )
 set minus = ( xap.bpn xap.lpn dlyn )
 set nmos = ( xap.xg1.xm1 xap.xg1.xm2 xap.xg1.xm3 xap.xg1.xm4 xap.xg1.xm9 xap.xg1.xm10
-+ xap.xgq.xm1 xap.xgq.xm2 xap.xgq.xm3 xap.xgq.xm4 xap.xgq.xm9 xap.xgq.xm10 xap.xg21.xm1
++ xap.xg21.xm1
 + xap.xg21.xm2 xap.xg21.xm3 xap.xg21.xm4 xap.xg21.xm9 xap.xg21.xm10 xap.xg12.xm1 xap.xg12.xm2
 + xap.xg12.xm3 xap.xg12.xm4 xap.xg12.xm9 xap.xg12.xm10 xap.xsin.xm1 xap.xsin.xm2 xap.xsin.xm3
 + xap.xsin.xm4 xap.xsin.xm9 xap.xsin.xm10 xap.xsbp1.xm1 xap.xsbp1.xm2 xap.xsbp1.xm3
@@ -51,16 +53,17 @@ set nmos = ( xap.xg1.xm1 xap.xg1.xm2 xap.xg1.xm3 xap.xg1.xm4 xap.xg1.xm9 xap.xg1
 + xap.xsbp2.xm4 xap.xsbp2.xm9 xap.xsbp2.xm10 xap.xcm1.xm1 xap.xcm1.xm2 xap.xcm1.xm3 xap.xcm1.xm9
 + xap.xcm2.xm1 xap.xcm2.xm2 xap.xcm2.xm3 xap.xcm2.xm9 xap.xcm3.xm1 xap.xcm3.xm2 xap.xcm3.xm3
 + xap.xcm3.xm9 )
-set pmos = ( xap.xg1.xm5 xap.xg1.xm6 xap.xgq.xm5 xap.xgq.xm6 xap.xg21.xm5 xap.xg21.xm6
+set pmos = ( xap.xg1.xm5 xap.xg1.xm6 xap.xg21.xm5 xap.xg21.xm6
 + xap.xg12.xm5 xap.xg12.xm6 xap.xsin.xm5 xap.xsin.xm6 xap.xsbp1.xm5 xap.xsbp1.xm6 xap.xsbp2.xm5
 + xap.xsbp2.xm6 xap.xcm1.xm6 xap.xcm1.xm7 xap.xcm2.xm6 xap.xcm2.xm7 xap.xcm3.xm6 xap.xcm3.xm7 )
 
 op
 
 let vcm = v(vcm)
+let vcm_ap = v(vcm_ap)
 let ib_ap = v(ib_ap)
 let supply_mw = -1e3*v(vdd)*i(vvdd)
-print vcm ib_ap supply_mw
+print vcm vcm_ap ib_ap supply_mw
 
 * common-mode error of each pair
 let count = 0
@@ -70,7 +73,7 @@ foreach pair $pairs
   unlet cm_error_mv
   set node_plus = $plus[$&count]
   set node_minus = $minus[$&count]
-  let cm_error_mv = 1e3*abs((v($node_plus) + v($node_minus))/2 - v(vcm))
+  let cm_error_mv = 1e3*abs((v($node_plus) + v($node_minus))/2 - v(vcm_ap))
   echo "node pair $pair"
   print cm_error_mv
 end

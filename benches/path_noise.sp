@@ -17,8 +17,8 @@ xbcal high_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 
 * the front end's blocks at the top, as in the frontend subcircuit, so that the pair's inner nets
 * are one level down, where the extracted netlist's names are found
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
-xap vdd 0 inp inn dly_p dly_n vcm cal low high low low ib_ap allpass
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
+xap vdd 0 inp inn dly_p dly_n vcm vcm_ap cal low high low low ib_ap allpass
 xsl vdd 0 inp inn dly_p dly_n vcm cal
 + high low low low low low
 + high low low low low low dnow dlate ib_ca ib_cb slicer_pair
@@ -27,6 +27,7 @@ cw_inn inn 0 30f
 cw_dly_p dly_p 0 20f
 cw_dly_n dly_n 0 20f
 cw_vcm vcm 0 40f
+cw_vcm_ap vcm_ap 0 20f
 cw_ib_ap ib_ap 0 20f
 cw_ib_ca ib_ca 0 20f
 cw_ib_cb ib_cb 0 20f

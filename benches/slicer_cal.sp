@@ -2,14 +2,14 @@ offset of both decision paths before and after calibration, referred to the inpu
 .include ../cells/frontend.spice
 .include logic.inc
 
-.param dtrim_code=8
+.param dtrim_code=8 in_cm=1.2
 
 vsup vdd 0 {vdd}
 
-* slow ramps about zero: untrimmed at code 32, then after the search
+* slow ramps about zero on the input's common mode: untrimmed at code 32, then after the search
 * the up and down ramps take the same time, so the paths' delays cancel in their mean
-vsig_p src_p 0 pwl(0 1.2 20n 1.18 220n 1.22 420n 1.18 1320n 1.197 1520n 1.203 1720n 1.197)
-vsig_n src_n 0 pwl(0 1.2 20n 1.22 220n 1.18 420n 1.22 1320n 1.203 1520n 1.197 1720n 1.203)
+vsig_p src_p 0 pwl(0 {in_cm} 20n {in_cm-0.02} 220n {in_cm+0.02} 420n {in_cm-0.02} 1320n {in_cm-0.003} 1520n {in_cm+0.003} 1720n {in_cm-0.003})
+vsig_n src_n 0 pwl(0 {in_cm} 20n {in_cm+0.02} 220n {in_cm-0.02} 420n {in_cm+0.02} 1320n {in_cm+0.003} 1520n {in_cm-0.003} 1720n {in_cm+0.003})
 rsrc_p src_p inp 50
 rsrc_n src_n inn 50
 

@@ -32,7 +32,7 @@ rsb spb b_inp 50
 rnb snb b_inn 50
 
 * bias and calibration state: cal low, both codes from the bits above
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb bias_gen
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
 * allpass bias input
 xmap ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vb5 b5 0 {b5*vdd}

@@ -2,7 +2,7 @@
 .include gm_cell.spice
 .include cmfb_amp.spice
 
-.subckt allpass vdd vss inp inn outp outn vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib
+.subckt allpass vdd vss inp inn outp outn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib
 
 * bias diode, mirrored to every tail
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA reference for the tails
@@ -21,52 +21,51 @@ xms8 ainn calb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 cw_ainp ainp vss 5f
 cw_ainn ainn vss 5f
 
-* bandpass node: c1 dv1/dt = g1 vin - gq v1 - g v2
-* the node carries about twice the capacitance of the lowpass node, so q = (g/gq) sqrt(c1/c2)
-* is set by gq near 2 g, and g1 runs 8% above gq to cancel the node's remaining loss.
-* g1 and gq are lightly degenerated because g rose by a third when the banks grew, and by a
-* further tenth with every lres at 0.88 so the typical part trims near the middle of the bank
-xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=7 lres=3.32
-xgq vdd vss bpn bpp bpp bpn vcmfb1 ib gm_cell slices=7 lres=4.08
-xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=12.21
+* bandpass node: c1 dv1/dt = g1 vin - gq v1 - g21 v2
+* linear range is carried by degeneration and current: each integrator cell stays within 10% of its
+* gain to 1.2 to 1.4 times its largest swing at 800 mv, the most that the power budget allows. the
+* bandpass node stays at full scale, since the summer gains g12's offset by its bandpass weight.
+* the damping is a resistor, linear at any swing and free of offset
+xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=16 lres=13 $ 1.55 mS, linear to 0.59 v at 440 uA a tail
+xrq bpp bpn vss sky130_fd_pr__res_high_po w=1.41 l=5.93 $ gq, sets q with the node's own loss
+xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=20 lres=17.5 lin=0.15 $ 1.55 mS, linear to 0.74 v; it sinks g1's whole current at dc; short, for the least load on the lowpass node
 cw_bpp bpp vss 8f
 cw_bpn bpn vss 8f
 
-* lowpass node: c2 dv2/dt = g v1
-* the delay at dc is 2 gq c2/g^2 plus the summer's output pole, so c2 alone sets the trim span.
-* lcross 73 cancels the node's loss near zero at tt, since a lossy integrator lowers the gain at dc
-xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell lres=7.23 lcross=73
+* lowpass node: c2 dv2/dt = g12 v1
+* g21 over g12 is near 4.7, so the lowpass node swings about 1.2 times the input
+xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell slices=5 lres=23 lcross=73 ltail=2 wtail=0.74 lin=0.35 $ 0.32 mS, linear to 0.9 v; long pair and tails for offset
 cw_lpp lpp vss 4f
 cw_lpn lpn vss 4f
 
-* summer: out = in - 2 bp into a resistor of 2/g, cells at 1.5 x the unit to keep the output pole high
-xsin vdd vss ainp ainn outp outn vcmfb3 ib gm_cell slices=6 lres=9.0
-xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=9.0
-xsbp2 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=9.0
-xrl outp outn vss sky130_fd_pr__res_high_po w=1.41 l=11.4 $ 2.85 kohm, unity gain with xsin
+* summer: out = in - 2 bp into a resistor of 2/g
+xsin vdd vss ainp ainn outp outn vcmfb3 ib gm_cell slices=8 lres=14.5 ltail=2 wtail=0.74 $ 0.72 mS, linear to 0.63 v
+xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=8.7 ltail=2 wtail=0.74 lin=0.35 $ may limit in the undershoot, 1 ns before the crossing
+xsbp2 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=8.7 ltail=2 wtail=0.74 lin=0.35
+xrl outp outn vss sky130_fd_pr__res_high_po w=1.41 l=10.74 $ 2.7 kohm, unity gain with xsin
 cw_outp outp vss 5f
 cw_outn outn vss 5f
 
 * common-mode loops, each with its stability probe and miller capacitors
-xcm1 vdd vss bpp bpn vcm vcmfb1x ib cmfb_amp wout=2
+xcm1 vdd vss bpp bpn vcm_ap vcmfb1x ib cmfb_amp wout=2
 vprb_cmfb1 vcmfb1 vcmfb1x dc 0 ac 0
 iprb_cmfb1 0 vcmfb1x dc 0 ac 0
 xcc1p bpp vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, part of the integrating capacitance
 xcc1n bpn vcmfb1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matched to xcc1p
 
-xcm2 vdd vss lpp lpn vcm vcmfb2x ib cmfb_amp wout=1.5
+xcm2 vdd vss lpp lpn vcm_ap vcmfb2x ib cmfb_amp wout=1.5
 vprb_cmfb2 vcmfb2 vcmfb2x dc 0 ac 0
 iprb_cmfb2 0 vcmfb2x dc 0 ac 0
 xcc2p lpp vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, one cell on this node so its loop needs more
 xcc2n lpn vcmfb2 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ matched to xcc2p
 
-xcm3 vdd vss outp outn vcm vcmfb3x ib cmfb_amp wout=2
+xcm3 vdd vss outp outn vcm_ap vcmfb3x ib cmfb_amp wout=2
 vprb_cmfb3 vcmfb3 vcmfb3x dc 0 ac 0
 iprb_cmfb3 0 vcmfb3x dc 0 ac 0
 xcc3p outp vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 20 fF, the least that holds 45 degrees at ff_cold
 xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 
-* trim banks in binary steps of 15.8 fF a side on the lowpass node and 23.7 fF on the bandpass node,
+* trim banks in binary steps of 18.2 fF a side on the lowpass node and 27.3 fF on the bandpass node,
 * top plates (c0) on the node and the bottom plates (c1) with their estimated plate and wire load
 * (cw_b*) on the switches. the lowpass step is about a sixth of the node's fixed capacitance, so the
 * bank spans the resistor and capacitor corners together with two codes to spare at each end. the
@@ -74,10 +73,10 @@ xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 * 0.12 ns a step at tt, where code 5 gives about 2.0 ns
 
 * bpp bank
-xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56 $ 190 fF
-xc2bpp bpp b2bpp sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 95 fF
-xc1bpp bpp b1bpp sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ 47.4 fF
-xc0bpp bpp b0bpp sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 23.7 fF
+xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 $ 204 fF
+xc2bpp bpp b2bpp sky130_fd_pr__cap_mim_m3_1 w=7.18 l=7.18 $ 102 fF
+xc1bpp bpp b1bpp sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02 $ 51 fF
+xc0bpp bpp b0bpp sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49 $ 27.3 fF
 xs3bpp b3bpp dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ on-resistance far below 1/(w0 c)
 xs2bpp b2bpp dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with its capacitor
 xs1bpp b1bpp dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with its capacitor
@@ -88,10 +87,10 @@ cw_b1bpp b1bpp vss 1.2f
 cw_b0bpp b0bpp vss 0.6f
 
 * bpn bank
-xc3bpn bpn b3bpn sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56 $ 190 fF
-xc2bpn bpn b2bpn sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 95 fF
-xc1bpn bpn b1bpn sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ 47.4 fF
-xc0bpn bpn b0bpn sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26 $ 23.7 fF
+xc3bpn bpn b3bpn sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 $ 204 fF
+xc2bpn bpn b2bpn sky130_fd_pr__cap_mim_m3_1 w=7.18 l=7.18 $ 102 fF
+xc1bpn bpn b1bpn sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02 $ 51 fF
+xc0bpn bpn b0bpn sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49 $ 27.3 fF
 xs3bpn b3bpn dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ on-resistance far below 1/(w0 c)
 xs2bpn b2bpn dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with its capacitor
 xs1bpn b1bpn dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with its capacitor
@@ -102,10 +101,10 @@ cw_b1bpn b1bpn vss 1.2f
 cw_b0bpn b0bpn vss 0.6f
 
 * lpp bank
-xc3lpp lpp b3lpp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 126 fF
-xc2lpp lpp b2lpp sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
-xc1lpp lpp b1lpp sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
-xc0lpp lpp b0lpp sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
+xc3lpp lpp b3lpp sky130_fd_pr__cap_mim_m3_1 w=8.31 l=8.31 $ 145 fF
+xc2lpp lpp b2lpp sky130_fd_pr__cap_mim_m3_1 w=5.87 l=5.87 $ 73 fF
+xc1lpp lpp b1lpp sky130_fd_pr__cap_mim_m3_1 w=4.11 l=4.11 $ 36 fF
+xc0lpp lpp b0lpp sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86 $ 18.2 fF
 xs3lpp b3lpp dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance far below 1/(w0 c)
 xs2lpp b2lpp dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with its capacitor
 xs1lpp b1lpp dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
@@ -116,10 +115,10 @@ cw_b1lpp b1lpp vss 0.8f
 cw_b0lpp b0lpp vss 0.4f
 
 * lpn bank
-xc3lpn lpn b3lpn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 126 fF
-xc2lpn lpn b2lpn sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 63 fF
-xc1lpn lpn b1lpn sky130_fd_pr__cap_mim_m3_1 w=3.83 l=3.83 $ 32 fF
-xc0lpn lpn b0lpn sky130_fd_pr__cap_mim_m3_1 w=2.67 l=2.67 $ 16 fF
+xc3lpn lpn b3lpn sky130_fd_pr__cap_mim_m3_1 w=8.31 l=8.31 $ 145 fF
+xc2lpn lpn b2lpn sky130_fd_pr__cap_mim_m3_1 w=5.87 l=5.87 $ 73 fF
+xc1lpn lpn b1lpn sky130_fd_pr__cap_mim_m3_1 w=4.11 l=4.11 $ 36 fF
+xc0lpn lpn b0lpn sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86 $ 18.2 fF
 xs3lpn b3lpn dtrim3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on-resistance far below 1/(w0 c)
 xs2lpn b2lpn dtrim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with its capacitor
 xs1lpn b1lpn dtrim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor

@@ -7,9 +7,9 @@
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate
 
-xbias vdd vss inp inn vcm ib_ap ib_ca ib_cb bias_gen
+xbias vdd vss inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
 
-xap vdd vss inp inn dly_p dly_n vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xap vdd vss inp inn dly_p dly_n vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
 
 xsl vdd vss inp inn dly_p dly_n vcm cal
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
@@ -24,6 +24,8 @@ cw_dly_p dly_p vss 20f
 cw_dly_n dly_n vss 20f
 * vcm reaches both cmfb sense points and the calibration shunts
 cw_vcm vcm vss 40f
+* the allpass reference reaches its three cmfb amplifiers
+cw_vcm_ap vcm_ap vss 20f
 cw_ib_ap ib_ap vss 20f
 cw_ib_ca ib_ca vss 20f
 cw_ib_cb ib_cb vss 20f

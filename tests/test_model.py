@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,7 +27,7 @@ DRAWN = {"g1": 0.84e-3, "gq": 0.77e-3, "g12": 0.37e-3, "g21": 0.40e-3, "g2": 4e-
 
 
 def measured(**changes):
-    values = {"g_1": 0.84e-3, "g_q": 0.77e-3, "g_21": 0.40e-3, "g_12": 0.37e-3, "g_sum": 0.56e-3, "gain_in": 1.0,
+    values = {"g_1": 0.84e-3, "g_21": 0.40e-3, "g_12": 0.37e-3, "g_sum": 0.56e-3, "gain_in": 1.0,
               "gain_bp": 2.0, "phase_in": -math.atan(2 * math.pi * bench.POLE_HZ * 300e-12),
               "y1_re": 0.77e-3, "y1_im": 2 * math.pi * bench.NODE_HZ * 280e-15,
               "y2_re": 4e-6, "y2_im": 2 * math.pi * bench.NODE_HZ * 140e-15}
@@ -50,6 +51,13 @@ def test_model_follows_its_node_equations(tmp_path):
     swapped = DRAWN | {"c1": DRAWN["c2"], "c2": DRAWN["c1"]}
     assert bench.run_model(tmp_path, swapped) == pytest.approx(bench.delay_dc(swapped) * 1e9, rel=2e-3)
     assert abs(bench.delay_dc(swapped) - bench.delay_dc(DRAWN)) > 0.1e-9
+
+
+@pytest.mark.parametrize("delay_ns", [2.0, 3.1])
+def test_a_scaled_bandpass_node_with_its_summer_weight_keeps_the_delay(tmp_path, delay_ns):
+    scaled = textbook(delay_ns) | {"g1": 2 / 3 * math.sqrt(3) * UNIT_G, "gain_bp": 3.0}
+    assert bench.delay_dc(scaled) * 1e9 == pytest.approx(delay_ns, rel=1e-9)
+    assert bench.run_model(tmp_path, scaled) == pytest.approx(delay_ns, rel=1e-3)
 
 
 def test_summer_weight_and_output_pole_move_the_delay():
@@ -78,6 +86,7 @@ def test_model_figure_needs_one_clean_line():
 
 def test_parameters_from_known_block_figures():
     params = bench.parameters(measured())
+    assert params["g1"] == pytest.approx(0.84e-3)
     assert params["c1"] == pytest.approx(280e-15, rel=1e-9)
     assert params["c2"] == pytest.approx(140e-15, rel=1e-9)
     assert params["tau_out"] == pytest.approx(300e-12, rel=1e-9)
@@ -103,6 +112,7 @@ def test_parameters_refuse_a_wrong_sign():
 
 def test_read_measures_good_missing_garbled_and_twice():
     values = measured()
+    assert set(values) == set(bench.MEASURES)
     assert bench.read_measures("noise line\n" + log_of(values)) == pytest.approx(values)
     missing = dict(values)
     del missing["y2_im"]
@@ -121,26 +131,84 @@ def test_error_pct_both_ways_and_an_advance():
 
 
 NETLIST = """
-.subckt allpass vdd vss inp inn outp outn vcm cal dtrim3 dtrim2 dtrim1 dtrim0 ib
+.subckt allpass vdd vss inp inn outp outn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib
+xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=14 lres=19.3 $ input
+xrq bpp bpn vss sky130_fd_pr__res_high_po w = 1.41 l=5.9 $ damping
 xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=6 lres=21.9 $ feedback
 xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6
+xcm1 vdd vss bpp bpn vcm_ap vcmfb1x ib cmfb_amp wout=2
 cw_bpp bpp vss 8f
+xstray vdd vss outp outn bpp bpn vcmfb1 ib gm_cell
 .ends allpass
 """
+BANDPASS = {"bpp": "n1p", "bpn": "n1n", "outp": "sp", "outn": "sn"}
 
 
-def test_replica_lines_keep_sizes_and_quiet_the_far_inputs():
+def test_replica_lines_keep_sizes_and_hold_the_far_inputs_at_their_common_mode():
     body = bench.allpass_body(NETLIST)
     assert bench.cell_sizes(body, "xg21") == "slices=6 lres=21.9"
-    lines = bench.copy_lines(body, r"xg21|xsbp1|cw_bp[pn]", bench.GLOBAL | {"bpp": "n1p", "bpn": "n1n", "outp": "sp",
-                                                                           "outn": "sn"}, "n1", ("bpp", "bpn"))
-    assert "xg21_n1 vdd 0 vcm vcm n1p n1n n1_vcmfb1 ib_ap gm_cell slices=6 lres=21.9" in lines
-    assert "xsbp1_n1 vdd 0 n1n n1p sp sn n1_vcmfb3 ib_ap gm_cell slices=6" in lines
-    assert "cw_bpp_n1 n1p 0 8f" in lines
+    lines = bench.copy_lines(body, r"xg1|xrq|xg21|xsbp1|xcm1|cw_bp[pn]", bench.GLOBAL | BANDPASS, "n1", ("bpp", "bpn"))
+    assert lines.splitlines() == [
+        "xg1_n1 vdd 0 vcm vcm n1p n1n n1_vcmfb1 ib_ap gm_cell slices=14 lres=19.3",
+        "xrq_n1 n1p n1n 0 sky130_fd_pr__res_high_po w=1.41 l=5.9",
+        "xg21_n1 vdd 0 vcm_ap vcm_ap n1p n1n n1_vcmfb1 ib_ap gm_cell slices=6 lres=21.9",
+        "xsbp1_n1 vdd 0 n1n n1p sp sn n1_vcmfb3 ib_ap gm_cell slices=6",
+        "xcm1_n1 vdd 0 n1p n1n vcm_ap n1_vcmfb1x ib_ap cmfb_amp wout=2",
+        "cw_bpp_n1 n1p 0 8f",
+    ]
+
+
+def test_replica_lines_refuse_what_they_cannot_copy():
+    body = bench.allpass_body(NETLIST)
+    for name in ("xg12", "xrq", "xcm1"):
+        with pytest.raises(bench.MeasureError):
+            bench.cell_sizes(body, name)
     with pytest.raises(bench.MeasureError):
-        bench.cell_sizes(body, "xg12")
+        bench.copy_lines(body, r"xstray", bench.GLOBAL | BANDPASS, "n1", ("bpp", "bpn"))
+    with pytest.raises(bench.MeasureError):
+        bench.copy_lines(body, r"xgq", bench.GLOBAL | BANDPASS, "n1", ("bpp", "bpn"))
     with pytest.raises(bench.MeasureError):
         bench.allpass_body("* no allpass here\n")
+
+
+def nodes(text):
+    """How often each node of a deck's element lines is used."""
+    count = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        if words[0][0] == "x":
+            names = words[1:max(index for index, word in enumerate(words) if "=" not in word)]
+        else:
+            names = words[1:3]
+        for name in names:
+            count[name] = count.get(name, 0) + 1
+    return count
+
+
+def test_replicas_of_the_drawn_allpass_leave_no_node_floating():
+    text = (ROOT / "cells/allpass.spice").read_text()
+    deck = bench.blocks(bench.allpass_body(text), [0, "{vdd}", 0, "{vdd}"])
+    damping = [line for line in deck.splitlines() if line.startswith("xrq")]
+    assert len(damping) == 1 and re.fullmatch(r"xrq_n1 n1p n1n 0 sky130_fd_pr__res_high_po w=\S+ l=\S+", damping[0])
+    for start in ("xg1_n1 vdd 0 vcm vcm n1p n1n ", "xg21_n1 vdd 0 vcm_ap vcm_ap n1p n1n ",
+                  "xg12_n2 vdd 0 vcm_ap vcm_ap n2p n2n ", "xcm1_n1 vdd 0 n1p n1n vcm_ap ",
+                  "xcms vdd 0 sinkp sinkn vcm_ap ", "vbdp bdp vcm_ap ", "vbdn bdn vcm_ap ",
+                  "lsink sinkp sinkn ", "ldc1 n1p n1n ", "ldc2 n2p n2n ",
+                  "xms2_so inp cal so_ainp vdd ", "xg1_so vdd 0 so_ainp so_ainn sinkp sinkn vcmfbs ",
+                  "xsin_so vdd 0 so_ainp so_ainn sop son so_vcmfb3 "):
+        assert start in deck
+    used = nodes(deck)
+    assert used["vcm_ap"] > 10
+    single = [name for name, times in used.items() if times < 2 and name.startswith(("n1_", "n2_", "so_"))]
+    assert single == []
+    assert nodes("x1 a b c sub w=1\nc1 b 0 1f\n") == {"a": 1, "b": 2, "c": 1, "0": 1}
+
+
+def test_every_measure_is_printed_by_the_block_run():
+    printed = [name for line in bench.control() if line.startswith("print ") for name in line.split()[1:]]
+    assert sorted(printed) == sorted(bench.MEASURES)
 
 
 DELAY_LOG = "delay_ns = 0.8\ndelay_ns = 1.0\ndelay_ns = 0.7\ndelay_ns = 0.9\ntrip_a_mv = 1.5\ntrip_b_mv = -0.5\n"

@@ -109,6 +109,6 @@ def test_bench_wires_the_blocks_as_the_frontend_does():
             **{f"trim_{path}{bit}": "low" for path in "ab" for bit in range(5)}}
     bench = set(joined(BENCH.read_text()))
     lines = [" ".join(ties.get(word, word) for word in line.split()) for line in body[start + 1:end]]
-    assert len(lines) == 11
+    assert len(lines) == 12
     missing = [line for line in lines if line not in bench]
     assert not missing, f"the bench no longer wires the front end's blocks as cells/frontend.spice: {missing}"

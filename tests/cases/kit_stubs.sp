@@ -14,7 +14,7 @@ rx x vgnd 10k
 rds d s 10k
 .ends
 
-.subckt bias_gen vdd vss inp inn vcm ib_ap ib_ca ib_cb
+.subckt bias_gen vdd vss inp inn vcm ib_ap ib_ca ib_cb vcm_ap
 rsp inp vcm 20k
 rsn inn vcm 20k
 rap vdd ib_ap 100k

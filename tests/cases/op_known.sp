@@ -39,6 +39,7 @@ xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8
 
 vvdd vdd 0 1.8
 vvcm vcm 0 1.2
+vvcm_ap vcm_ap 0 1.2
 vdlyp dlyp 0 1.2005
 vdlyn dlyn 0 1.1995
 iib vdd ib_ap 20u

@@ -1,0 +1,63 @@
+allpass step response at 200, 400 and 800 mV, loaded by comparator b
+
+.param in_cm=1.2 dtrim_code=8
+* 0 to 100% ramp of 500 ps, 400 ps from 10 to 90%
+.param in_ramp=0.5n
+
+vvdd vdd 0 {vdd}
+
+* limiting amplifier through 50 ohm a side; each amplitude is reached by a slow ramp from the last,
+* then stepped up and down from rest, 15 ns apart
+.param a1=0.05 a2=0.1 a3=0.2
+vsp sp 0 pwl(0 {in_cm-a1} 10n {in_cm-a1} {10n+in_ramp} {in_cm+a1} 25n {in_cm+a1} {25n+in_ramp} {in_cm-a1}
++ 40n {in_cm-a1} 45n {in_cm-a2} 55n {in_cm-a2} {55n+in_ramp} {in_cm+a2} 70n {in_cm+a2} {70n+in_ramp} {in_cm-a2}
++ 85n {in_cm-a2} 90n {in_cm-a3} 100n {in_cm-a3} {100n+in_ramp} {in_cm+a3} 115n {in_cm+a3} {115n+in_ramp} {in_cm-a3})
+vsn sn 0 pwl(0 {in_cm+a1} 10n {in_cm+a1} {10n+in_ramp} {in_cm-a1} 25n {in_cm-a1} {25n+in_ramp} {in_cm+a1}
++ 40n {in_cm+a1} 45n {in_cm+a2} 55n {in_cm+a2} {55n+in_ramp} {in_cm-a2} 70n {in_cm-a2} {70n+in_ramp} {in_cm+a2}
++ 85n {in_cm+a2} 90n {in_cm+a3} 100n {in_cm+a3} {100n+in_ramp} {in_cm-a3} 115n {in_cm-a3} {115n+in_ramp} {in_cm+a3})
+rsp sp inp 50
+rsn sn inn 50
+
+xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
+xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xsl vdd 0 inp inn dlyp dlyn vcm cal hi lo lo lo lo lo hi lo lo lo lo lo dnow dlate ib_ca ib_cb slicer_pair
+
+* logic levels through kit buffers: cal low, comparator trims at code 32
+vlo lo_in 0 0
+vhi hi_in 0 {vdd}
+xblo lo_in 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
+xbhi hi_in 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
+xbcal lo_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+
+* delay trim
+vdt3 ldt3 0 {vdd*floor(dtrim_code/8)}
+vdt2 ldt2 0 {vdd*(floor(dtrim_code/4)-2*floor(dtrim_code/8))}
+vdt1 ldt1 0 {vdd*(floor(dtrim_code/2)-2*floor(dtrim_code/4))}
+vdt0 ldt0 0 {vdd*(dtrim_code-2*floor(dtrim_code/2))}
+xbd3 ldt3 0 0 vdd vdd dtrim3 sky130_fd_sc_hd__buf_2
+xbd2 ldt2 0 0 vdd vdd dtrim2 sky130_fd_sc_hd__buf_2
+xbd1 ldt1 0 0 vdd vdd dtrim1 sky130_fd_sc_hd__buf_2
+xbd0 ldt0 0 0 vdd vdd dtrim0 sky130_fd_sc_hd__buf_2
+
+* decisions into the recovery xor and its wire
+xxor dnow dlate 0 0 vdd vdd edge sky130_fd_sc_hd__xor2_1
+cw_dnow dnow 0 20f
+cw_dlate dlate 0 20f
+
+* estimated wire loads as in the front end
+cw_inp inp 0 30f
+cw_inn inn 0 30f
+cw_dlyp dlyp 0 20f
+cw_dlyn dlyn 0 20f
+cw_vcm vcm 0 40f
+cw_vcm_ap vcm_ap 0 20f
+cw_ib_ap ib_ap 0 20f
+cw_ib_ca ib_ca 0 20f
+cw_ib_cb ib_cb 0 20f
+
+.control
+save v(inp) v(inn) v(dlyp) v(dlyn) v(xap.bpp) v(xap.bpn) v(xap.lpp) v(xap.lpn)
+tran 10p 130n
+wrdata step.txt v(inp,inn) v(dlyp,dlyn) v(xap.bpp,xap.bpn) v(xap.lpp,xap.lpn)
+.endc
+.end
