@@ -18,7 +18,7 @@ cw_vcm vcm 0 40f
 cw_ib_ap ib_ap 0 20f
 
 * the allpass bias diode
-xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unit cell and the input cell of the bandpass node, each into an ammeter
 xdut vdd 0 inp inn dp dn vcmfb ib_ap gm_cell

@@ -108,7 +108,7 @@ vsn sn 0 dc 1.2 ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input shifted to the integrator common mode
 eapp app vcm_ap inp vcm 1

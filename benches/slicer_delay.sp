@@ -2,6 +2,8 @@
 
 .param vdd=1.8
 .param cm=1.2 ramp=1 step=0 trip_a=0 trip_b=0 overdrive=0.01
+* comparator b's common mode, the same as a's unless set
+.param cm_b={cm}
 
 vdd vdd 0 {vdd}
 
@@ -12,9 +14,9 @@ vpa ra 0 dc {cm} pwl(0 {cm-ramp*0.0125} 2.5u {cm+ramp*0.0125})
 vpas spa ra dc 0 pwl(0 {step*(trip_a-0.1)/2} 10n {step*(trip_a-0.1)/2} 10.5n {step*(trip_a+overdrive)/2} 20n {step*(trip_a+overdrive)/2} 20.5n {step*(trip_a+0.1)/2} 30n {step*(trip_a+0.1)/2} 30.5n {step*(trip_a-overdrive)/2})
 vna rna 0 dc {cm} pwl(0 {cm+ramp*0.0125} 2.5u {cm-ramp*0.0125})
 vnas sna rna dc 0 pwl(0 {-step*(trip_a-0.1)/2} 10n {-step*(trip_a-0.1)/2} 10.5n {-step*(trip_a+overdrive)/2} 20n {-step*(trip_a+overdrive)/2} 20.5n {-step*(trip_a+0.1)/2} 30n {-step*(trip_a+0.1)/2} 30.5n {-step*(trip_a-overdrive)/2})
-vpb rb 0 dc {cm} pwl(0 {cm-ramp*0.0125} 2.5u {cm+ramp*0.0125})
+vpb rb 0 dc {cm_b} pwl(0 {cm_b-ramp*0.0125} 2.5u {cm_b+ramp*0.0125})
 vpbs spb rb dc 0 pwl(0 {step*(trip_b-0.1)/2} 10n {step*(trip_b-0.1)/2} 10.5n {step*(trip_b+overdrive)/2} 20n {step*(trip_b+overdrive)/2} 20.5n {step*(trip_b+0.1)/2} 30n {step*(trip_b+0.1)/2} 30.5n {step*(trip_b-overdrive)/2})
-vnb rnb 0 dc {cm} pwl(0 {cm+ramp*0.0125} 2.5u {cm-ramp*0.0125})
+vnb rnb 0 dc {cm_b} pwl(0 {cm_b+ramp*0.0125} 2.5u {cm_b-ramp*0.0125})
 vnbs snb rnb dc 0 pwl(0 {-step*(trip_b-0.1)/2} 10n {-step*(trip_b-0.1)/2} 10.5n {-step*(trip_b+overdrive)/2} 20n {-step*(trip_b+overdrive)/2} 20.5n {-step*(trip_b+0.1)/2} 30n {-step*(trip_b+0.1)/2} 30.5n {-step*(trip_b-overdrive)/2})
 rsa spa inp 50
 rna sna inn 50

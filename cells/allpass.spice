@@ -5,7 +5,7 @@
 .subckt allpass vdd vss inp inn outp outn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib
 
 * bias diode, mirrored to every tail
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA reference for the tails
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA reference for the tails, wide so every tail keeps 0.18 v of vdsat at ss_lowrc_hot
 
 * input switches, the input tied to vcm while cal is high
 xmi1 calb cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter
@@ -23,25 +23,25 @@ cw_ainn ainn vss 5f
 
 * bandpass node: c1 dv1/dt = g1 vin - gq v1 - g21 v2
 * linear range is carried by degeneration and current: each integrator cell stays within 10% of its
-* gain to 1.2 to 1.4 times its largest swing at 800 mv, the most that the power budget allows. the
+* gain to 1.25 to 1.55 times its largest swing at 800 mv, the most that the power budget allows. the
 * bandpass node stays at full scale, since the summer gains g12's offset by its bandpass weight.
 * the damping is a resistor, linear at any swing and free of offset
-xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=16 lres=13 $ 1.55 mS, linear to 0.59 v at 440 uA a tail
-xrq bpp bpn vss sky130_fd_pr__res_high_po w=1.41 l=5.93 $ gq, sets q with the node's own loss
-xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=20 lres=17.5 lin=0.15 $ 1.55 mS, linear to 0.74 v; it sinks g1's whole current at dc; short, for the least load on the lowpass node
+xg1 vdd vss ainp ainn bpp bpn vcmfb1 ib gm_cell slices=16 lres=10.9 $ 1.71 mS, linear to 0.50 v at 440 uA a tail, 1.25 times the input
+xrq bpp bpn vss sky130_fd_pr__res_high_po w=1.41 l=6.23 $ gq, sets q with the node's own loss
+xg21 vdd vss lpn lpp bpp bpn vcmfb1 ib gm_cell slices=20 lres=14.7 lin=0.15 $ 1.72 mS, linear to 0.63 v, 1.45 times its swing; it sinks g1's whole current at dc; short, for the least load on the lowpass node
 cw_bpp bpp vss 8f
 cw_bpn bpn vss 8f
 
 * lowpass node: c2 dv2/dt = g12 v1
-* g21 over g12 is near 4.7, so the lowpass node swings about 1.2 times the input
-xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell slices=5 lres=23 lcross=73 ltail=2 wtail=0.74 lin=0.35 $ 0.32 mS, linear to 0.9 v; long pair and tails for offset
+* g21 over g12 is near 4.7, so the lowpass node swings about 1.1 times the input
+xg12 vdd vss bpp bpn lpp lpn vcmfb2 ib gm_cell slices=5 lres=19.3 lcross=60 ltail=2 wtail=0.74 lload=2 lin=0.35 $ 0.37 mS, linear to 0.80 v, 1.55 times its swing; long pair, tails and loads for offset
 cw_lpp lpp vss 4f
 cw_lpn lpn vss 4f
 
 * summer: out = in - 2 bp into a resistor of 2/g
-xsin vdd vss ainp ainn outp outn vcmfb3 ib gm_cell slices=8 lres=14.5 ltail=2 wtail=0.74 $ 0.72 mS, linear to 0.63 v
-xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=8.7 ltail=2 wtail=0.74 lin=0.35 $ may limit in the undershoot, 1 ns before the crossing
-xsbp2 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=8.7 ltail=2 wtail=0.74 lin=0.35
+xsin vdd vss ainp ainn outp outn vcmfb3 ib gm_cell slices=10 lres=19.7 ltail=2 wtail=0.74 $ 0.72 mS, linear to 0.80 v, twice the input
+xsbp1 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=7.3 ltail=2 wtail=0.74 lin=0.35 $ 0.82 mS each, may limit in the undershoot, 1 ns before the crossing
+xsbp2 vdd vss bpn bpp outp outn vcmfb3 ib gm_cell slices=6 lres=7.3 ltail=2 wtail=0.74 lin=0.35
 xrl outp outn vss sky130_fd_pr__res_high_po w=1.41 l=10.74 $ 2.7 kohm, unity gain with xsin
 cw_outp outp vss 5f
 cw_outn outn vss 5f
@@ -70,7 +70,7 @@ xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 * (cw_b*) on the switches. the lowpass step is about a sixth of the node's fixed capacitance, so the
 * bank spans the resistor and capacitor corners together with two codes to spare at each end. the
 * bandpass step keeps c1/c2 near 2 over the codes. a higher code lengthens the delay, by about
-* 0.12 ns a step at tt, where code 5 gives about 2.0 ns
+* 0.1 ns a step at tt, where code 5 gives about 2.0 ns
 
 * bpp bank
 xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 $ 204 fF

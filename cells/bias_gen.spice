@@ -52,11 +52,11 @@ xrsp inp vcm vss sky130_fd_pr__res_high_po w=1 l=60.37 $ 20 kohm
 xrsn inn vcm vss sky130_fd_pr__res_high_po w=1 l=60.37 $ 20 kohm
 cw_vcm vcm vss 10f
 
-* allpass common-mode reference, 0.7 of vdd
+* allpass common-mode reference, 0.74 of vdd
 * the integrator nodes sit between the pmos loads' headroom below vdd and the nmos stacks above vss,
 * so the reference follows the supply; it loads only the cmfb pairs' gates
-xrat vdd vcm_ap vss sky130_fd_pr__res_high_po w=0.35 l=63.6 $ 60 kohm
-xrab vcm_ap vss vss sky130_fd_pr__res_high_po w=0.35 l=148.4 $ 140 kohm, 9 uA through the pair at 1.8 v
+xrat vdd vcm_ap vss sky130_fd_pr__res_high_po w=0.35 l=55.1 $ 52 kohm, 1.2 v at 1.62 v as the cells were first sized for
+xrab vcm_ap vss vss sky130_fd_pr__res_high_po w=0.35 l=156.9 $ 148 kohm, 9 uA through the pair at 1.8 v
 xcap vcm_ap vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, supply ripple above 10 MHz stays off the loops
 cw_vcm_ap vcm_ap vss 10f
 

@@ -13,7 +13,7 @@ xr2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=214 $ matched to xr1
 * pair against vcm, one tail
 xm1 folds sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for a low vgs and the highest gm/i; its gate and the sense resistors make a pole, so 4 um2
 xm2 foldr vcm tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm1
-xm3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, its own mismatch moves no common mode
+xm3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, its own mismatch moves no common mode
 
 * pmos diodes
 xm4 folds folds vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion and short, the lowest drop that keeps the pair saturated at ss_cold
@@ -32,10 +32,10 @@ xm9 vcmfb mirr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * carries over 75% of the tail, and xm13 then lets xm12 sink up to one tail current from vcmfb.
 * near balance bst sits near vss and the boost carries no current
 xm10 bst foldr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.4 of xm5; a smaller copy against a longer stack leaves bst at a higher impedance, whose miller load on foldr costs more phase
-xm11a bst ib bst1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three tail devices in series, 0.3 of the tail
-xm11b bst1 ib bst2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xm11c bst2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xm12 vcmfb ib bstc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tail current, a faster boost would overshoot into the slow upward path
+xm11a bst ib bst1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three tail devices in series, 0.3 of the tail
+xm11b bst1 ib bst2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xm11c bst2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xm12 vcmfb ib bstc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tail current, a faster boost would overshoot into the slow upward path
 xm13 bstc bst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch under xm12, which keeps the swing of bst off vcmfb
 
 .ends cmfb_amp

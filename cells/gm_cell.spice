@@ -14,8 +14,8 @@ xm2 outp inn srcn vss sky130_fd_pr__nfet_01v8 w={12*slices*lin} l={lin} nf={slic
 xr1 srcp srcn vss sky130_fd_pr__res_high_po w={0.3525*slices} l={lres} $ 3.4 kohm in the unit cell, sets G
 
 * tails
-xm3 srcp ib vss vss sky130_fd_pr__nfet_01v8 w={5.5*slices*ltail*wtail} l={ltail} nf={slices} ad={0.7975*slices*ltail*wtail} as={0.7975*slices*ltail*wtail} pd={5.5*slices*ltail*wtail+0.29*slices} ps={5.5*slices*ltail*wtail+0.29*slices} $ 110 uA a unit, 5.5 x the bias diode
-xm4 srcn ib vss vss sky130_fd_pr__nfet_01v8 w={5.5*slices*ltail*wtail} l={ltail} nf={slices} ad={0.7975*slices*ltail*wtail} as={0.7975*slices*ltail*wtail} pd={5.5*slices*ltail*wtail+0.29*slices} ps={5.5*slices*ltail*wtail+0.29*slices} $ matched to xm3
+xm3 srcp ib vss vss sky130_fd_pr__nfet_01v8 w={11*slices*ltail*wtail} l={ltail} nf={slices} ad={1.595*slices*ltail*wtail} as={1.595*slices*ltail*wtail} pd={11*slices*ltail*wtail+0.29*slices} ps={11*slices*ltail*wtail+0.29*slices} $ 110 uA a unit, 5.5 x the bias diode, at its low density for headroom
+xm4 srcn ib vss vss sky130_fd_pr__nfet_01v8 w={11*slices*ltail*wtail} l={ltail} nf={slices} ad={1.595*slices*ltail*wtail} as={1.595*slices*ltail*wtail} pd={11*slices*ltail*wtail+0.29*slices} ps={11*slices*ltail*wtail+0.29*slices} $ matched to xm3
 
 * loads under common-mode feedback
 xm5 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w={12.5*slices*lload} l={lload} nf={slices} ad={1.8125*slices*lload} as={1.8125*slices*lload} pd={12.5*slices*lload+0.29*slices} ps={12.5*slices*lload+0.29*slices} $ long for offset, wide to stay saturated 0.4 v below vdd
@@ -27,7 +27,7 @@ xm6 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w={12.5*slices*lload} l={lload} n
 xm7 outp outn crossp vss sky130_fd_pr__nfet_01v8 w={0.5*slices} l=0.5 ad={0.145*slices} as={0.145*slices} pd={slices+0.58} ps={slices+0.58} $ small, its gate hangs on the output
 xm8 outn outp crossn vss sky130_fd_pr__nfet_01v8 w={0.5*slices} l=0.5 ad={0.145*slices} as={0.145*slices} pd={slices+0.58} ps={slices+0.58} $ matched to xm7
 xr2 crossp crossn vss sky130_fd_pr__res_high_po w={0.0875*slices} l={lcross} $ 112 kohm in the unit cell, about -11 uS a side at tt
-xm9 crossp ib vss vss sky130_fd_pr__nfet_01v8 w={0.25*slices} l=1 ad={0.0725*slices} as={0.0725*slices} pd={0.5*slices+0.58} ps={0.5*slices+0.58} $ 5 uA a unit
-xm10 crossn ib vss vss sky130_fd_pr__nfet_01v8 w={0.25*slices} l=1 ad={0.0725*slices} as={0.0725*slices} pd={0.5*slices+0.58} ps={0.5*slices+0.58} $ matched to xm9
+xm9 crossp ib vss vss sky130_fd_pr__nfet_01v8 w={0.5*slices} l=1 ad={0.145*slices} as={0.145*slices} pd={slices+0.58} ps={slices+0.58} $ 5 uA a unit
+xm10 crossn ib vss vss sky130_fd_pr__nfet_01v8 w={0.5*slices} l=1 ad={0.145*slices} as={0.145*slices} pd={slices+0.58} ps={slices+0.58} $ matched to xm9
 
 .ends gm_cell

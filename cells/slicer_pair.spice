@@ -10,9 +10,9 @@ xmcp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * series gates of comparator a, on while cal is low
 xsnp a_inp calb cap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak at 1.2 v, the pfet carries
-xspp a_inp cal cap vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 1 kohm, for delay and noise
+xspp a_inp cal cap vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ w48 holds the drawn delay under 1.5 ns with a 1.05 v input at ss_cold
 xsnn a_inn calb can vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xspn a_inn cal can vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspn a_inn cal can vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * shunt gates to vcm, on while cal is high
 xhnp cap cal vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only gates to charge
@@ -27,9 +27,9 @@ xda vdd vss trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 cal tap tan ib_ca tr
 * series gates of comparator b, always on
 * copies of comparator a's gates and shunts, so both paths see the same input network and delay
 xsnbp b_inp vdd cbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xspbp b_inp vss cbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspbp b_inp vss cbp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xsnbn b_inn vdd cbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xspbn b_inn vss cbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xspbn b_inn vss cbn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * shunt gates of comparator b, always off
 xhnbp cbp vss vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

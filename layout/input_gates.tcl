@@ -29,12 +29,13 @@ proc draw_input_gates {cell} {
     set yp [expr {$ytop + 60 + 3*$pitch + 60 + 5*$pitch + 60}]
     # the pfet row is centred over the nfet row, by its width from a first placement
     set ncentre [expr {([lindex [dict get [lindex $nrow 0] box] 0] + [lindex [dict get [lindex $nrow end] box] 2]) / 2}]
+    # two tall fingers a side, because a wider cell brings its vss via too close to the dac's in the channel
     set pentries [list \
         [list xhpp $p {w 0.84 l 0.15} {outp vcm} gh_p] \
-        [list xspp1 $p {w 4 l 0.15} {inp outp} gs_p] \
-        [list xspp2 $p {w 4 l 0.15} {outp inp} gs_p] \
-        [list xspn2 $p {w 4 l 0.15} {inn outn} gs_p] \
-        [list xspn1 $p {w 4 l 0.15} {outn inn} gs_p] \
+        [list xspp1 $p {w 24 l 0.15} {inp outp} gs_p] \
+        [list xspp2 $p {w 24 l 0.15} {outp inp} gs_p] \
+        [list xspn2 $p {w 24 l 0.15} {inn outn} gs_p] \
+        [list xspn1 $p {w 24 l 0.15} {outn inn} gs_p] \
         [list xhpn $p {w 0.84 l 0.15} {vcm outn} gh_p]]
     set prow [row $pentries 0 $yp]
     set pwidth [expr {[lindex [dict get [lindex $prow end] box] 2] - [lindex [dict get [lindex $prow 0] box] 0]}]
