@@ -35,6 +35,20 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Slow corners trimmed to code 1 once the paths were matched.** The always-on gates and shunts before comparator B load the allpass outputs, which lengthened the delay by about 0.06 ns, so with the wider bank the channel bench chose code 1 at ss_cold, outside the two codes to spare at each end. Every delay transconductor (G1, Gq, G21, G12) now has its degeneration at 0.88 of its length, so the typical part trims to code 6, the slow corners to 3 and the fast and low-R crossings to 12 or 13. The trim target was measured again for these cells.
 - **Pulse width follows the input's common mode at the slow corners.** `make channel-conditions` moved the input's common mode from 1.2 V with the delay trimmed on the nominal input. At ss_hot the mean pulse goes from 1.749 ns at 1.05 V to 1.944 ns at 1.25 V and 2.077 ns at 1.3 V, where 5 of 64 pulses exceed 2.1 ns, and every pulse fails at 1.35 V. At ss_cold the pulse is shortest between 1.2 and 1.25 V (1.765 and 1.768 ns) and reaches 2.050 ns at 1.05 V, where 16 pulses fail. vcm, the reference of every common-mode loop of the allpass, is the sensed input common mode, so each node pair of the allpass moves with it, but the mechanism of the delay change was not traced. Not fixed: the datasheet gives 1.1 to 1.25 V as the input common mode over which the channel was shown clean at both slow corners.
 
+- **Pulse width follows the input's common mode (closed).** The entry above is closed by holding every allpass node at its own reference, `vcm_ap` from the bias generator, so that the input's common mode reaches only the input cells (G1 and the summer's input cell), comparator A, its series gates and the calibration shunts.
+
+### Input window
+
+- **Integrators compressed at 800 mV.** The first allpass held its nodes' swing only to about the nominal input, and a step of 800 mV peak-to-peak gave a large-signal gain of 0.76 and a zero crossing 0.39 ns later than at 200 mV at tt (`allpass_step` on commit 83bfd16's cells). G1 and Gq were lightly degenerated (0.44 and 0.54 kOhm between the sources), so their range was set by their input devices' overdrive, 0.26 V for G1 against a swing of 0.4 V, and the lowpass node swung 2.2 times the input because G21 was a third of G1. The damping is now a res_high_po resistor, which is linear at any swing, needs no current and adds no offset at the output. G1, G21 and G12 carry more current on more degeneration, G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input, and the spread of the crossing is at most 0.06 ns over the corners.
+- **Bandpass node scaled down by 1.5: offset.** Halving the bandpass swing by G1 at two thirds of the damping and a summer weight of three needs less current, but the summer then gains G12's input offset and its tails' and loads' mismatch by three. Over 30 samples at tt path B's untrimmed offset had a sigma of 20.1 mV and a sigma over range of 0.327 against 1/4.5 (`offset_trip`). Longer input pairs on G12 and the summer's bandpass cells brought it to 0.219 but added about 200 fF to each bandpass node, which pushed the delay trim to code 0 at ss_hot and ss_cold and flatness to 2.7 dB. The bandpass node stays at full scale.
+- **Twice the swing in every integrator cell is past the power budget.** With the bandpass node at full scale, a linear range of twice the 800 mV swing needs about 28 slices in G1 and 32 in G21, where the design has 16 and 20, about 1.3 mA and 2.3 mW more, which would take the channel past 10 mW at tt. The cells hold 1.25 (G1), 1.45 (G21) and 1.55 (G12) times their swing within 10% of their gain. The rows that this range serves are met at the corners: the spread of the crossing delay is at most 0.06 ns over 200 to 800 mV and the gain at 800 mV at least 0.91.
+- **G1's range raised the spread.** Widening G1 to 20 slices with G21 unchanged gave a spread of 0.63 ns at ss_cold, against 0.12 ns, because the lowpass node then swung further into G21's compression. G21 is the cell that sinks G1's whole current at DC, and it got the four slices instead (spread 0.008 ns at ss_cold).
+- **Long tails carried 35% more current.** Tails of L = 2 at the W/L of the L = 1 bias diode carried 36.6 against 27.1 uA (tt, 27 C), because the longer device has the lower threshold, and power rose from 8.7 to 9.6 mW in the operating point. The tails of the cells that the summer gains (G12, the summer's three cells) are L = 2 at 0.74 of that width (`wtail`), which tracks within 1.3% over the tt, ss and ff processes.
+- **Tails out of saturation at ss_lowrc_hot.** At ss with low R and C, 85 C and 1.62 V the bias current is 1.7 times typical. With the reference at 0.7 vdd (1.13 V) the tails of G21, G12 and the summer's bandpass cells had -25 to -17 mV of margin, cmfb2 had -32 degrees of phase margin at ss_lowrc_cold, and the gain at 800 mV fell to 0.47. The reference is now 0.74 vdd (1.2 V at 1.62 V, the common mode that the first allpass was sized for), and the bias diode and every tail are twice as wide at the same current, which lowers each tail's saturation voltage by about 70 mV. The worst margin at the crossings is then 72 mV and every loop keeps at least 52 degrees.
+- **Trim span compressed by the lowpass node's own capacitance.** G21's 20 slices of input gates and G12's longer loads raised the lowpass node's fixed capacitance, so a code moved the delay by 3.9% against 5.6%, and the trim codes ran from 3 (ss) to 15 (ff_cold). G21's input pair is L = 0.15, whose offset reaches only the lowpass node's operating point, and both banks' steps are a sixth larger (18.2 and 27.3 fF). The codes are 2 to 12 over the corners and 3 to 13 over the crossings.
+- **Output pole from comparator B's wider gates.** Widening the series gates of both comparators (section Drawn comparator pair) put about 30 fF more on the allpass output and lengthened the delay by about 0.08 ns, one trim code. The transconductances were raised by about 9% to recentre the bank.
+- **Gain at 800 mV at the hot crossings with low R and C.** The lowpass node's loss grows with the bias current, which follows 1/(mu R^2), while its cross-coupled cancellation follows 1/R, so the gain at DC falls at ff_hot_low and ss_lowrc_hot, and at 800 mV the compression of the summer's input cell adds to it. The gain at 800 mV there was 0.47 with the reference at 0.7 vdd, 0.82 at 0.74 vdd, 0.79 with the tails at half density, 0.82 with the summer's input cell at ten slices and 0.83 with G12's cross-coupled pair a fifth stronger (lcross 60 against 73). It stays listed, with these attempts recorded (`doc/attempts/`).
+
 ## Comparators and trim DACs
 
 - **Gain stage close to latching at ss_cold.** gm_x R_load reached 0.69 with only 15 mV of tail margin, because the cross-coupled pair (W1/L1 on a 20 uA tail) ran deep in strong inversion. The pair is now W2/L1 on an 8 uA tail, which gives 0.35 to 0.48 over corners and mismatch samples and at least 142 mV of tail margin.
@@ -64,6 +78,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Merged fingers shared one mismatch draw.** On the clean-clone run of commit 7723f65 the sigma of path A's untrimmed offset over its trim range was 0.247 over 30 samples at tt, against at most 1/4.5 (0.149 on the schematic of commit 541e01e), and the sigma of path A's trim range was 3.04 mV. The cause was in the extracted netlist, not in the circuit: the finger merge gave each group of parallel fingers `m` = their count, and the kit's fet draws its threshold mismatch once an instance and divides it by sqrt(l*w*mult), so a merged input pair of four W4 fingers spread as one W4 finger, twice the sigma of the four drawn, and each binary group of the DAC's unit sources as one unit. The merge now also gives `mult` = the count. `signoff sim signoff/frontend.toml offset_trip --corner tt --samples 30` then gives 0.168 on path A (range sigma 2.04 mV) and 0.191 on path B, on the extracted pair; no device changed.
 - **Tail tracks shorted.** When the gain tail grew to 20 fingers the tx and t3 tracks, which shared a level of the comparator's upper channel, overlapped and joined, and LVS found the t3 node with only the tail's drains. t3 has its own level, and the comparator's script now stops when two tracks of one level meet.
 - **Probes that extraction renumbers.** op_slicer reads device operating points by name (`@m`), and slicer_noise and path_noise summed the noise of named load resistors, which extraction renumbers. op_slicer runs in the crossings' configuration, where the pair is a schematic, and the noise benches check the poly noise of the allpass's resistor only.
+- **Series gates at a 1.05 V input.** At ss_cold and 1.62 V with the input at 1.05 V the nfet half of each series gate is off (its threshold with body effect is 0.93 V) and the W8 pfet, whose well is at vdd, has almost no overdrive, 7.45 kOhm against 1.62 kOhm at 1.2 V. The extracted comparator delay was 2.78 ns. The pfets are now W48, drawn as two W24 fingers a side, for both comparators (B's always-on copies follow A's): W32 gave 1.607 ns and W40 1.526 ns extracted, since each wider device adds channel capacitance that cancels most of its lower resistance. W48 gives 1.472 ns at ss_cold and 1.05 V, and 1.164 ns at 1.2 V. Three W16 fingers a side failed DRC (a vss via 0.35 um from the trim DAC's on the channel track); two W24 fingers make the gates cell 4.9 um taller than the comparator, and the pair's area is 18,482 um2.
 
 ## Calibration logic and benches
 
