@@ -22,15 +22,15 @@ xmb ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 
 * unit cell and the input cell of the bandpass node, each into an ammeter
 xdut vdd 0 inp inn dp dn vcmfb ib_ap gm_cell
-xg1 vdd 0 inp inn g1p g1n vcmfb ib_ap gm_cell slices=7 lres=3.32
+xg1 vdd 0 inp inn g1p g1n vcmfb ib_ap gm_cell slices=16 lres=10.9
 vmp dp np dc 0
 vmn dn nn dc 0
 vm1p g1p np dc 0
 vm1n g1n nn dc 0
 
-* the damping cell and the common-mode loop of the bandpass node
-xgq vdd 0 nn np np nn vcmfb ib_ap gm_cell slices=7 lres=4.08
-xcm vdd 0 np nn vcm vcmfbx ib_ap cmfb_amp wout=2
+* the damping resistor and the common-mode loop of the bandpass node
+xrq np nn 0 sky130_fd_pr__res_high_po w=1.41 l=6.23
+xcm vdd 0 np nn vcm_ap vcmfbx ib_ap cmfb_amp wout=2
 vprb vcmfb vcmfbx dc 0
 xccp np vcmfb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xccn nn vcmfb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
@@ -44,7 +44,7 @@ vtn tn 0 dc 0 ac 0
 .control
 save vmp#branch vm1p#branch v(np) v(nn) v(inp) v(inn) v(vcm)
 op
-let cm_error_mv = 1e3*((v(np) + v(nn))/2 - v(vcm))
+let cm_error_mv = 1e3*((v(np) + v(nn))/2 - v(vcm_ap))
 print cm_error_mv
 
 * g: one side's output current over that side's input voltage

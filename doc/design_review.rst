@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed by reading and hand calculation before any circuit existed. A second reading of the plan and the specification added cases 11 to 14, and a review of the first landing, which read the netlists and run logs and ran the short benches at crossings of the specification's ranges, added cases 15 to 22. Runs of the drawn and extracted comparator pair added cases 23 and 24. Each row gives the failing case, its severity, the fix taken and the run that covers it. A run named here is a bench of ``signoff/frontend.toml`` unless it says otherwise.
+The architecture was reviewed by reading and hand calculation before any circuit existed. A second reading of the plan and the specification added cases 11 to 14, and a review of the first landing, which read the netlists and run logs and ran the short benches at crossings of the specification's ranges, added cases 15 to 22. Runs of the drawn and extracted comparator pair added cases 23 and 24. A review of the built specification, which ran the channel with the input moved from its nominal one quantity at a time, added cases 25 to 29, and a reading of the plan for the input window, the second line rate and the drawn core added cases 30 to 37. Each row gives the failing case, its severity, the fix taken and the run that covers it. A run named here is a bench of ``signoff/frontend.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,68 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - serious
      - The merge also gives ``mult`` = the number of fingers, which the kit's fet divides its mismatch by, so a merged device spreads as the fingers drawn. The sigma is 0.168 on path A and 0.191 on path B at tt.
      - ``offset_trip`` with 30 samples at tt; ``tests/test_merge_parallel.py``.
+   * - 25
+     - The allpass was linear only to about the nominal input. Its gain at large signal was 0.76 at 800 mV at tt and 0.82 at ss_hot with the nominal input, and at ff_cold 600 mV moved the output's zero crossing from 1.83 to 2.31 ns, so every pulse failed. The delay rows are small-signal AC figures and saw none of it.
+     - serious
+     - The damping is a res_high_po resistor, G1, G21 and G12 carry more current on more degeneration, and G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input. Each integrator cell is linear within 10% of its gain to 1.25 (G1), 1.45 (G21) and 1.55 (G12) times its swing at 800 mV, not the twice that the plan asked, which would cost about 2.3 mW more and pass 10 mW at tt. The spread of the crossing is at most 0.06 ns and the gain at 800 mV at least 0.91 at the corners. At the two hot crossings with low R and C the gain at 800 mV is 0.82, listed as out of reach after three attempts.
+     - ``allpass_step`` (crossing_spread, gain_800mv) at every corner, with five mismatch samples at ss_hot and ss_cold, and at every crossing in ``signoff/crossings.toml``; ``make input-window``.
+   * - 26
+     - Every allpass node followed the sensed input common mode, so the channel failed at 1.3 V at ss_hot and at 1.05 V at ss_cold.
+     - serious
+     - The three common-mode loops hold the allpass's nodes at ``vcm_ap``, 0.74 of vdd from a res_high_po divider in ``bias_gen`` (1.2 V at 1.62 V), and the bias diode and every tail run at half the former current density, so only the input cells, comparator A, its series gates and the calibration shunts see the input's common mode.
+     - ``allpass_step`` (crossing_spread_cm) and ``op_allpass`` (device_margin_cm) at 1.05 and 1.35 V at ss_hot and ss_cold; ``make input-window``; channel_window.
+   * - 27
+     - The drawn pair left 6% of the comparator delay at ss_cold (1.404 ns), with about 24 fF of wiring on each preamplifier output.
+     - minor
+     - Not redrawn yet; it waits for the drawn core. The wider series gates of case 31 bring the extracted delay to 1.162 ns at ss_cold with a 1.2 V input and 1.472 ns with 1.05 V.
+     - ``slicer_delay`` (comparator_delay) on the extracted pair in both configurations.
+   * - 28
+     - The delay trim sat two codes from the bank's end at ss_hot and ss_cold with the pair extracted and the allpass's wiring estimated, and drawing the allpass adds capacitance that lowers the code.
+     - minor
+     - The banks' steps are a sixth larger, because the input window's cells added capacitance to the lowpass node. The codes are 2 to 11 at the corners and 2 to 12 at the crossings, so the margin at the low end is still two codes, and the drawn allpass will decide it.
+     - ``allpass_delay`` (dtrim_span) at every corner and crossing.
+   * - 29
+     - Figures at the edge of their limits: the comparator noise estimate (a stretch row) was 0.496 mV against 0.5 mV, and the fast-Liberty hold slack of the logic was 0.09 ns.
+     - minor
+     - The comparator noise estimate is 0.435 mV at ss_hot with the wider series gates. The logic is unchanged and its hold slack is still 0.09 ns, met.
+     - ``slicer_noise``; ``sar_flow``.
+   * - 30
+     - A common mode of 1.0 to 1.4 V does not fit at 1.62 V: at 1.0 V the series gates before comparator A are near the slow, cold threshold, and the input cells' and comparator A's tails lose their headroom at the low gate of an 800 mV input.
+     - serious
+     - The window is 1.05 to 1.35 V. The series pfets of both comparators are W48 (two W24 fingers a side): at 1.05 V and ss_cold their resistance at W8 was 7.45 kOhm and the extracted delay 2.78 ns, now 1.472 ns. Comparator A's tail keeps 120 mV of margin there, so it was not changed.
+     - ``slicer_delay`` and ``slicer_trim`` run with cm at 1.05 and 1.35 V and ``slicer_cal`` with in_cm at both ends at ss_hot and ss_cold, recorded in Design failures; device_margin_cm.
+   * - 31
+     - The allpass output cannot follow the undershoot of 1.72 times the amplitude at 800 mV and 1.62 V, about 0.69 V against a summer window of about 0.6 V.
+     - serious
+     - The summer's bandpass cells may limit during the undershoot, about 1 ns before the crossing, and the integrator cells stay linear. The crossing holds: its spread is at most 0.06 ns at ss_hot and ss_cold.
+     - ``allpass_step`` at ss_hot and ss_cold with mismatch.
+   * - 32
+     - Fast edges at 125 Mb/s give extra pulses, since the allpass's feedthrough of a fast edge lasts twice as long against the same comparator.
+     - serious
+     - Not taken yet: the second line rate is not built. At 250 Mb/s the channel is clean with 50 ps edges at every corner (``make input-window``).
+     - Listed as not built in ``signoff/pending``.
+   * - 33
+     - The linearity fix can push the delayed path's offset past its trim range, because a bandpass node scaled down by k is gained by 2k in the summer and more tail current raises the tails' share.
+     - serious
+     - The Calibration manual budgets path b's untrimmed offset from its terms. Scaling the bandpass node by 1.5 gave a sigma over range of 0.327, so the node stays at full scale, and G12, whose offset the summer gains by 2.28, has a long pair, long tails and long loads, the summer's cells long tails. The sigma over range is 0.184 on path b, against 0.191 before, and the offset after calibration at most 1.22 mV. Path b's noise rose by 40%, so the vote count is 215.
+     - ``offset_trip`` with 30 samples at tt (offset_yield_a, offset_yield_b); ``slicer_cal`` (offset_trimmed); ``sar_bench`` with the new noise.
+   * - 34
+     - CI time with a second rate: every row at both rates would double about 80 CPU minutes.
+     - minor
+     - Not taken yet: the second line rate is not built. The input window's rows add about 20 CPU minutes.
+     - The clean-clone CI run recorded in the README.
+   * - 35
+     - The plan's limits at 125 Mb/s were ambiguous.
+     - minor
+     - Not taken yet: the second line rate is not built.
+     - Listed as not built in ``signoff/pending``.
+   * - 36
+     - A copy of the capacitance for the second rate that repeats neither the bank nor the parasitics moves the slow and fast corners by several percent.
+     - minor
+     - Not taken yet: the second line rate is not built.
+     - Listed as not built in ``signoff/pending``.
+   * - 37
+     - Cells sized for the wider input add capacitance to the bandpass node, and a top-plate switch for the rate's capacitance has no headroom at 1.62 V.
+     - minor
+     - The damping resistor took the place of a seven-slice gm cell on the bandpass node, G21's input pair is L = 0.15 for the least load on the lowpass node, and the lowest code's delay is 1.55 ns at tt. The rate's switches are not built yet.
+     - ``allpass_delay`` at every code at the four corners.

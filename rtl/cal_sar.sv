@@ -2,7 +2,7 @@
 
 module cal_sar #(
     parameter int SETTLE_CYCLES = 200,
-    parameter int VOTES = 145,
+    parameter int VOTES = 215,
     parameter int RELEASE_CYCLES = 8
 ) (
     input  logic       clk,

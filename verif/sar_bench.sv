@@ -6,11 +6,11 @@ module sar_bench;
     localparam real STEP_MV = 1.0;
     localparam real DELAY_NS = 3.0;
     // worst corner of path_noise and slicer_trim (ss_hot): rms noise of each path in calibration and
-    // its trim step, referred to the front end's input (path b through the allpass's gain of 0.96)
+    // its trim step, referred to the front end's input (path b through the allpass's gain of 0.99)
     localparam real NOISY_STEP_A_MV = 0.99;
-    localparam real NOISY_STEP_B_MV = 2.15;
-    localparam real NOISE_A_MV = 0.41;
-    localparam real NOISE_B_MV = 1.09;
+    localparam real NOISY_STEP_B_MV = 2.06;
+    localparam real NOISE_A_MV = 0.42;
+    localparam real NOISE_B_MV = 1.46;
     localparam real LIMIT_MV = 1.5;
     localparam int NOISY_RUNS = 200;
 

@@ -9,10 +9,10 @@ Two trims set the front end. The comparator offsets are trimmed by `cal_sar` at 
 | Parameter of `cal_sar` | Default | Meaning |
 |---|---|---|
 | `SETTLE_CYCLES` | 200 | wait after reset, 4 us |
-| `VOTES` | 145 | comparator samples per bit, majority vote |
+| `VOTES` | 215 | comparator samples per bit, majority vote |
 | `RELEASE_CYCLES` | 8 | wait between `cal` falling and `cal_done` |
 
-The settling wait covers the common mode of the allpass after power-up. After a 10 ns supply ramp its three node pairs come within 30 mV of `vcm` in at most 1.36 us over the four corners and the crossings of the specification's ranges (`allpass_startup`, worst at ss_cold), so 4 us leaves a factor of three. A calibration takes 1091 cycles of the 50 MHz clock from `rst_n` rising to `cal_done`, 21.8 us (`make sar-bench`, which prints `calibration_cycles`).
+The settling wait covers the common mode of the allpass after power-up. After a 10 ns supply ramp its three node pairs come within 30 mV of their reference `vcm_ap` in at most 2.70 us over the four corners and the crossings of the specification's ranges (`allpass_startup`, worst at ss_cold), so 4 us leaves a factor of 1.5. A calibration takes 1511 cycles of the 50 MHz clock from `rst_n` rising to `cal_done`, 30.2 us (`make sar-bench`, which prints `calibration_cycles`).
 
 The transistor benches that run the search through d_cosim (`slicer_cal`, `channel` and the drift run) set `VOTES` to 1 in the wrapper `cal_sar_cosim`, since their devices make no noise in a transient and more samples would only lengthen the runs. They start from an operating point, not from a supply ramp, so the wrapper also keeps a settling wait of 16 cycles. Their search takes 43 cycles.
 
@@ -22,51 +22,78 @@ Near the end of a search the comparator input sits within a step of its trip poi
 
 | Corner | Path a (mV rms) | Path b (mV rms) | Bandwidth a and b (MHz) | Allpass gain at DC | Path b at the input (mV rms) |
 |---|---|---|---|---|---|
-| tt | 0.373 | 1.002 | 540 and 475 | 1.032 | 0.971 |
-| ss_hot | 0.408 | 1.022 | 428 and 383 | 0.963 | 1.062 |
-| ff_cold | 0.343 | 0.947 | 709 and 602 | 1.033 | 0.917 |
-| ss_cold | 0.320 | 0.866 | 450 and 370 | 1.016 | 0.852 |
+| tt | 0.368 | 1.403 | 733 and 604 | 1.042 | 1.346 |
+| ss_hot | 0.415 | 1.447 | 619 and 521 | 0.991 | 1.461 |
+| ff_cold | 0.335 | 1.317 | 994 and 699 | 1.062 | 1.240 |
+| ss_cold | 0.316 | 1.220 | 604 and 483 | 1.050 | 1.162 |
 
-These figures come from `path_noise` in `make check` on schematic transistors.
+These figures come from `path_noise` in a `make check` run of this design in the work tree, with the allpass and bias generator as schematics and the comparator pair extracted.
 
-Path b carries the allpass's output noise, about 95% of its power at tt. Close to half comes from G12, whose output the summer doubles, mostly from its tail current sources and PMOS loads, and the res_high_po resistors give about a tenth. About 91% of its power lies above 10 MHz, so samples one clock apart are independent. The 4% below 1 MHz changes little during one calibration and is not averaged by the votes, but it is counted in the figures above.
+Path b carries the allpass's output noise, which rose by about 40% when the allpass's cells took the current for an 800 mV input. The poly resistors give about 5% of it (`poly_share_b`); the shares of the other devices were not broken down for this design. About 91% of its power lies above 10 MHz, so samples one clock apart are independent. The 4% below 1 MHz changes little during one calibration and is not averaged by the votes, but it is counted in the figures above.
 
 The offset after calibration is judged at the front end's input, so path b's noise and step are divided by the allpass's gain. After the half step the residual lies within half a step of zero. A wrong decision at a bit whose threshold lies a distance d from the offset leaves a residual of about d, because the later bits converge to the edge of the wrong half. The residual therefore exceeds the specification's 1.5 mV only if a decision goes wrong at d greater than the margin m = 1.5 mV less half a step. One sample at distance m is wrong with probability p = Q(m/sigma), and a majority of N samples with probability
 
 P = sum over k > N/2 of C(N, k) p^k (1 - p)^(N - k).
 
-The worst corner is ss_hot. Comparator B's DAC runs at twice the unit current, so that its range covers 4.5 sigma of path b's untrimmed offset, and its step there is 2.07 mV at the comparator (`slicer_trim`), 2.15 mV at the input over the gain of 0.963. So m = 0.43 mV, sigma = 1.06 mV and p = 0.34. A majority of 135 samples gives P below 1e-4, and the count is set a little above, at 145 (P = 5.7e-5), the stated bound being 1e-4 for each path and calibration with the offset placed worst. Offsets spread over the trim range fail far less often. Path a, with a step of 0.99 mV and 0.41 mV of noise, has p = 7e-3 and no measurable risk at that count. The other corners need fewer votes (69 at tt, 51 at ff_cold, 55 at ss_cold).
+The worst corner is ss_hot. Comparator B's DAC runs at twice the unit current, so that its range covers 4.5 sigma of path b's untrimmed offset, and its step there is 2.04 mV at the comparator (`slicer_trim`), 2.06 mV at the input over the gain of 0.991. So m = 0.47 mV, sigma = 1.46 mV and p = 0.374. A majority of 211 samples gives P below 1e-4, and the count is set a little above, at 215 (P = 8.1e-5), the stated bound being 1e-4 for each path and calibration with the offset placed worst. Offsets spread over the trim range fail far less often. Path a, with a step of 0.99 mV and 0.42 mV of noise, has p = 8e-3 and no measurable risk at that count. The other corners need fewer votes (125 at tt, 83 at ff_cold, 97 at ss_cold). The count was 145 before the allpass was widened for the input window, against 1.06 mV of noise at ss_hot.
 
-The logic's bench checks the count with a seeded noisy comparator: 200 power-ups with random offsets within +/-30 mV on path a and +/-60 mV on path b, the ss_hot steps (0.99 and 2.15 mV) and Gaussian noise of 0.41 and 1.09 mV rms drawn afresh every cycle. With 145 votes none of the 400 residuals exceeds 1.5 mV. The same bench with 1 vote leaves 49 of 400 beyond the limit, with 9 votes 10 and with 25 votes 2.
+The logic's bench checks the count with a seeded noisy comparator: 200 power-ups with random offsets within +/-30 mV on path a and +/-60 mV on path b, the ss_hot steps (0.99 and 2.06 mV) and Gaussian noise of 0.42 and 1.46 mV rms drawn afresh every cycle. With 215 votes none of the 400 residuals exceeds 1.5 mV (`make sar-bench`). The counts of misses with fewer votes were measured at the former noise of 1.09 mV: 49 of 400 with 1 vote, 10 with 9 votes and 2 with 25.
 
-The real-number model repeats the check at each corner with that corner's own figures (`make model-calibration`, `doc/model_calibration.md`). Its comparators take their steps from `slicer_trim` and their noise from `path_noise`, drawn afresh every clock period, and each of 1000 power-ups draws both paths' offsets from the mean and sigma of 30 `offset_trip` samples at the corner. With 145 votes no power-up leaves more than 1.5 mV at any corner. The greatest residual is 1.26 mV, on path b at ss_hot, where half a step is 1.06 mV at the input. These are model figures.
+The real-number model repeats the check at each corner with that corner's own figures (`make model-calibration`, `doc/model_calibration.md`). Its record is of the design before the input window, with 145 votes and that design's noise and offsets, and was not made again. Its comparators take their steps from `slicer_trim` and their noise from `path_noise`, drawn afresh every clock period, and each of 1000 power-ups draws both paths' offsets from the mean and sigma of 30 `offset_trip` samples at the corner. With 145 votes no power-up leaves more than 1.5 mV at any corner. The greatest residual is 1.26 mV, on path b at ss_hot, where half a step is 1.06 mV at the input. These are model figures.
+
+## Offset budget of the delayed path
+
+Each path's trim range must cover 4.5 sigma of its untrimmed offset (the rows offset_yield_a and offset_yield_b, 30 samples at tt). Path b carries the allpass's output offset as well as comparator B's. In calibration the allpass input is tied to vcm, the lowpass integrator forces the bandpass node to G12's input offset, and the summer weighs the bandpass node by a_bp = 2.28 (two cells of 0.82 mS against the input cell's 0.72 mS), so G12's offset and the summer's bandpass cells' offsets reach the output gained by a_bp, while G1's, G21's and the damping resistor's move only the lowpass node. In each degenerated cell the mismatch of the two tails and of the two loads appears whole as a current offset dI, worth dI/G at the cell's input.
+
+The terms below are sigmas at tt, referred to the front end's input. Each device's sigma comes from 40 fixed-seed mismatch samples of that device alone at its operating current (a diode-connected device on a current source, the spread of its Vgs), and a current source's relative mismatch is that spread times its gm/I. The bench was a scratch deck run through `signoff sim` at tt, not part of the project. Every term is the difference of two devices, so sqrt(2) times one device's sigma.
+
+| Term | Device (W/L, current) | Sigma of one device | Gain to the output | Sigma at the output (mV) |
+|---|---|---|---|---|
+| summer input cell, pair | 30/0.25 in 10 fingers, 275 uA | 1.64 mV | 1 | 2.3 |
+| summer input cell, tails | 163/2, 275 uA | 0.18 mV, gm/I 11.9 /V | dI/Gsin | 1.2 |
+| summer input cell, loads | 125/1, 275 uA | 0.54 mV, gm/I 7.6 /V | dI/Gsin | 2.2 |
+| summer bandpass cells, pairs | 25.2/0.35, 165 uA, two cells | 1.46 mV | a_bp/2 each | 3.3 |
+| summer bandpass cells, tails | 97.7/2, 165 uA, two cells | 0.24 mV | dI/Gsin | 1.3 |
+| summer bandpass cells, loads | 75/1, 165 uA, two cells | 0.77 mV | dI/Gsin | 2.7 |
+| G12, pair | 21/0.35, 137.5 uA | 1.41 mV | a_bp | 4.6 |
+| G12, tails | 81.4/2, 137.5 uA | 0.30 mV | a_bp dI/G12 | 4.4 |
+| G12, loads | 125/2, 137.5 uA | 0.32 mV | a_bp dI/G12 | 3.0 |
+| allpass, root sum of squares | | | | 9.0 |
+| comparator B, as comparator A | | | 1 | 4.2 |
+| path b, root sum of squares | | | | 9.9 |
+
+`offset_trip` measures a sigma of 10.8 mV on path b and a sigma over range of 0.184 in the `make check` run of this design, against 0.191 before the input window, and 0.143 on path a. The budget leaves out the cross-coupled pairs and the common-mode loops. The terms that the summer gains by a_bp set the design. Scaling the bandpass node down by 1.5 to save current multiplied them by 1.5 and gave a sigma over range of 0.327, and G12's tails at the bias diode's length gave 0.198 (Design failures, section Allpass), so G12 has long tails, loads and pair, the summer's cells long tails, and the bandpass node stays at full scale.
 
 ## Delay trim at production test
 
 The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with both comparators untrimmed at code 32. It measures the pulse at the recovery XOR (`dnow` XOR `dlate` through a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF) for each dtrim code and takes the mean of the rising transition's pulse and the falling transition's pulse. That mean cancels both comparators' offsets to first order, so the comparators need no calibration first, and it includes the part's own skew between the two decision paths. The code whose mean pulse lies nearest the target of 1.831 ns is written to the fuse register, and the lower code wins a tie.
 
-The target is the mean pulse of the typical part at tt with dtrim 6, the code whose AC group delay at DC lies nearest 2.0 ns (2.020 ns). `allpass_delay` measured 1.8307 ns with a 0.1 ns transient step. A finer step reads each pulse up to 15 ps apart, so the search runs at that step.
+The target is the mean pulse of the typical part at tt, in the design before the input window, with dtrim 6, the code whose AC group delay at DC lay nearest 2.0 ns (2.020 ns). `allpass_delay` measured 1.8307 ns with a 0.1 ns transient step. A finer step reads each pulse up to 15 ps apart, so the search runs at that step.
 
 `allpass_delay` and the channel bench emulate the search with one transient at the corner's process, 27 C and 1.8 V. dtrim counts through its 16 codes, each held for one period of the pattern (32 ns, a rising and a falling transition, the first 8 ns after the code changes), 512 ns in all. A code whose window lacks a pulse for a transition, or holds an extra one, is left out of the search. The channel bench keeps the logic in reset and `cal` low during the search, then runs its burst at the corner with the code found.
 
-`allpass_delay` gives these figures on schematic transistors (`signoff sim` of `signoff/frontend.toml` and `signoff/crossings.toml`, nominal devices). The channel bench runs the same search before its burst.
+The allpass widened for the input window gives 1.825 ns at tt with dtrim 5, its code nearest 2.0 ns (2.033 ns), within 6 ps of the target, so the target stands.
+
+`allpass_delay` gives these figures in the `make check` run of this design in the work tree (allpass and bias generator as schematics, comparator pair extracted in `signoff/frontend.toml` and a schematic in `signoff/crossings.toml`, nominal devices). The channel bench runs the same search before its burst.
 
 | Corner | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC at the corner (ns) | Delay at code 0 and 15 (ns) |
 |---|---|---|---|---|
-| tt | 6 | 1.831 | 2.020 | 1.343 to 3.023 |
-| ss_hot | 3 | 1.880 | 2.164 | 1.700 to 3.948 |
-| ff_cold | 12 | 1.843 | 2.036 | 1.056 to 2.276 |
-| ss_cold | 3 | 1.880 | 2.104 | 1.651 to 3.845 |
+| tt | 5 | 1.825 | 2.033 | 1.550 to 2.990 |
+| ss_hot | 2 | 1.865 | 2.200 | 1.933 to 3.889 |
+| ff_cold | 11 | 1.823 | 1.962 | 1.215 to 2.235 |
+| ss_cold | 2 | 1.865 | 2.130 | 1.871 to 3.769 |
 
-At the crossings of the specification's ranges the same search gives the following. Every corner and crossing leaves at least two codes to spare at each end of the bank.
+At the crossings of the specification's ranges the same search gives the following. Every corner and crossing leaves at least two codes to spare at each end of the bank, with none to spare beyond that at ss_hot and ss_cold.
 
 | Crossing | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC at the crossing (ns) | Delay at code 0 and 15 (ns) |
 |---|---|---|---|---|
-| ff_hot_low | 12 | 1.843 | 2.117 | 1.122 to 2.359 |
-| ss_lowrc_cold | 13 | 1.853 | 2.162 | 1.152 to 2.315 |
-| ss_lowrc_hot | 13 | 1.853 | 2.079 | 1.121 to 2.224 |
-| ff_highrc_cold | 3 | 1.879 | 2.002 | 1.532 to 3.809 |
-| ff_highrc_hot | 3 | 1.879 | 2.052 | 1.571 to 3.912 |
+| ff_hot_low | 12 | 1.820 | 2.135 | 1.277 to 2.344 |
+| ss_lowrc_cold | 12 | 1.836 | 2.112 | 1.294 to 2.312 |
+| ss_lowrc_hot | 12 | 1.836 | 2.077 | 1.273 to 2.274 |
+| ff_highrc_cold | 3 | 1.860 | 2.003 | 1.619 to 3.486 |
+| ff_highrc_hot | 3 | 1.860 | 2.093 | 1.691 to 3.655 |
+
+The delay after a 27 C trim is 8% longer at ss_hot than at tt, against 7% before the input window, which brings the transition pulse at ss_hot to about 1.97 ns with the nominal input and makes it the corner nearest the pulse window's upper end (Design failures, section Allpass).
 
 ## Drift over temperature
 
