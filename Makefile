@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions input-window input-window-plot op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots clean
+.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions input-window input-window-record input-window-plot op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots clean
 
 all: cosim layout extracted
 
@@ -151,9 +151,14 @@ WINDOW_OPTIONS = build/input-window $(WINDOW_CORNERS) $(foreach sweep,$(WINDOW_S
 input-window: all
 	rm -rf build/input-window && mkdir -p build/input-window
 	$(foreach sweep,$(WINDOW_SWEEPS),$(call WINDOW_SIM,$(sweep)))
+	$(MAKE) input-window-record
+
+# the record alone, from the runs that make input-window left in build/input-window
+input-window-record:
 	{ echo "# written by make input-window from build/input-window: channel at $(WINDOW_CORNERS), slicer pair extracted and the"; \
 	echo "# allpass and bias generator schematic; amplitude and common mode at the window's corners, 50 and 600 ps edges,"; \
-	echo "# runs of 30 identical bits, and amplitude and common-mode sweeps at 1.2 V and 400 mV"; \
+	echo "# runs of 30 identical bits, and amplitude and common-mode sweeps at 1.2 V and 400 mV; a sweep also exits 1 when"; \
+	echo "# signoff sim judges the power row, whose limit holds at tt only, at the other corners, so the tables below give each run's pulses"; \
 	cat build/input-window/status; echo; \
 	$(PYTHON) benches/input_window.py $(WINDOW_OPTIONS) || exit 1; \
 	echo; echo "## every figure of every run"; \

@@ -2,13 +2,16 @@
 
 A delay-matched edge-detect front end for a SKY130 burst-mode optical receiver at 250 Mb/s. It takes the differential output of the limiting amplifier and makes two CMOS decisions, `dnow` and `dlate`, whose edges are one analog delay apart. The recovery block XORs them, so every data transition gives one pulse whose width follows the delay. The delay is a fully differential gm-C second-order allpass with right-half-plane zeros mirroring its poles and Q² = 1/3, the constant-resistance alternative to a Bessel-Thomson delay (Choma, *Passive, Constant Resistance, Broadband Delay Filter*, sections 2.0 and 4.0). Its delay at DC is 2√3/ω0 = 2.0 ns with no magnitude roll-off. Both decisions come from identical continuous-time comparators whose offsets a successive-approximation search trims at power-up.
 
+The allpass takes inputs from 200 to 800 mV peak-to-peak at a common mode of 1.05 to 1.35 V. Its damping is a res_high_po resistor, which is linear at any swing, and its gm cells are degenerated and carry the current that keeps each within 10% of its gain over 1.25 to 1.55 times its largest swing at 800 mV. Every node pair of the allpass is held at its own reference `vcm_ap`, 0.74 of vdd from the bias generator (1.2 V at 1.62 V), so the input's common mode reaches only the input cells, comparator A and the calibration gates.
+
 ```
                  +---------------------------- slicer_pair ---------------------------+
  inp/inn --+-----|-> [sw] comparator A + trim_dac A ---------------------------------> dnow
            |     |                                                                    |
            +-[sw]--> allpass (gm-C, dtrim) -----> comparator B + trim_dac B ---------> dlate
+           |         ^ vcm_ap                                                         |
            |     +--------------------------------------------------------------------+
-           +-> bias_gen (beta multiplier, replica bias, vcm sense) --> ib_*, vcm
+           +-> bias_gen (beta multiplier, replica bias, vcm sense, vcm_ap) --> ib_*, vcm, vcm_ap
   clk, rst_n, cal_req --> cal_sar (SystemVerilog, sky130_fd_sc_hd) --> cal, trim_a, trim_b, cal_done
 ```
 
@@ -16,80 +19,93 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-The figures below come from the release check, `signoff run --release` on each configuration, on a clean clone of commit db752f3 (section Release check), at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). They are the same, to the digits given, as those of the clean-clone CI run of commit 39f476b, since no circuit or judged bench has changed since. The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
+The figures below come from the `make check` run of this design, in the work tree, not a clean clone. That run was of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. Commit ae270dc then added the row channel_window to `signoff/frontend.toml` and changed the pending list and the records of unmet rows, so channel_window has no figure from that run and is given from `make input-window`. Commit db117fb raised the calibration's vote count from 145 to 215 for path B's larger noise, so the logic rows of that run are of the RTL with 145 votes (Calibration manual, section Vote count). No `signoff run --release` was run on this design (section Release check). The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
 
 | Row | Limit | Worst figure | At | Pair | Bench |
 |---|---|---|---|---|---|
-| Delay at DC, after the production-test trim | 1.6 to 2.4 ns | 2.053 ns (1.976 to 2.053) | tt | not in the bench | `allpass_delay` |
-| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 0.992 (0.992 to 1.002) | ss_cold | not in the bench | `allpass_delay` |
-| Magnitude ripple, DC to 125 MHz | at most 1.5 dB | 0.68 dB | ss_hot | not in the bench | `allpass_delay` |
-| The three delay rows, 10 samples at tt, ss_hot and ss_cold | as above | 1.967 to 2.181 ns, 0.988 to 1.010, 0.73 dB | ss_hot | not in the bench | `allpass_delay` |
-| Allpass gain at DC, 10 samples at tt, ss_hot and ss_cold | 0.9 to 1.1 | 0.954 | ss_hot | not in the bench | `allpass_delay` |
+| Delay at DC, after the production-test trim | 1.6 to 2.4 ns | 2.200 ns (1.962 to 2.200) | ss_hot | extracted | `allpass_delay` |
+| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 0.983 (0.983 to 1.001) | ss_cold | extracted | `allpass_delay` |
+| Magnitude ripple, DC to 125 MHz | at most 1.5 dB | 1.05 dB | ss_hot | extracted | `allpass_delay` |
+| The three delay rows, 10 samples at tt, ss_hot and ss_cold | as above | 2.014 to 2.221 ns, 0.977 to 1.008, 1.19 dB | ss_hot, ratio at ss_cold | extracted | `allpass_delay` |
+| Allpass gain at DC, 10 samples at tt, ss_hot and ss_cold | 0.9 to 1.1 | 1.057 (0.975 to 1.057) | ss_cold | extracted | `allpass_delay` |
 | Delay trim code, two codes to spare | 2 to 13 | 2 to 11 (2 at ss_hot and ss_cold) | | extracted | `allpass_delay` |
-| Common-mode error of every allpass node pair | at most 30 mV | 24.7 mV | ss_hot | extracted | `op_allpass` |
-| Saturation margin of every allpass tail, pair and load | at least 0 | 96.6 mV | ss_cold | extracted | `op_allpass` |
-| Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold | not in the bench | `allpass_startup` |
-| Offset after calibration, worse path | at most 1.5 mV | 1.26 mV (tt); 0.94 (ss_hot), 1.22 (ff_cold), 0.81 (ss_cold) | tt | extracted | `slicer_cal` |
-| Offset before trim, worse path (reported) | none | 26.2 mV, the greatest of 80 values | | extracted | `slicer_cal` |
-| Untrimmed offset over trim range, sigma of 30 samples at tt | at most 1/4.5 | 0.168 (path A), 0.191 (path B) | tt | extracted | `offset_trip` |
+| Spread of the zero-crossing delay over 200, 400 and 800 mV steps | at most 0.1 ns | 0.058 ns | ss_hot | extracted | `allpass_step` |
+| The same, 5 samples at ss_hot and ss_cold | at most 0.1 ns | 0.060 ns | ss_hot | extracted | `allpass_step` |
+| The same, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold | at most 0.1 ns | 0.065 ns | ss_hot, 1.05 V | extracted | `allpass_step` |
+| Allpass gain at 800 mV peak-to-peak | 0.9 to 1.1 | 0.914 (0.914 to 1.019) | ss_hot | extracted | `allpass_step` |
+| The same, 5 samples at ss_hot and ss_cold | 0.9 to 1.1 | 0.872, not met (pending) | ss_hot | extracted | `allpass_step` |
+| Common-mode error of every allpass node pair against `vcm_ap` | at most 30 mV | 24.5 mV | ss_cold | extracted | `op_allpass` |
+| Saturation margin of every allpass tail, pair and load | at least 0 | 91.6 mV | ss_cold | extracted | `op_allpass` |
+| The same, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold, nominal devices | at least 0 | 31.9 mV | ss_hot, 1.05 V | extracted | `op_allpass` |
+| Common mode settled after a supply ramp | at most 4 us | 2.70 us | ss_cold | not in the bench | `allpass_startup` |
+| Offset after calibration, worse path | at most 1.5 mV | 1.22 mV (ff_cold); 0.98 (tt), 0.85 (ss_hot), 0.69 (ss_cold) | ff_cold | extracted | `slicer_cal` |
+| Offset before trim, worse path (reported) | none | 29.6 mV, the greatest of 80 values | | extracted | `slicer_cal` |
+| Untrimmed offset over trim range, sigma of 30 samples at tt | at most 1/4.5 | 0.143 (path A), 0.184 (path B) | tt | extracted | `offset_trip` |
 | Trim range, smaller side | at least 20 mV | 28.8 mV | ss_cold | extracted | `slicer_trim` |
 | Hysteresis | at most 0.5 mV | 0.14 mV | ss_cold | extracted | `slicer_trim` |
-| Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.404 ns (tt 0.979, ss_hot 1.218, ff_cold 0.785) | ss_cold | extracted | `slicer_delay` |
-| Comparator input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.496 mV | ss_hot | extracted | `slicer_noise` |
-| Input noise in calibration, path A and path B (reported) | none | 0.43 and 1.06 mV | | extracted | `path_noise` |
-| Total power with data running | at most 10 mW | 6.84 mW | tt | extracted | `channel` |
+| Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.162 ns (tt 0.846, ss_hot 1.096, ff_cold 0.658) | ss_cold | extracted | `slicer_delay` |
+| Comparator input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.435 mV | ss_hot | extracted | `slicer_noise` |
+| Input noise in calibration, path A and path B (reported) | none | 0.41 and 1.45 mV | ss_hot | extracted | `path_noise` |
+| Total power with data running | at most 10 mW | 9.10 mW | tt | extracted | `channel` |
 | Pulse errors over a PRBS7 burst after calibration | 0 | 0 at every corner | | extracted | `channel` |
 | The same, 4 samples at ss_hot and at ss_cold | 0 | 0 in every sample | | extracted | `channel` |
-| Phase margin, every feedback loop | at least 45 degrees | 47.4 degrees | ff_cold | extracted | `loop_stability` |
+| The same at 800 mV and 1.35 V common mode (channel_window, `make input-window`) | 0 | 8 of 64 pulses above 2.1 ns, not met (pending) | ss_hot | extracted | `channel` |
+| Phase margin, every feedback loop | at least 45 degrees | 51.6 degrees | ff_cold | extracted | `loop_stability` |
 | Reference current after 10 ns and 100 us supply ramps | at least 5 uA | 13.9 uA | ss_cold | not in the bench | `bias_startup` |
-| Model against transistors, delay at DC | at most 5% | 3.2% | ss_cold | extracted | `model` |
+| Model against transistors, delay at DC | at most 5% | 0.88% | ss_cold | extracted | `model` |
 | Calibration logic, bench failures | 0 | 0 | | | `sar_bench` |
 | Calibration logic, unknown outputs after reset | 0 | 0 | | | `sar_reset` |
 | Calibration logic, route violations | 0 | 0 | | | `sar_flow` |
 | Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.36 and 0.73 ns (slow), 14.97 and 0.09 ns (fast) | | | `sar_flow` |
 
-signoff's table gives offset_untrimmed, a row with no limit, its first sample in the Worst column, so the figure above is the greatest value of `spec/values.csv`.
+signoff's table gives offset_untrimmed, a row with no limit, its first sample in the Worst column, so the figure above is the greatest value of `spec/values.csv`. The power limit applies at tt. At ff_cold the channel draws 11.30 mW.
 
-`signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and on the same run gives 0.980 ns at tt, 1.219 ns at ss_hot, 0.786 ns at ff_cold and 1.406 ns at ss_cold, all on the extracted pair; signoff notes the 26 kit devices of that deck that are in no layout. The schematic of the pair gives 0.541 ns at tt (`signoff sim signoff/slicer_pair.toml slicer_delay --corner tt --schematic`) and at most 0.781 ns at the crossings, so the drawn pair is 81% slower than its schematic at tt, against the 10% that was expected (Design failures, section Drawn comparator pair). The offset after calibration on the extracted pair is at most 1.26 mV at tt against 0.61 mV on the schematic (`signoff sim signoff/frontend.toml slicer_cal --corner tt`, with `--schematic` and without). The two netlists draw their mismatch in another order, so their samples are different circuits, and the 0.65 mV between them is more than the 0.3 mV that was expected; both lie below half of path B's trim step plus the DAC's differential error at the major transitions.
+In that run `signoff/slicer_pair.toml` ended SIGNOFF PASS. `signoff/frontend.toml` ended SIGNOFF FAIL on gain_800mv_mismatch alone, and `signoff/crossings.toml` ended SIGNOFF FAIL on gain_800mv (0.818 at ff_hot_low) and on its pending row for the allpass gain at DC, which the run met (0.904 at ss_lowrc_hot), so signoff reported the row as one to remove. Both unmet rows and channel_window now stand in `signoff/pending`, and the gain at DC has left it. No configuration has been run against the list as it now stands.
 
-The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). In the release run of that configuration every row holds there except the allpass gain at DC, which falls to 0.852 at ff_hot_low and is listed in `signoff/pending`, so that configuration ends SIGNOFF OPEN:
+`signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and in the same run gives 0.847 ns at tt, 1.098 ns at ss_hot, 0.659 ns at ff_cold and 1.164 ns at ss_cold, all on the extracted pair. signoff notes the 29 kit devices of that deck that are in no layout. At ss_cold the schematic pair gives 0.603 ns (`signoff/crossings.toml`), so the drawn pair is 93% slower than its schematic there, where 10% was expected (Design failures, section Drawn comparator pair). The series gates of both comparators are pfets of W48, so that comparator A works with a 1.05 V input at ss_cold, where the nfet half of each gate is off. With the earlier W8 gates the extracted delay at ss_cold with a 1.05 V input was 2.78 ns, and the W48 gates give 1.472 ns there, a run outside signoff that no row judges.
+
+The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). In the same run every row holds there except the allpass gain at 800 mV, which falls to 0.818 at ff_hot_low and 0.822 at ss_lowrc_hot. Three recorded attempts show it out of reach (`doc/attempts/gain_800mv_*.md`).
 
 | Row at the crossings | Limit | Worst figure | At |
 |---|---|---|---|
-| Phase margin, every feedback loop | at least 45 degrees | 47.5 degrees | ff_highrc_cold |
+| Phase margin, every feedback loop | at least 45 degrees | 57.5 degrees | ff_highrc_cold |
 | Reference current after supply ramps | at least 5 uA | 13.4 uA | ff_highrc_cold |
-| Delay at DC, after the trim at 27 C and 1.8 V | 1.6 to 2.4 ns | 2.153 ns (1.989 to 2.153) | ss_lowrc_cold |
-| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.039 | ss_lowrc_hot |
-| Magnitude ripple | at most 1.5 dB | 0.51 dB | ss_lowrc_hot |
-| Delay trim code | 2 to 13 | 3 to 13 | |
-| Allpass gain at DC | 0.9 to 1.1 | 0.852, not met | ff_hot_low |
-| Common-mode error, 5 samples a crossing | at most 30 mV | 26.3 mV | ss_lowrc_hot |
-| Saturation margin, 5 samples a crossing | at least 0 | 13.6 mV | ss_lowrc_hot |
-| Common mode settled after a supply ramp | at most 4 us | 1.36 us | ss_cold |
-| Comparator delay, schematic pair | at most 1.5 ns | 0.781 ns | ss_cold |
+| Delay at DC, after the trim at 27 C and 1.8 V | 1.6 to 2.4 ns | 2.135 ns (2.003 to 2.135) | ff_hot_low |
+| Delay at 125 MHz over delay at DC | 0.85 to 1.15 | 1.084 | ss_lowrc_hot |
+| Magnitude ripple | at most 1.5 dB | 0.65 dB | ss_lowrc_hot |
+| Delay trim code | 2 to 13 | 2 to 12 | |
+| Allpass gain at DC | 0.9 to 1.1 | 0.904 | ss_lowrc_hot |
+| Spread of the zero-crossing delay over 200 to 800 mV | at most 0.1 ns | 0.062 ns | ss_lowrc_cold |
+| Allpass gain at 800 mV peak-to-peak | 0.9 to 1.1 | 0.818, not met | ff_hot_low |
+| Common-mode error, 5 samples a crossing | at most 30 mV | 27.5 mV | ff_highrc_hot |
+| Saturation margin, 5 samples a crossing | at least 0 | 68.3 mV | ss_lowrc_hot |
+| Common mode settled after a supply ramp | at most 4 us | 2.70 us | ss_cold |
+| Comparator delay, schematic pair | at most 1.5 ns | 0.603 ns | ss_cold |
 | Trim range, smaller side | at least 20 mV | 28.2 mV | ss_cold |
-| Hysteresis | at most 0.5 mV | 0.12 mV | ss_cold |
+| Hysteresis | at most 0.5 mV | 0.11 mV | ss_cold |
 
-The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.831 ns, in the Calibration manual), then calibrates and runs a 127-bit burst at the corner. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. On the same run, with the pair extracted:
+The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.831 ns, in the Calibration manual), then calibrates and runs a 127-bit PRBS7 burst at the corner, 400 mV peak-to-peak at 1.2 V with 400 ps edges. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. In the same run, with the pair extracted:
 
 | Corner | Delay trim code | Mean pulse width | Spread | Power |
 |---|---|---|---|---|
-| tt | 6 | 1.865 ns | 15 ps | 6.84 mW |
-| ss_hot | 2 | 1.863 ns | 25 ps | 5.63 mW |
-| ff_cold | 11 | 1.788 ns | 8 ps | 8.53 mW |
-| ss_cold | 2 | 1.765 ns | 56 ps | 4.70 mW |
+| tt | 5 | 1.821 ns | 16 ps | 9.10 mW |
+| ss_hot | 2 | 1.977 ns | 21 ps | 7.51 mW |
+| ff_cold | 11 | 1.738 ns | 13 ps | 11.30 mW |
+| ss_cold | 2 | 1.810 ns | 54 ps | 6.13 mW |
 
-`make channel-mismatch` (`doc/channel_mismatch.txt`, commit 39f476b's tree, pair extracted) ran the channel on 20 mismatch samples at ss_hot and at ss_cold: no pulse error in any of the 40, mean pulses of 1.842 to 1.988 ns at ss_hot and 1.745 to 1.899 ns at ss_cold, single pulses from 1.722 to 1.994 ns, and a spread of at most 73 ps. Longer runs are make targets whose records are committed in `doc/`, failures too: the operating points of every sample (`make op-point`, allpass bench with the pair extracted, comparator bench at the crossings on the schematic), the benches that no crossing row judges, the channel among them (`make crossings`, schematic pair), both made again on commit 39f476b's tree, and the drift run (`make drift`, made before the pair was drawn). The drift run shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV, so the datasheet requires a new search through `cal_req` when the die temperature moves.
+On the 4 mismatch samples at each slow corner the mean pulse lies within 1.964 to 1.983 ns at ss_hot and 1.801 to 1.818 ns at ss_cold, and the spread is at most 80 ps.
 
-`make channel-conditions` (`doc/channel_conditions.txt`, design of db752f3, pair extracted) ran the channel at ss_hot and ss_cold with the input's common mode, swing or edge moved from its nominal one at a time. Every pulse stayed within the window from 1.1 to 1.25 V of common mode, at 200 mV peak-to-peak and with 200 and 600 ps edges. The pulse moves with the common mode, most at ss_hot, where 1.3 V gives 5 pulses above 2.1 ns and 1.35 V fails every pulse, while 1.05 V fails 16 pulses at ss_cold (Design failures, section Allpass). The datasheet therefore limits the input common mode to 1.1 to 1.25 V.
+`make input-window` (`doc/input_window.txt`, the same tree in the work tree, pair extracted) ran the channel at the four corners over the input window, 52 runs on nominal devices: 200 and 800 mV peak-to-peak at 1.05 and 1.35 V common mode, edges of 50 and 600 ps, the burst of runs of 30 identical bits, and sweeps of amplitude (300 to 600 mV at 1.2 V) and common mode (1.05 and 1.35 V at 400 mV) through the nominal input. Every run but one is clean, with mean pulses of 1.641 to 2.009 ns. At ss_hot, 800 mV at 1.35 V gives 8 of 64 pulses above 2.1 ns (mean 2.088 ns). That combination is the row channel_window of `signoff/frontend.toml`, which stands in `signoff/pending`. Over 300 to 600 mV the mean pulse moves at most 31 ps from its value at 400 mV (ss_hot), and `make input-window-plot` draws it against amplitude and common mode into `doc/input_window.png`.
 
-The real-number model carries what CI cannot, at each of the four corners (`make model-records`, model figures). With each path's noise from `path_noise` and offsets drawn from the spread of 30 `offset_trip` samples, 1000 power-ups at each corner leave none above 1.5 mV, the greatest being 1.26 mV on path B at ss_hot (`doc/model_calibration.md`). Four calibrated power-ups of 25,000 random bits at each corner give no pulse error, a mean pulse of 1.810 to 1.908 ns and a sigma of 3.9 to 5.1 ps (`doc/model_burst.md`).
+The following records were made on the design of commit 83bfd16, before the allpass was redesigned, were not made again on this design and describe that design only. `make channel-mismatch` (`doc/channel_mismatch.txt`) ran the channel on 20 mismatch samples at ss_hot and at ss_cold with no pulse error. `make op-point` (`doc/op_point.txt`) holds the operating points of every sample, and `make crossings` (`doc/crossings.txt`) the benches that no crossing row judges, the channel among them. `make channel-conditions` (`doc/channel_conditions.txt`) moved the input's common mode, swing or edge one at a time at ss_hot and ss_cold and found the pulse following the common mode. The allpass's nodes now sit at `vcm_ap` and no longer follow it (Design failures, section Allpass), and `make input-window` takes that record's place. The drift run (`make drift`, `doc/drift_run.txt`) is older still, made before the pair was drawn, and was not made again either. It shows path B leaving up to 2.89 mV when codes found at one temperature end are held at the other, while a new search at the operating temperature leaves at most 0.92 mV, so the datasheet requires a new search through `cal_req` when the die temperature moves.
 
-Every figure not met stands in `signoff/pending`, which CI prints. It holds one row, the allpass gain at DC at the hot crossings, which three recorded attempts show out of reach (`doc/attempts/`).
+The real-number model carries what CI cannot (`make model-records`, model figures). Its records are of the same earlier design, with its 145 votes a bit, and were not made again. There, 1000 power-ups at each corner left no residual above 1.5 mV (`doc/model_calibration.md`), and four calibrated power-ups of 25,000 random bits at each corner gave no pulse error (`doc/model_burst.md`). On this design the model's delay at DC agrees with the transistors within 0.88% (row model_agreement of the run above).
+
+Every figure not met stands in `signoff/pending`, which CI prints. It holds three rows of this design: the allpass gain at 800 mV under mismatch at ss_hot, the same gain at the hot crossings with low R and C, which three recorded attempts show out of reach (`doc/attempts/`), and the channel at 800 mV and 1.35 V at ss_hot, not yet attempted. It also lists the second line rate and the layouts of the allpass and the bias generator, which are not built.
 
 ### Release check
 
-`signoff run --release` was run once on each configuration, in a clean clone beside the shared documents, on eight cores that also ran the channel-conditions sweep on two:
+No `signoff run --release` was run on this design. The one release check recorded is that of the design of commit 83bfd16, before the allpass was redesigned. It was run once on each configuration, in a clean clone beside the shared documents, on eight cores that also ran the channel-conditions sweep on two:
 
 | Configuration | Commit | Verdict | What it reported | Time |
 |---|---|---|---|---|
@@ -97,7 +113,7 @@ Every figure not met stands in `signoff/pending`, which CI prints. It holds one 
 | `signoff/slicer_pair.toml` | db752f3 | SIGNOFF PASS | lock, DRC, LVS (338 devices and 24 ports), pex, 2 of 2 rows, 1 of 1 fault | 148 s |
 | `signoff/crossings.toml` | 447869b | SIGNOFF OPEN | lock, 12 of 13 rows; open: gain_dc, 0.852 at ff_hot_low against at least 0.9, printed with its pending reason and out of reach | 508 s |
 
-The first release run of `signoff/crossings.toml`, on db752f3, ended SIGNOFF FAIL, because the gain row's `out_of_reach` named its three attempts in words, where signoff needs the records as files. Commit 447869b puts each attempt in a file of `doc/attempts/` and names those, and changes nothing else that the configuration reads.
+The first release run of `signoff/crossings.toml`, on db752f3, ended SIGNOFF FAIL, because the gain row's `out_of_reach` named its three attempts in words, where signoff needs the records as files. Commit 447869b puts each attempt in a file of `doc/attempts/` and names those, and changes nothing else that the configuration reads. Commits db752f3, 447869b and 83bfd16 hold the same circuit.
 
 ## Layout of the comparator pair
 
@@ -105,6 +121,7 @@ The first release run of `signoff/crossings.toml`, on db752f3, ended SIGNOFF FAI
 
 | Devices | Arrangement |
 |---|---|
+| Series gates' pfets, two W24/L0.15 fingers a side | one row over the gates' nfets, a shunt gate at each end |
 | Input pair, four W4/L0.5 fingers a side | one row, dummy a b b a a b b a dummy |
 | Gain pair, two W2/L0.15 fingers a side | a b b a |
 | Preamplifier and gain-stage loads, two W0.69 halves a side | interdigitated, dummy a b b a dummy |
@@ -112,13 +129,15 @@ The first release run of `signoff/crossings.toml`, on db752f3, ended SIGNOFF FAI
 | DAC unit sources, W1/L4 | one 11 by 11 array inside a ring of dummies, each binary group spread about its centre |
 | DAC steering switches | the trimn half mirrors the trimp half |
 
-The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gave slicer_delay's delays to the five digits printed (1.0676 ns, commit 91111c0) in 20 s against 36 s for the finger-by-finger netlist. The kit's fet draws its mismatch once an instance and divides it by sqrt(l w mult), so each merged device also gets mult = its number of fingers and spreads as the fingers drawn; without it, a merged input pair spread as one of its fingers (Design failures, section Drawn comparator pair). `doc/slicer_pair.png` is drawn from the GDS by `make layout-picture`.
+The series gates' pfets are drawn as two tall fingers a side, because three W16 fingers made the gates cell wide enough to bring its vss via within 0.35 um of the trim DAC's on the channel track. The gates cell is then 4.9 um taller than the comparator. The tracks of each differential pair (inp and inn, tap and tan, gp and gn) span the same length. Magic extracts every finger as a transistor of its own, so `make extracted` merges each set of parallel fingers into one device with m and the same junction totals (`layout/merge_parallel.py`), and both configurations simulate that netlist, which signoff matches against the schematic. At tt it gave slicer_delay's delays to the five digits printed (1.0676 ns, commit 91111c0) in 20 s against 36 s for the finger-by-finger netlist. The kit's fet draws its mismatch once an instance and divides it by sqrt(l w mult), so each merged device also gets mult = its number of fingers and spreads as the fingers drawn. Without it, a merged input pair spread as one of its fingers (Design failures, section Drawn comparator pair).
 
-The same clean-clone run of commit 39f476b gives an area of 17,842 um² (slicer_pair.area_um2, 127 by 134 um) and 1,755 fF of wiring capacitance (slicer_pair.wiring_fF), most of it on the supplies and the DACs' bias nodes. KLayout's deck and Magic's full rules find no violation, and LVS matches 338 devices and 24 ports. Summed from the extracted netlist, each comparator's inputs carry 24.5 and 25.6 fF, the preamplifier outputs (tap, tan) 24.5 and 23.9 fF, the gain-stage outputs (gp, gn) 13.0 and 11.5 fF, and `d2` 8.1 fF, against 3, 10, 3 and 0 fF estimated on the schematic. Design failures, section Drawn comparator pair, records what the drawn pair changed in the circuit: shunt feedback on the first inverter, the gain stage at twice the current on half the load, and stronger inverters.
+The `make check` run of this design gives an area of 18,482 um² (slicer_pair.area_um2, 131 by 141 um) and 1,918 fF of wiring capacitance (slicer_pair.wiring_fF), most of it on the supplies and the DACs' bias nodes. KLayout's deck and Magic's full rules find no violation, and LVS matches 338 devices and 24 ports. Summed from that run's extracted netlist, each comparator's inputs behind the series gates (cap, can) carry 41.5 and 42.6 fF, the preamplifier outputs (tap, tan) 24.5 and 23.9 fF, the gain-stage outputs (gp, gn) 13.0 and 11.5 fF, and `d2` 8.1 fF, against 3, 10, 3 and 0 fF estimated on the schematic. Design failures, section Drawn comparator pair, records what the drawn pair changed in the circuit: shunt feedback on the first inverter, the gain stage at twice the current on half the load, stronger inverters and the wider series gates.
+
+`doc/slicer_pair.png`, drawn from the GDS by `make layout-picture`, shows an earlier drawing, before the series gates were widened, and was not drawn again on this design.
 
 ## Building and checking
 
-The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. `signoff/frontend.toml` and `signoff/slicer_pair.toml` end SIGNOFF PASS, and `signoff/crossings.toml` ends SIGNOFF OPEN on the allpass gain at DC at two hot crossings, the one row of `signoff/pending`, which is out of reach. The datasheet's curves (`make plots`) need matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The layout picture needs a Python with the klayout module, named by `PYTHON_EXE`.
+The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. In the `make check` run of this design `signoff/slicer_pair.toml` ended SIGNOFF PASS and the other two configurations SIGNOFF FAIL (section Results), and every row that failed there is now on the pending list. The datasheet's curves (`make plots`, `make input-window-plot`) need matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The layout picture needs a Python with the klayout module, named by `PYTHON_EXE`.
 
 | Command | What it does |
 |---|---|
@@ -128,6 +147,8 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make layout-picture` | draws `doc/slicer_pair.png` from the GDS |
 | `make check` | the whole CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` (also part of `make plots`) |
+| `make input-window` | the whole channel at the four corners over the input window (amplitude and common mode at its corners, 50 and 600 ps edges, runs of 30 identical bits, and sweeps of amplitude and common mode through the nominal input), into `doc/input_window.txt` |
+| `make input-window-plot` | the mean pulse against amplitude and common mode from the runs of `make input-window`, into `doc/input_window.png` |
 | `make model-records` | the block runs that give the real-number model its parameters at the four corners (`make model-runs`), then `make model-calibration` (1000 power-ups with noise a corner, `doc/model_calibration.md`) and `make model-burst` (100,000 random bits a corner, `doc/model_burst.md`) |
 | `make channel-conditions` | the whole channel at ss_hot and ss_cold with the input's common mode, swing or edge moved, into `doc/channel_conditions.txt` |
 | `make plots` | the datasheet's curves, from their own runs and from the `values.csv` of the last `make check` (`CAL_VALUES`), into `doc/*.png` |
@@ -136,7 +157,11 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make channel-mismatch` | the whole channel on 20 mismatch samples at ss_hot and at ss_cold, with the pair extracted, into `doc/channel_mismatch.txt` |
 | `make drift` | calibration at one temperature end with the codes held at the other, into `doc/drift_run.txt` |
 
-`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side. On a clean clone of commit 39f476b beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 23 minutes 41 seconds and ended with `signoff/frontend.toml` and `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/crossings.toml` at SIGNOFF OPEN. The merged extraction simulates faster than the schematic did: the run took 29 minutes 36 seconds on commit 541e01e.
+`.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side.
+
+CI-TIME-PLACEHOLDER
+
+On a clean clone of commit 39f476b, the design before the allpass was redesigned, the whole of `.ci/run` took 23 minutes 41 seconds on eight cores.
 
 ## Contents
 
@@ -150,5 +175,5 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `flow/` | the logic through the stock OpenROAD flow, and its slack at slow and fast Liberty |
 | `layout/` | the Magic script of the comparator pair, its extraction and its picture |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet, the Calibration manual, design review, design failures, recorded runs, the attempts at the unmet row, and the datasheet's curves |
+| `doc/` | the datasheet, the Calibration manual, design review, design failures, recorded runs, the attempts at the unmet rows, and the datasheet's curves |
 | `tests/` | tests of the measurement code, test inputs (`cases/`) and planted faults (`faults/`) |

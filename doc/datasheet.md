@@ -4,7 +4,9 @@
 
 farlane-slicer takes the differential output of a limiting amplifier at 250 Mb/s and makes two CMOS decisions, `dnow` and `dlate`, whose edges are one analog delay apart. A recovery block that XORs them gets one pulse for each data transition, and the pulse width follows the delay. The delay is a fully differential gm-C second-order allpass with right-half-plane zeros mirroring its poles and Q² = 1/3, so its group delay at DC, 2√3/ω0 = 2.0 ns, is maximally flat and its magnitude has no roll-off (Choma, *Passive, Constant Resistance, Broadband Delay Filter*, sections 2.0 and 4.0). The gm cells are set against a res_high_po bias and the capacitors are cap_mim_m3_1, so the delay tracks RC, and a 4-bit capacitor bank trimmed once at production test takes out the process spread.
 
-Both decisions come from identical three-stage continuous-time comparators with no hysteresis. Each has a 6-bit current-steering offset-trim DAC, which the calibration logic `cal_sar` sets at power-up and on request. During calibration the input of comparator A and the input of the allpass are tied to the sensed input common mode, so the search on the delayed path nulls the allpass's offset together with comparator B's.
+The allpass is built for inputs of 200 to 800 mV peak-to-peak. Its damping is a res_high_po resistor across the bandpass node, which is linear at any swing, draws no current and adds no offset. Its integrator cells (G1, G21 and G12) are degenerated and carry the current that keeps each within 10% of its gain over 1.25 to 1.55 times its largest swing at 800 mV. A linear range of twice the swing would take the channel past the 10 mW budget. The common-mode loop of every node pair holds it at `vcm_ap`, a reference of 0.74 vdd from the bias generator (1.2 V at 1.62 V), so the input's common mode reaches only the input cells (G1 and the summer's input cell), comparator A, its series gates and the calibration shunts.
+
+Both decisions come from identical three-stage continuous-time comparators with no hysteresis. Each has a 6-bit current-steering offset-trim DAC, which the calibration logic `cal_sar` sets at power-up and on request. During calibration the input of comparator A and the input of the allpass are tied to the sensed input common mode `vcm`, so the search on the delayed path nulls the allpass's offset together with comparator B's. The series gates before each comparator have pfets of W48, so that comparator A works with an input at 1.05 V at 1.62 V and -20 C, where the gates' nfets are off.
 
 The IP is designed on SKY130 (sky130A) with nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and the calibration logic on sky130_fd_sc_hd. The comparator pair with its DACs and input switches (`slicer_pair`) is drawn. The bias generator and the allpass are schematics.
 
@@ -15,8 +17,9 @@ The IP is designed on SKY130 (sky130A) with nfet_01v8, pfet_01v8, res_high_po an
  inp/inn --+-----|-> [sw] comparator A + trim_dac A ---------------------------------> dnow
            |     |                                                                    |
            +-[sw]--> allpass (gm-C, dtrim[3:0]) --> comparator B + trim_dac B -------> dlate
+           |         ^ vcm_ap                                                         |
            |     +--------------------------------------------------------------------+
-           +-> bias_gen (beta multiplier, replica bias, vcm sense) --> ib_ap, ib_ca, ib_cb, vcm
+           +-> bias_gen (beta multiplier, replica bias, vcm sense, vcm_ap) --> ib_ap, ib_ca, ib_cb, vcm, vcm_ap
 
   clk, rst_n, cal_req --> cal_sar (sky130_fd_sc_hd) --> cal, trim_a[5:0], trim_b[5:0], cal_done
                               ^ cmp_a = dnow, cmp_b = dlate
@@ -24,13 +27,13 @@ The IP is designed on SKY130 (sky130A) with nfet_01v8, pfet_01v8, res_high_po an
 
 ## Pins
 
-The analog macro is the subcircuit `frontend` (`cells/frontend.spice`). The calibration logic is the module `cal_sar` (`rtl/cal_sar.sv`), placed beside it and wired as in the diagram.
+The analog macro is the subcircuit `frontend` (`cells/frontend.spice`). The calibration logic is the module `cal_sar` (`rtl/cal_sar.sv`), placed beside it and wired as in the diagram. `vcm_ap` is internal to `frontend`.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | `vdd` | supply | | 1.62 to 1.98 V, one domain for the analog blocks and the logic |
 | `vss` | supply | | ground |
-| `inp`, `inn` | in | analog | differential input from the limiting amplifier, common mode 1.1 to 1.25 V |
+| `inp`, `inn` | in | analog | differential input from the limiting amplifier, 200 to 800 mV peak-to-peak at a common mode of 1.05 to 1.35 V |
 | `dnow` | out | `vdd` CMOS | decision of comparator A on the input |
 | `dlate` | out | `vdd` CMOS | decision of comparator B on the allpass output |
 | `dtrim[3:0]` | in | `vdd` static | delay trim code from the fuse register, written at production test |
@@ -48,15 +51,16 @@ The analog macro is the subcircuit `frontend` (`cells/frontend.spice`). The cali
 |---|---|---|---|---|
 | Supply `vdd` | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
-| Input amplitude, differential peak-to-peak | | 400 | | mV |
-| Input edge, 10 to 90% | | 400 | | ps |
-| Input common mode | 1.1 | 1.2 | 1.25 | V |
+| Input amplitude, differential peak-to-peak | 200 | 400 | 800 | mV |
+| Input edge, 10 to 90% | 50 | 400 | 600 | ps |
+| Input common mode | 1.05 | 1.2 | 1.35 | V |
+| Identical bits in a run | | | 30 | bits |
 | Source impedance, each side | | 50 | | ohm |
 | Line rate | | 250 | | Mb/s |
 | Load on `dnow` and `dlate` | | one sky130_fd_sc_hd__xor2_1 input and 20 fF | | |
 | Calibration clock | | 50 | | MHz |
 
-The specification's rows are judged at the typical values above, at these four corners:
+The specification's rows are judged on the typical input unless their conditions name another, at these four corners:
 
 | Corner | Process | Supply | Temperature | res_high_po and cap_mim_m3_1 |
 |---|---|---|---|---|
@@ -65,83 +69,99 @@ The specification's rows are judged at the typical values above, at these four c
 | ff_cold | fast | 1.98 V | -20 C | low |
 | ss_cold | slow | 1.62 V | -20 C | high |
 
-The channel has also been run at the two slow corners with one input condition at a time moved from its typical value, the delay trimmed on the typical input (C1, `doc/channel_conditions.txt`, nominal devices, pair extracted). Within the ranges below every pulse of the 127-bit burst lay within 1.4 to 2.1 ns and within 0.2 ns of the median.
+### Input window
 
-| Condition | Shown clean at ss_hot and ss_cold | Mean pulse over that range | Failed |
-|---|---|---|---|
-| Input common mode | 1.1 to 1.25 V, and also 1.05 V at ss_hot and 1.3 and 1.35 V at ss_cold | 1.783 to 1.944 ns (ss_hot), 1.765 to 1.881 ns (ss_cold) | 1.3 V at ss_hot (5 of 64 pulses above 2.1 ns), 1.35 V at ss_hot (all 64), 1.05 V at ss_cold (16) |
-| Input amplitude | 200 and 400 mV peak-to-peak | 1.701 to 1.863 ns | none; nothing below 200 mV was run |
-| Input edge, 10 to 90% | 200, 400 and 600 ps | 1.743 to 1.877 ns | none; nothing outside 200 to 600 ps was run |
+The channel has been run over the input window at the four corners, with the delay trimmed on the typical input as at production test (W1, `make input-window`, `doc/input_window.txt`, nominal devices, comparator pair extracted). Each run calibrates and then sends a 127-bit PRBS7 burst, or a burst with runs of up to 30 identical bits, and each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. Every run is clean except 800 mV at 1.35 V at ss_hot, where 8 of 64 pulses exceed 2.1 ns. That combination is the row channel_window, which is unmet and stands in `signoff/pending`, so the window is not yet shown clean at ss_hot for the largest input at the top of the common-mode range.
 
-The pulse width moves with the input's common mode, most at ss_hot (about 1 ns per volt between 1.05 and 1.25 V), so the limiting amplifier must hold its output common mode within 1.1 to 1.25 V (Design failures, section Allpass).
+| Condition, the others typical | Values | Runs | Mean pulse | Largest spread in a burst | Pulse errors |
+|---|---|---|---|---|---|
+| Amplitude and common mode together | 200 and 800 mV, each at 1.05 and 1.35 V | 16 | 1.641 ns (ff_cold, 800 mV, 1.05 V) to 2.088 ns (ss_hot, 800 mV, 1.35 V) | 138 ps (ss_cold, 800 mV, 1.05 V) | 8 of 64 at ss_hot, 800 mV, 1.35 V, none in the other 15 runs |
+| Amplitude at 1.2 V | 300, 400, 500 and 600 mV | 16 | 1.733 ns (ff_cold, 600 mV) to 2.009 ns (ss_hot, 600 mV) | 61 ps (ss_cold, 600 mV) | none |
+| Common mode at 400 mV | 1.05 and 1.35 V | 8 | 1.669 ns (ff_cold, 1.05 V) to 1.987 ns (ss_hot, 1.35 V) | 85 ps (ss_cold, 1.05 V) | none |
+| Edge, 10 to 90% | 50 and 600 ps | 8 | 1.736 ns (ff_cold, 600 ps) to 1.997 ns (ss_hot, 50 ps) | 58 ps (ss_cold, 600 ps) | none |
+| Runs of up to 30 identical bits | 22 transitions | 4 | 1.738 ns (ff_cold) to 1.979 ns (ss_hot) | 53 ps (ss_cold) | none |
+
+Over 300 to 600 mV at 1.2 V the mean pulse moves at most 31 ps from its value at 400 mV (ss_hot), against the 75 ps that `make input-window` allows. Over 1.05 to 1.35 V at 400 mV it moves by up to 135 ps (ss_cold, longest at 1.05 V) and 100 ps (ss_hot, longest at 1.35 V).
 
 ## Electrical characteristics
 
 Each figure below names its source and its run. Source is *schematic* where the bench holds no drawn block, *extracted pair* where the comparator pair is simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers merged) beside the schematics of the bias generator and the allpass, and *model* for the real-number model. Typ is the figure at tt on nominal devices, and Min and Max are taken over the four corners and, where the conditions say so, over fixed-seed mismatch samples. Every row of the specification is judged at every corner unless its conditions name fewer.
 
-| Run | Command | Commit |
+R1 to R3 are one `make check` run of this design, in the work tree, not a clean clone, of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. No `signoff run --release` was run on this design. The row channel_window was added to `signoff/frontend.toml` after that run, and its figure comes from W1. The vote count was raised from 145 to 215 after that run, so R1's logic rows ran `cal_sar` with 145 votes.
+
+| Run | Command | Tree |
 |---|---|---|
-| R1 | `signoff run signoff/frontend.toml --release` | db752f3 |
-| R2 | `signoff run signoff/slicer_pair.toml --release` | db752f3 |
-| R3 | `signoff run signoff/crossings.toml --release` | 447869b |
-| B1 | `make model-runs`, the block runs that give the model its parameters | design of db752f3 |
-| M1 | `make model-calibration` and `make model-burst` on the runs of B1 | db752f3 |
-| C1 | `make channel-conditions` | design of db752f3 |
+| R1 | `signoff run signoff/frontend.toml`, within `make check` | work tree of bf78aea |
+| R2 | `signoff run signoff/slicer_pair.toml`, within `make check` | work tree of bf78aea |
+| R3 | `signoff run signoff/crossings.toml`, within `make check` | work tree of bf78aea |
+| W1 | `make input-window` (`doc/input_window.txt`) | work tree of bf78aea |
 
 ### Allpass delay
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Group delay at DC | after the production-test trim at 27 C and 1.8 V | 1.976 (ff_cold) | 2.053 | 2.053 (tt) | 1.6 to 2.4 ns | schematic | R1 `allpass_delay` |
-| Group delay at 125 MHz over the delay at DC | | 0.992 (ss_cold) | 0.996 | 1.002 (ss_hot) | 0.85 to 1.15 | schematic | R1 `allpass_delay` |
-| Magnitude ripple, DC to 125 MHz | greatest less least | 0.12 (ff_cold) | 0.33 | 0.68 (ss_hot) | at most 1.5 dB | schematic | R1 `allpass_delay` |
-| Group delay at DC | 10 mismatch samples each at tt, ss_hot and ss_cold | 1.967 | | 2.181 (ss_hot) | 1.6 to 2.4 ns | schematic | R1 `allpass_delay` |
-| Delay ratio at 125 MHz | the same samples | 0.988 | | 1.010 | 0.85 to 1.15 | schematic | R1 `allpass_delay` |
-| Magnitude ripple | the same samples | 0.28 | | 0.73 (ss_hot) | at most 1.5 dB | schematic | R1 `allpass_delay` |
-| Gain at DC | the same samples | 0.954 (ss_hot) | | 1.041 (tt) | 0.9 to 1.1 | schematic | R1 `allpass_delay` |
-| Delay trim code chosen at production test | | 2 (ss_hot, ss_cold) | 6 | 11 (ff_cold) | 2 to 13 | extracted pair | R1 `allpass_delay` |
-| Common-mode error of every allpass node pair | 10 mismatch samples at each corner | | | 24.7 mV (ss_hot) | at most 30 mV | extracted pair | R1 `op_allpass` |
-| Saturation margin of every tail, pair and load | 10 mismatch samples at each corner | 96.6 mV (ss_cold) | | | at least 0 | extracted pair | R1 `op_allpass` |
-| Common mode settled within 30 mV after a 10 ns supply ramp | | 0.78 us (ff_cold) | 0.92 us | 1.36 us (ss_cold) | at most 4 us | schematic | R1 `allpass_startup` |
-| Model against transistors, delay at DC | | 1.90% (ss_hot) | 2.02% | 3.21% (ss_cold) | at most 5% | model and schematic | R1 `model` |
+| Group delay at DC | after the production-test trim at 27 C and 1.8 V | 1.962 (ff_cold) | 2.033 | 2.200 (ss_hot) | 1.6 to 2.4 ns | extracted pair | R1 `allpass_delay` |
+| Group delay at 125 MHz over the delay at DC | | 0.983 (ss_cold) | 0.996 | 1.001 (ss_hot) | 0.85 to 1.15 | extracted pair | R1 `allpass_delay` |
+| Magnitude ripple, DC to 125 MHz | greatest less least | 0.25 (tt) | 0.25 | 1.05 (ss_hot) | at most 1.5 dB | extracted pair | R1 `allpass_delay` |
+| Group delay at DC | 10 mismatch samples each at tt, ss_hot and ss_cold | 2.014 (tt) | | 2.221 (ss_hot) | 1.6 to 2.4 ns | extracted pair | R1 `allpass_delay` |
+| Delay ratio at 125 MHz | the same samples | 0.977 (ss_cold) | | 1.008 (ss_hot) | 0.85 to 1.15 | extracted pair | R1 `allpass_delay` |
+| Magnitude ripple | the same samples | 0.20 (tt) | | 1.19 (ss_hot) | at most 1.5 dB | extracted pair | R1 `allpass_delay` |
+| Gain at DC | the same samples | 0.975 (ss_hot) | | 1.057 (ss_cold) | 0.9 to 1.1 | extracted pair | R1 `allpass_delay` |
+| Delay trim code chosen at production test | | 2 (ss_hot, ss_cold) | 5 | 11 (ff_cold) | 2 to 13 | extracted pair | R1 `allpass_delay` |
+| Spread of the output's zero-crossing delay | steps of 200, 400 and 800 mV peak-to-peak at 1.2 V | 0.021 ns (tt) | 0.021 ns | 0.058 ns (ss_hot) | at most 0.1 ns | extracted pair | R1 `allpass_step` |
+| Spread of the zero-crossing delay | the same steps, 5 mismatch samples each at ss_hot and ss_cold | 0.010 ns (ss_cold) | | 0.060 ns (ss_hot) | at most 0.1 ns | extracted pair | R1 `allpass_step` |
+| Spread of the zero-crossing delay | the same steps at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 0.009 ns (ss_cold, 1.35 V) | | 0.065 ns (ss_hot, 1.05 V) | at most 0.1 ns | extracted pair | R1 `allpass_step` |
+| Gain at large signal | settled output over settled input of an 800 mV step | 0.914 (ss_hot) | 0.987 | 1.019 (ff_cold) | 0.9 to 1.1 | extracted pair | R1 `allpass_step` |
+| Gain at large signal | the same, 5 mismatch samples each at ss_hot and ss_cold | 0.872 (ss_hot), not met | | 0.977 (ss_cold) | 0.9 to 1.1 | extracted pair | R1 `allpass_step` |
+| Common-mode error of every node pair against `vcm_ap` | 10 mismatch samples at each corner | | | 24.5 mV (ss_cold) | at most 30 mV | extracted pair | R1 `op_allpass` |
+| Saturation margin of every tail, pair and load | 10 mismatch samples at each corner | 91.6 mV (ss_cold) | | | at least 0 | extracted pair | R1 `op_allpass` |
+| Saturation margin of every tail, pair and load | input at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 31.9 mV (ss_hot, 1.05 V) | | | at least 0 | extracted pair | R1 `op_allpass` |
+| Common mode settled within 30 mV after a 10 ns supply ramp | | 1.63 us (ff_cold) | 1.88 us | 2.70 us (ss_cold) | at most 4 us | schematic | R1 `allpass_startup` |
+| Model against transistors, delay at DC | | 0.52% (ff_cold) | 0.66% | 0.88% (ss_cold) | at most 5% | model and extracted pair | R1 `model` |
+
+`allpass_step` drives the allpass, loaded by the comparator pair, through 50 ohm a side with a slow ramp to each amplitude and then a step up and down from rest, and reads the zero crossing of the output against the input's and the settled levels. It runs at a fixed trim code, so its delays are not those of a trimmed part and only their spread is judged.
 
 ### Comparators and calibration
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, each path at the input | 10 mismatch samples at each corner; the greatest is 1.26 mV at tt, 0.94 at ss_hot, 1.22 at ff_cold and 0.81 at ss_cold | 0.013 | | 1.264 mV (tt) | at most 1.5 mV | extracted pair | R1 `slicer_cal` |
-| Offset before trim, each path at the input | the same samples, reported | 0.02 | | 26.2 mV (ss_hot) | none | extracted pair | R1 `slicer_cal` |
-| Untrimmed offset over trim range, sigma | 30 mismatch samples at tt, path A and path B | | 0.168 and 0.191 | | at most 1/4.5 | extracted pair | R1 `offset_trip` |
+| Offset after calibration, each path at the input | 10 mismatch samples at each corner; the greatest is 0.98 mV at tt, 0.85 at ss_hot, 1.22 at ff_cold and 0.69 at ss_cold | 0.031 | | 1.216 mV (ff_cold) | at most 1.5 mV | extracted pair | R1 `slicer_cal` |
+| Offset before trim, each path at the input | the same samples, reported | 0.009 | | 29.6 mV (ss_hot) | none | extracted pair | R1 `slicer_cal` |
+| Untrimmed offset over trim range, sigma | 30 mismatch samples at tt, path A and path B | | 0.143 and 0.184 | | at most 1/4.5 | extracted pair | R1 `offset_trip` |
 | Trim range, the smaller side | path A at tt 30.6 mV, path B at tt 60.8 mV | 28.8 mV (ss_cold, path A) | | | at least 20 mV | extracted pair | R1 `slicer_trim` |
-| Trim step at the comparator, path A | | 0.925 mV (ss_cold) | 0.984 mV | 0.992 mV (ss_hot) | | extracted pair | B1 `slicer_trim` |
-| Trim step at the comparator, path B | | 1.838 mV (ff_cold) | 1.953 mV | 2.039 mV (ss_hot) | | extracted pair | B1 `slicer_trim` |
-| Hysteresis | rising trip point less falling | 0.017 mV (ff_cold) | 0.024 mV | 0.140 mV (ss_cold) | at most 0.5 mV | extracted pair | R1 `slicer_trim` |
-| Comparator delay | 10 mV overdrive through 50 ohm, worse of the rising and falling decision and of the two paths | 0.785 ns (ff_cold) | 0.979 ns | 1.404 ns (ss_cold) | at most 1.5 ns | extracted pair | R1 `slicer_delay` |
-| Comparator delay, the pair alone | as above, bias generator schematic in the deck | 0.786 ns (ff_cold) | 0.980 ns | 1.406 ns (ss_cold) | at most 1.5 ns | extracted pair | R2 `slicer_delay` |
-| Comparator input noise, an estimate from .noise (stretch) | | 0.339 mV (ff_cold) | 0.415 mV | 0.496 mV (ss_hot) | below 0.5 mV | extracted pair | R1 `slicer_noise` |
-| Input noise in calibration, path A | at the comparator's pins, an estimate from .noise | 0.331 mV (ss_cold) | 0.382 mV | 0.430 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
-| Input noise in calibration, path B (allpass and comparator B) | as above | 0.878 mV (ss_cold) | 1.012 mV | 1.056 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
-| Calibration time | `rst_n` rising to `cal_done` at 50 MHz | | 21.8 us (1091 cycles) | | | logic RTL | R1 `sar_bench` |
-| Residual offset after calibration with noise | 1000 power-ups at each corner, offsets drawn from 30 mismatch samples | | 0 above 1.5 mV | 1.26 mV (ss_hot, path B) | at most 1.5 mV | model | M1 |
+| Trim step at the comparator, path A | | 0.925 mV (ss_cold) | 0.984 mV | 0.992 mV (ss_hot) | | extracted pair | R1 `slicer_trim` |
+| Trim step at the comparator, path B | | 1.838 mV (ff_cold) | 1.953 mV | 2.039 mV (ss_hot) | | extracted pair | R1 `slicer_trim` |
+| Hysteresis | rising trip point less falling | 0.014 mV (ff_cold) | 0.021 mV | 0.135 mV (ss_cold) | at most 0.5 mV | extracted pair | R1 `slicer_trim` |
+| Comparator delay | 10 mV overdrive through 50 ohm, input at 1.2 V, worse of the rising and falling decision and of the two paths | 0.658 ns (ff_cold) | 0.846 ns | 1.162 ns (ss_cold) | at most 1.5 ns | extracted pair | R1 `slicer_delay` |
+| Comparator delay, the pair alone | as above, bias generator schematic in the deck | 0.659 ns (ff_cold) | 0.847 ns | 1.164 ns (ss_cold) | at most 1.5 ns | extracted pair | R2 `slicer_delay` |
+| Comparator input noise, an estimate from .noise (stretch) | worse of the two | 0.298 mV (ff_cold) | 0.358 mV | 0.435 mV (ss_hot) | below 0.5 mV | extracted pair | R1 `slicer_noise` |
+| Input noise in calibration, path A | at the comparator's pins, an estimate from .noise | 0.316 mV (ss_cold) | 0.368 mV | 0.415 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
+| Input noise in calibration, path B (allpass and comparator B) | as above | 1.220 mV (ss_cold) | 1.403 mV | 1.447 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
+| Calibration time | `rst_n` rising to `cal_done` at 50 MHz, 215 votes a bit | | 30.2 us (1511 cycles) | | | logic RTL | `make sar-bench`, Calibration manual |
+
+The calibration time is that of 215 votes a bit (Calibration manual, section Vote count). The offset before trim is reported per sample, and signoff's table gives its first sample, 5.31 mV at tt, in its Worst column. The comparator delay row is judged with the input at 1.2 V. Design failures, section Drawn comparator pair, records 1.472 ns on the extracted pair with the input at 1.05 V at ss_cold, from a run outside signoff that no row judges.
 
 ### Channel
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Total power with data running | | 4.70 mW (ss_cold) | 6.84 mW | 8.53 mW (ff_cold) | at most 10 mW at tt | extracted pair | R1 `channel` |
+| Total power with data running | | 6.13 mW (ss_cold) | 9.10 mW | 11.30 mW (ff_cold) | at most 10 mW at tt | extracted pair | R1 `channel` |
 | Pulse errors over a 127-bit PRBS7 burst after calibration | every corner | | 0 | 0 | 0 | extracted pair | R1 `channel` |
 | Pulse errors, mismatch | 4 samples each at ss_hot and ss_cold | | | 0 | 0 | extracted pair | R1 `channel` |
-| Mean transition pulse width | nominal devices | 1.765 ns (ss_cold) | 1.865 ns | 1.865 ns (tt) | within 1.4 to 2.1 ns and 0.2 ns of the median, each pulse | extracted pair | R1 `channel` |
-| Single pulse widths | nominal devices and the 8 mismatch samples | 1.730 ns (ss_cold) | 1.858 to 1.873 ns | 1.970 ns (ss_hot) | as above | extracted pair | R1 `channel` |
-| Spread of the pulse widths in one burst | nominal devices | 8 ps (ff_cold) | 15 ps | 56 ps (ss_cold) | | extracted pair | R1 `channel` |
-| Pulse width over long bursts, sigma | 100,000 random bits at each corner after calibration with noise | 3.9 ps (ff_cold) | 5.1 ps | 5.1 ps (tt) | | model | M1 |
-| Pulse errors over long bursts | as above | | 0 | 0 | | model | M1 |
+| Pulse errors at 800 mV and 1.35 V common mode (channel_window) | ss_hot | | | 8 of 64, not met | 0 | extracted pair | W1 `channel` |
+| Mean transition pulse width | nominal devices | 1.738 ns (ff_cold) | 1.821 ns | 1.977 ns (ss_hot) | within 1.4 to 2.1 ns and 0.2 ns of the median, each pulse | extracted pair | R1 `channel` |
+| Single pulse widths | nominal devices and the 8 mismatch samples | 1.731 ns (ff_cold) | 1.813 to 1.829 ns | 2.002 ns (ss_hot) | as above | extracted pair | R1 `channel` |
+| Spread of the pulse widths in one burst | nominal devices | 13 ps (ff_cold) | 16 ps | 54 ps (ss_cold) | | extracted pair | R1 `channel` |
+| Spread of the pulse widths in one burst | the 8 mismatch samples | 13 ps (ss_hot) | | 80 ps (ss_cold) | | extracted pair | R1 `channel` |
+| Mean transition pulse width over the input window | 200 to 800 mV, 1.05 to 1.35 V, 50 to 600 ps edges and runs of 30, nominal devices | 1.641 ns (ff_cold, 800 mV, 1.05 V) | 1.756 to 1.848 ns | 2.088 ns (ss_hot, 800 mV, 1.35 V) | as above | extracted pair | W1 `channel` |
+| Move of the mean pulse over 300 to 600 mV at 1.2 V | from its value at 400 mV | 4.8 ps (ff_cold) | 11.0 ps | 31.2 ps (ss_hot) | at most 75 ps | extracted pair | W1 `channel` |
 
 ### Bias, loops and logic
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Phase margin of every feedback loop | each CMFB loop and the bias regulation, at both ends of the delay bank | 47.4 deg (ff_cold) | 54.9 deg | | at least 45 deg | extracted pair | R1 `loop_stability` |
+| Allpass reference `vcm_ap` | 10 mismatch samples at each corner | 1.195 V (ss_hot, ss_cold) | 1.327 to 1.332 V | 1.465 V (ff_cold) | 0.74 vdd | schematic | R1 `op_allpass` |
+| Phase margin of every feedback loop | each CMFB loop and the bias regulation, at both ends of the delay bank | 51.6 deg (ff_cold) | 62.8 deg | | at least 45 deg | extracted pair | R1 `loop_stability` |
 | Reference current after 10 ns and 100 us supply ramps | | 13.9 uA (ss_cold) | 19.8 uA | 22.2 uA (ff_cold) | at least 5 uA | schematic | R1 `bias_startup` |
 | Calibration logic, bench failures | self-checking bench around the model | | 0 | | 0 | logic RTL | R1 `sar_bench` |
 | Calibration logic, unknown outputs after reset | Icarus | | 0 | | 0 | logic RTL | R1 `sar_reset` |
@@ -149,29 +169,45 @@ Each figure below names its source and its run. Source is *schematic* where the 
 | Setup and hold slack, slow Liberty, 5% derate | 50 MHz | | 13.36 and 0.73 ns | | at least 0 | logic layout | R1 `sar_flow` |
 | Setup and hold slack, fast Liberty, 5% derate | 50 MHz | | 14.97 and 0.09 ns | | at least 0 | logic layout | R1 `sar_flow` |
 
+`vcm_ap` does not follow the input. At ss_hot with the input at 1.05 V and at 1.35 V it is 1.196 V in both runs of `op_allpass`.
+
 ### At the crossings of the specification's ranges
 
 `signoff/crossings.toml` runs the blocks' shortest benches at the crossings that the four corners leave out, with the comparator pair as a schematic: ss_cold, ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_lowrc_cold and ss_lowrc_hot (ss, 1.62 V, low R and C, -20 and 85 C), ff_highrc_cold and ff_highrc_hot (ff, 1.98 V, high R and C, -20 and 85 C). All figures are from R3, on schematics.
 
 | Parameter | Min | Max | Limit |
 |---|---|---|---|
-| Group delay at DC after the trim at 27 C and 1.8 V | 1.989 ns (ff_highrc_cold) | 2.152 ns (ss_lowrc_cold) | 1.6 to 2.4 ns |
-| Group delay at 125 MHz over the delay at DC | 0.999 | 1.039 (ss_lowrc_hot) | 0.85 to 1.15 |
-| Magnitude ripple | 0.13 dB | 0.51 dB (ss_lowrc_hot) | at most 1.5 dB |
-| Delay trim code | 3 | 13 | 2 to 13 |
-| Allpass gain at DC | 0.852 (ff_hot_low), not met | 1.038 | 0.9 to 1.1 |
-| Common-mode error, 5 mismatch samples a crossing | | 26.3 mV (ss_lowrc_hot) | at most 30 mV |
-| Saturation margin, 5 mismatch samples a crossing | 13.6 mV (ss_lowrc_hot) | | at least 0 |
-| Common mode settled after a supply ramp | 0.68 us | 1.36 us (ss_cold) | at most 4 us |
-| Phase margin of every loop | 47.5 deg (ff_highrc_cold) | | at least 45 deg |
+| Group delay at DC after the trim at 27 C and 1.8 V | 2.003 ns (ff_highrc_cold) | 2.135 ns (ff_hot_low) | 1.6 to 2.4 ns |
+| Group delay at 125 MHz over the delay at DC | 1.001 | 1.084 (ss_lowrc_hot) | 0.85 to 1.15 |
+| Magnitude ripple | 0.15 dB | 0.65 dB (ss_lowrc_hot) | at most 1.5 dB |
+| Delay trim code | 2 (ss_cold) | 12 | 2 to 13 |
+| Allpass gain at DC | 0.904 (ss_lowrc_hot) | 1.067 (ff_highrc_cold) | 0.9 to 1.1 |
+| Spread of the zero-crossing delay, 200 to 800 mV steps | 0.005 ns | 0.062 ns (ss_lowrc_cold) | at most 0.1 ns |
+| Allpass gain at 800 mV peak-to-peak | 0.818 (ff_hot_low), not met | 1.010 (ff_highrc_cold) | 0.9 to 1.1 |
+| Common-mode error, 5 mismatch samples a crossing | | 27.5 mV (ff_highrc_hot) | at most 30 mV |
+| Saturation margin, 5 mismatch samples a crossing | 68.3 mV (ss_lowrc_hot) | | at least 0 |
+| Common mode settled after a supply ramp | 1.54 us | 2.70 us (ss_cold) | at most 4 us |
+| Phase margin of every loop | 57.5 deg (ff_highrc_cold) | | at least 45 deg |
 | Reference current after supply ramps | 13.4 uA (ff_highrc_cold) | | at least 5 uA |
-| Comparator delay, schematic pair | 0.437 ns | 0.781 ns (ss_cold) | at most 1.5 ns |
+| Comparator delay, schematic pair | 0.360 ns | 0.603 ns (ss_cold) | at most 1.5 ns |
 | Trim range, the smaller side | 28.2 mV (ss_cold) | | at least 20 mV |
-| Hysteresis | | 0.117 mV (ss_cold) | at most 0.5 mV |
+| Hysteresis | | 0.113 mV (ss_cold) | at most 0.5 mV |
 
-The allpass gain at DC at ff_hot_low and ss_lowrc_hot is the one unmet row (section What was not run).
+The allpass gain at 800 mV at ff_hot_low and at ss_lowrc_hot (0.822) is unmet (section Open items and what was not run). The gain at DC holds at every crossing.
 
 ## Typical curves
+
+![Mean transition pulse over the input window](input_window.png)
+
+`make input-window-plot` draws the mean transition pulse of the channel against the input's amplitude (300 to 600 mV peak-to-peak at 1.2 V) and common mode (1.05 to 1.35 V at 400 mV) at the four corners, from the runs of W1 (nominal devices, comparator pair extracted, allpass and bias generator schematic, PRBS7 with 400 ps edges). Each corner's dotted lines lie 75 ps either side of its mean pulse at 400 mV.
+
+| Curve | Runs | Figures read from it |
+|---|---|---|
+| Mean transition pulse over the input window | W1, the amplitude and common-mode sweeps through the typical input | at 400 mV and 1.2 V 1.821 ns (tt), 1.977 ns (ss_hot), 1.738 ns (ff_cold) and 1.810 ns (ss_cold); the largest move over 300 to 600 mV is 31 ps (ss_hot); at 1.05 V the pulse is longest at ss_cold (1.924 ns) and shortest at ff_cold (1.669 ns) |
+
+The runs at 200 and 800 mV lie at the ends of the common-mode range and are not on the curves. They are in the table of section Input window.
+
+### Curves of the previous design
 
 ![Allpass group delay and magnitude](allpass_response.png)
 
@@ -183,15 +219,7 @@ The allpass gain at DC at ff_hot_low and ss_lowrc_hot is the one unmet row (sect
 
 ![Channel waveform](channel.png)
 
-`make plots` draws these curves with the scripts `benches/plot_*.py` from `signoff sim` runs of `signoff/frontend.toml` on nominal devices, with the comparator pair extracted and the bias generator and allpass as schematics (design of commit db752f3). The offset curve is drawn from the mismatch samples of the release run of `signoff/frontend.toml`.
-
-| Curve | Bench and corners | Figures read from it |
-|---|---|---|
-| Allpass group delay and magnitude | `allpass_delay` at the four corners, each at its production-test code (tt 6, ss_hot 2, ff_cold 11, ss_cold 2) | delay at DC 2.053, 2.043, 1.976 and 1.986 ns, at 125 MHz 2.045, 2.047, 1.971 and 1.971 ns; magnitude at 125 MHz -0.05, -1.01, +0.16 and -0.46 dB; the delay falls to about 0.8 ns at 500 MHz |
-| Trip point against trim code | `trim_sweep` at tt, both DACs at the same code, `cal` low (half step in) | path A -29.84, +1.54 and +32.15 mV at codes 0, 32 and 63 (mean step 0.984 mV), path B -60.28, +1.90 and +62.73 mV (1.953 mV); the largest step error, at the major transition from 31 to 32, is -0.17 of a step on A and -0.21 on B |
-| Comparator delay against overdrive | `slicer_delay`'s deck with its overdrive swept (bench `slicer_overdrive`) at tt and ss_cold, steps from 100 mV of the other sign through 50 ohm | at tt 1.35 to 1.42 ns at 2 mV and 0.61 to 0.68 ns at 100 mV, at ss_cold 2.56 to 2.58 ns and 0.82 to 0.89 ns; the specification's row is at 10 mV |
-| Offset before and after calibration | `slicer_cal`, 10 fixed-seed mismatch samples at each corner, each path referred to the input | 80 values (40 samples, two paths): 0.02 to 26.2 mV before calibration and at most 1.26 mV after (tt), against the 1.5 mV limit |
-| Channel waveform | `channel` at tt, 1010 to 1090 ns of the burst after calibration | the allpass output crosses zero about 1.8 ns after the input, and each transition gives one pulse |
+These five curves were drawn by `make plots` on the design of commit 83bfd16, before the allpass was redesigned and the series gates widened, and were not drawn again on this design. They show that design, whose allpass trimmed to code 6 at tt, held its nodes at the sensed input common mode and had a delay at DC of 2.053 ns there. The figures of this design are those of the tables above. The offset curve was drawn from the mismatch samples of that design's release run of `signoff/frontend.toml`, and the others from `signoff sim` runs of that configuration on nominal devices, with the comparator pair extracted.
 
 ## Calibration
 
@@ -202,29 +230,29 @@ The allpass gain at DC at ff_hot_low and ss_lowrc_hot is the one unmet row (sect
 | Parameter of `cal_sar` | Value | Time at 50 MHz |
 |---|---|---|
 | `SETTLE_CYCLES` | 200 | 4.0 us |
-| `VOTES` | 145 | 2.9 us a bit |
+| `VOTES` | 215 | 4.3 us a bit |
 | `RELEASE_CYCLES` | 8 | 0.16 us |
-| Whole calibration, `rst_n` rising to `cal_done` | 1091 cycles | 21.8 us |
+| Whole calibration, `rst_n` rising to `cal_done` | 1511 cycles | 30.2 us |
 
-The settling wait covers the common-mode start-up of the allpass (at most 1.36 us at ss_cold after a 10 ns supply ramp). The vote count holds the chance that noise leaves a residual above 1.5 mV below 1e-4 a calibration with the offset placed worst. Its basis, the noise of each path and the steps, are in the Calibration manual, section Vote count.
+The settling wait covers the common-mode start-up of the allpass (at most 2.70 us at ss_cold after a 10 ns supply ramp, R1 and R3 `allpass_startup`). The vote count holds the chance that noise leaves a residual above 1.5 mV below 1e-4 a calibration with the offset placed worst, for path B's noise of 1.46 mV at the input at ss_hot. Its basis, the noise of each path and the steps, are in the Calibration manual, section Vote count.
 
 ### Handshake
 
-`cal_req` and `cal_done` form a four-phase handshake. After a calibration `cal_done` is high. The system raises `cal_req` only in an idle window of at least 22 us between bursts, and `cal_sar` starts again from the settling wait once it has seen the request low since the last run and then high. `cal_done` falls at once, `cal` rises and the decisions are not valid until `cal_done` rises again. The system then lowers `cal_req`. A request held high through power-up does not start a second run.
+`cal_req` and `cal_done` form a four-phase handshake. After a calibration `cal_done` is high. The system raises `cal_req` only in an idle window of at least 31 us between bursts, and `cal_sar` starts again from the settling wait once it has seen the request low since the last run and then high. `cal_done` falls at once, `cal` rises and the decisions are not valid until `cal_done` rises again. The system then lowers `cal_req`. A request held high through power-up does not start a second run.
 
-A set of codes is good at the temperature where it was found. The drift run (`make drift`, `doc/drift_run.txt`, schematic transistors) held codes found at -20 C at 85 C and the reverse: path A stayed within 1.04 mV, path B reached 2.89 mV in 5 of 20 cases, because its step is about 2 mV and the allpass's offset moves with temperature, while a new search at the operating temperature left at most 0.92 mV. The system must therefore request a calibration whenever the die temperature has moved since the last one. No step smaller than the full range was run.
+A set of codes is good at the temperature where it was found. The drift run (`make drift`, `doc/drift_run.txt`, schematic transistors) was made on an earlier design, before the pair was drawn and the allpass redesigned, and was not made again. It held codes found at -20 C at 85 C and the reverse: path A stayed within 1.04 mV, path B reached 2.89 mV in 5 of 20 cases, because its step is about 2 mV and the allpass's offset moves with temperature, while a new search at the operating temperature left at most 0.92 mV. The system must therefore request a calibration whenever the die temperature has moved since the last one. No step smaller than the full range was run.
 
 ### Delay trim at production test
 
-The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with `rst_n` low (both comparators at code 32). For each `dtrim` code it measures the pulse of the recovery XOR, a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF, and takes the mean of the rising transition's pulse and the falling transition's pulse, which cancels both comparators' offsets to first order. The code whose mean lies nearest 1.831 ns is written to the fuse register, the lower code on a tie. The target is the mean pulse of the typical part at the code whose delay at DC lies nearest 2.0 ns. Details and the codes at each corner and crossing are in the Calibration manual, section Delay trim at production test.
+The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with `rst_n` low (both comparators at code 32). For each `dtrim` code it measures the pulse of the recovery XOR, a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF, and takes the mean of the rising transition's pulse and the falling transition's pulse, which cancels both comparators' offsets to first order. The code whose mean lies nearest 1.831 ns is written to the fuse register, the lower code on a tie. The target was set on the previous design, and on this design the typical part gives 1.825 ns at code 5, whose delay at DC (2.033 ns) lies nearest 2.0 ns. Details and the codes at each corner and crossing are in the Calibration manual, section Delay trim at production test.
 
 ## Model
 
-`model/` holds a real-number SystemVerilog model of the channel: the allpass as its node equations in discrete time (10 ps a sample), each comparator's offset, trim step, input noise and rising and falling delay, and the `cal_sar` RTL. Its parameters at a corner come from block simulations at that corner: the `model` bench measures each gm cell, the node admittances and the summer, and `slicer_delay`, `slicer_trim`, `path_noise` and `offset_trip` give the comparators. Its delay at DC agrees with the transistors within 3.21% at every corner (row model_agreement, limit 5%).
+`model/` holds a real-number SystemVerilog model of the channel: the allpass as its node equations in discrete time (10 ps a sample), each comparator's offset, trim step, input noise and rising and falling delay, and the `cal_sar` RTL. Its parameters at a corner come from block simulations at that corner: the `model` bench measures each gm cell, the node admittances and the summer, and `slicer_delay`, `slicer_trim`, `path_noise` and `offset_trip` give the comparators. On this design its delay at DC agrees with the transistors within 0.88% at every corner (row model_agreement, limit 5%, R1).
 
-Two records that CI cannot hold are made with the model at each of the four corners, from block runs of `signoff/frontend.toml` with the comparator pair extracted (`make model-records`). Every figure in them is a model figure, and none stands in for a row judged on transistors.
+Two records that CI cannot hold are made with the model at each of the four corners, from block runs of `signoff/frontend.toml` with the comparator pair extracted (`make model-records`). Every figure in them is a model figure, and none stands in for a row judged on transistors. The records now in `doc/` were made on the design of commit 83bfd16, before the allpass was redesigned, with 145 votes a bit and that design's noise and offsets, and were not made again. They do not describe this design, whose path B is noisier (1.45 mV against 1.06 mV at ss_hot) and which calibrates with 215 votes.
 
-| Record | tt | ss_hot | ff_cold | ss_cold |
+| Record of the previous design | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Power-ups calibrated, each with offsets drawn from the spread of 30 mismatch samples | 1000 | 1000 | 1000 | 1000 |
 | Residual offset after calibration, path A, greatest (mV) | 0.570 | 0.575 | 0.582 | 0.542 |
@@ -236,16 +264,17 @@ Two records that CI cannot hold are made with the model at each of the four corn
 | Pulse width sigma (ps) | 5.1 | 4.1 | 3.9 | 4.2 |
 | Narrowest and widest pulse (ns) | 1.872, 1.906 | 1.890, 1.924 | 1.795, 1.825 | 1.820, 1.850 |
 
-The full records, with the distribution of the residual, are `doc/model_calibration.md` and `doc/model_burst.md`. The model's DAC is linear, so the drawn DAC's differential error is not in the residuals, and the allpass model carries no offset or noise of its own beyond what path B's comparator is given. At tt the model's mean pulse is 24 ps wider than the channel bench's on transistors (1.865 ns over a 127-bit burst), although its delay at DC is 2.0% shorter than the transistors'. The cause of that difference was not traced, so the model's absolute pulse width carries about that uncertainty, while its spread over a burst is the figure it is run for.
+The full records, with the distribution of the residual, are `doc/model_calibration.md` and `doc/model_burst.md`. The model's DAC is linear, so the drawn DAC's differential error is not in the residuals, and the allpass model carries no offset or noise of its own beyond what path B's comparator is given. On the previous design the model's mean pulse at tt was 24 ps wider than the channel bench's on transistors, although its delay at DC was 2.0% shorter, and the cause was not traced.
 
 ## Layout
 
-![Layout of slicer_pair](slicer_pair.png)
+![Layout of slicer_pair, earlier drawing](slicer_pair.png)
 
-`slicer_pair` is drawn by `layout/slicer_pair.tcl` in Magic from the kit's device generators. The upper row holds the calibration buffer and each half's input gates and comparator, and each trim DAC sits below its comparator. The two halves are the same cells one pitch apart in the same orientation, so their delays match.
+`slicer_pair` is drawn by `layout/slicer_pair.tcl` in Magic from the kit's device generators. The upper row holds the calibration buffer and each half's input gates and comparator, and each trim DAC sits below its comparator. The two halves are the same cells one pitch apart in the same orientation, so their delays match. The picture shows an earlier drawing, before the series gates were widened to W48, and was not drawn again on this design.
 
 | Devices | Arrangement |
 |---|---|
+| Series gates' pfets, two W24/L0.15 fingers a side | one row over the gates' nfets, a shunt gate at each end |
 | Input pair, four W4/L0.5 fingers a side | one row, dummy a b b a a b b a dummy |
 | Gain pair, two W2/L0.15 fingers a side | a b b a |
 | Preamplifier and gain-stage loads, res_high_po W0.69 in halves | interdigitated, dummy a b b a dummy |
@@ -253,23 +282,28 @@ The full records, with the distribution of the residual, are `doc/model_calibrat
 | DAC unit sources, W1/L4 | an 11 by 11 array in a ring of dummies, each binary group spread about its centre |
 | DAC steering switches | the trimn half mirrors the trimp half |
 
-The tracks of each differential pair span the same length. In R2 the kit's KLayout deck and Magic's full rules find no violation, LVS matches 338 devices and 24 ports against the schematic, the cell measures 127 by 134 um (17,842 um²), and the extraction carries 1,755 fF of wiring capacitance, most of it on the supplies and the DACs' bias nodes. Each comparator's inputs carry about 25 fF and its preamplifier outputs about 24 fF of wiring. The picture is drawn from the GDS by `make layout-picture`.
+The tracks of each differential pair span the same length. In R2 the kit's KLayout deck and Magic's full rules find no violation, LVS matches 338 devices and 24 ports against the schematic, the cell measures 131 by 141 um (18,482 um²), and the extraction carries 1,918 fF of wiring capacitance, most of it on the supplies and the DACs' bias nodes. Each comparator's inputs behind the series gates carry about 42 fF and its preamplifier outputs about 24 fF of wiring. The picture is drawn from the GDS by `make layout-picture`.
 
 ## Open items and what was not run
 
-One row of the specification's checks is unmet and stays in `signoff/pending`, which CI prints:
+Three rows of the specification's checks are unmet and stay in `signoff/pending`, which CI prints:
 
-| Item | Best figure | Limit | Why it stands |
+| Item | Figure | Limit | Why it stands |
 |---|---|---|---|
-| Allpass gain at DC at the hot crossings (`crossings:spec:gain_dc`) | 0.852 at ff_hot_low (ff, 1.62 V, 85 C, low R and C), 0.857 at ss_lowrc_hot | 0.9 to 1.1 | The lowpass node's loss grows with the beta multiplier's current while its cross-coupled cancellation follows 1/R. Two other bias laws and wider tails were tried (Design failures, sections Bias generator and Allpass), and none held the gain without a delay drift above 4%. The row carries the three attempts as out of reach. The delay and flatness rows hold at those crossings. |
+| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.872 in one of five samples (nominal 0.914), R1 | 0.9 to 1.1 | The gain at DC is lowest at 85 C, where the lowpass node's loss grows with the bias current, and the summer's input cell compresses by a further 7% at 800 mV. The attempts at the same loss at the hot crossings are recorded under the next item. |
+| Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.818 at ff_hot_low, 0.822 at ss_lowrc_hot, R3; best 0.823 in the third attempt | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
+| Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 8 of 64 pulses above 2.1 ns, mean 2.088 ns, W1 | 0 | The delay after the 27 C trim is 8% longer at ss_hot than at tt, and the faster path A at a high common mode lengthens the pulse. Not yet attempted. |
+
+`signoff/pending` also lists what is not built: a programmable delay for a second line rate (4.0 ns for 125 Mb/s), and the layouts of the allpass and the bias generator, whose locked limits wait in `signoff/allpass.limits.toml` and `signoff/bias_gen.limits.toml`.
 
 These were not run, or not run in full:
-- The bias generator and the allpass are not drawn. Their figures come from schematics with estimated wire loads, and the front end's benches simulate the extracted comparator pair beside them. Some res_high_po widths of the scaled gm cells (for example 2.1 and 2.5 um) are not among the kit's drawn widths and must be snapped when the allpass is drawn.
+- No `signoff run --release` was run on this design, and CI has not been timed on it in a clean clone. The release check recorded in the README is that of the design of commit 83bfd16.
+- The records `doc/op_point.txt`, `doc/crossings.txt`, `doc/channel_mismatch.txt`, `doc/channel_conditions.txt`, `doc/drift_run.txt`, `doc/model_calibration.md` and `doc/model_burst.md`, and the curves of section Curves of the previous design, were made on the design of commit 83bfd16 or earlier and were not made again.
+- The bias generator and the allpass are not drawn. Their figures come from schematics with estimated wire loads, and the front end's benches simulate the extracted comparator pair beside them. Several res_high_po widths of the gm cells (for example 2.1, 3.5 and 7.05 um) are not among the kit's drawn widths and must be snapped when the allpass is drawn.
 - The crossings of `signoff/crossings.toml` simulate the comparator pair as a schematic, not as extracted.
-- Noise figures are estimates from .noise. ngspice's devices make no noise in a transient, so the transistor benches that run the search (`slicer_cal`, `channel`) set `VOTES` to 1 and show no noise, and the calibration with noise exists only in the model and in the logic's own bench.
-- Supply rejection, common-mode rejection of the input, jitter of the decisions and runs of identical bits longer than PRBS7's seven were not simulated.
-- The channel was run with one input condition at a time moved, at ss_hot and ss_cold on nominal devices. No combination of conditions, no mismatch sample and no fast corner was run there.
+- Noise figures are estimates from .noise. ngspice's devices make no noise in a transient, so the transistor benches that run the search (`slicer_cal`, `channel`) set `VOTES` to 1 and show no noise, and the calibration with noise at 215 votes exists only in the logic's own bench. The model's check of the vote count is of the previous design.
+- No row judges the comparator delay with the input at 1.05 V. Its one figure, 1.472 ns at ss_cold, comes from a run outside signoff.
+- Supply rejection, common-mode rejection of the input, jitter of the decisions and runs of identical bits longer than 30 were not simulated.
+- The whole channel was run over the input window at the four corners on nominal devices only. Beyond that, only the allpass's own rows cover the window: steps of 200 to 800 mV on 5 mismatch samples at ss_hot and ss_cold and on nominal devices at every crossing, and the steps and the operating point at 1.05 and 1.35 V at ss_hot and ss_cold.
 - The drift run held codes across the whole temperature range only. The residual after smaller temperature steps is not known.
-- The channel's pulse width was characterised over 127-bit bursts on transistors and over 100,000-bit bursts in the model only.
-- The whole of CI was timed on eight cores and not on two.
-- A programmable delay for a second line rate is not part of this release.
+- The channel's pulse width on this design was characterised over 127-bit bursts and over the 22 transitions of the runs-of-30 burst on transistors only.

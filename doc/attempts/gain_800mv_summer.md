@@ -16,4 +16,4 @@ Both changes are kept. A stronger cancellation raises the gain at the cold corne
 
 The three attempts show the cause. The bias current follows 1/(mu R^2) from the beta multiplier, 1.7 times typical at ss_lowrc_hot, and the lowpass node's loss grows with it while the cross-coupled cancellation follows 1/R, so the small-signal gain at DC falls by about 8% at the two hot crossings with low R and C, and the summer's compression at 800 mV takes a further 6%. Headroom at these crossings needs the tails at low density, whose junctions cost gain. A bias law that holds the gain moves the delay with temperature (the attempts of the gain at DC, section Bias generator of Design failures). The row stays printed as unmet with its best figure.
 
-The design as released then retuned the summer's bandpass weight for flatness at ss_hot (lres 7.3 against 8.1), which gives 0.818 at ff_hot_low and 0.822 at ss_lowrc_hot in the clean run of `make check`.
+The final design then retuned the summer's bandpass weight for flatness at ss_hot (lres 7.3 against 8.1), which gives 0.818 at ff_hot_low and 0.822 at ss_lowrc_hot in a `make check` run of that design in the work tree.
