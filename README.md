@@ -62,7 +62,7 @@ signoff's table gives offset_untrimmed, a row with no limit, its first sample in
 
 In that run `signoff/slicer_pair.toml` ended SIGNOFF PASS. `signoff/frontend.toml` ended SIGNOFF FAIL on gain_800mv_mismatch alone, and `signoff/crossings.toml` ended SIGNOFF FAIL on gain_800mv (0.818 at ff_hot_low) and on its pending row for the allpass gain at DC, which the run met (0.904 at ss_lowrc_hot), so signoff reported the row as one to remove. Both unmet rows and channel_window now stand in `signoff/pending`, and the gain at DC has left it. No configuration has been run against the list as it now stands.
 
-`signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and in the same run gives 0.847 ns at tt, 1.098 ns at ss_hot, 0.659 ns at ff_cold and 1.164 ns at ss_cold, all on the extracted pair. signoff notes the 29 kit devices of that deck that are in no layout. At ss_cold the schematic pair gives 0.603 ns (`signoff/crossings.toml`), so the drawn pair is 93% slower than its schematic there, where 10% was expected (Design failures, section Drawn comparator pair). The series gates of both comparators are pfets of W48, so that comparator A works with a 1.05 V input at ss_cold, where the nfet half of each gate is off. With the earlier W8 gates the extracted delay at ss_cold with a 1.05 V input was 2.78 ns, and the W48 gates give 1.472 ns there, a run outside signoff that no row judges.
+`signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and in the same run gives 0.847 ns at tt, 1.098 ns at ss_hot, 0.659 ns at ff_cold and 1.164 ns at ss_cold, all on the extracted pair. signoff notes the 29 kit devices of that deck that are in no layout. At ss_cold the schematic pair gives 0.603 ns (`signoff/crossings.toml`), so the drawn pair is 93% slower than its schematic there, where 10% was expected (Design failures, section Drawn comparator pair). The series gates of both comparators are pfets of W48, so that comparator A works with a 1.05 V input at ss_cold, where the nfet half of each gate is off. With the earlier W8 gates the extracted delay at ss_cold with a 1.05 V input was 2.78 ns, and the W48 gates give 1.472 ns there (`signoff sim signoff/frontend.toml slicer_delay --corner ss_hot,ss_cold --samples 0 --at cm=1.05,1.35`, in the work tree), which the row comparator_delay_cm now judges in CI with the trim range and the offset after calibration at both ends of the window.
 
 The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). In the same run every row holds there except the allpass gain at 800 mV, which falls to 0.818 at ff_hot_low and 0.822 at ss_lowrc_hot. Three recorded attempts show it out of reach (`doc/attempts/gain_800mv_*.md`).
 

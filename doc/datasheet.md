@@ -139,7 +139,7 @@ R1 to R3 are one `make check` run of this design, in the work tree, not a clean 
 | Input noise in calibration, path B (allpass and comparator B) | as above | 1.220 mV (ss_cold) | 1.403 mV | 1.447 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
 | Calibration time | `rst_n` rising to `cal_done` at 50 MHz, 215 votes a bit | | 30.2 us (1511 cycles) | | | logic RTL | `make sar-bench`, Calibration manual |
 
-The calibration time is that of 215 votes a bit (Calibration manual, section Vote count). The offset before trim is reported per sample, and signoff's table gives its first sample, 5.31 mV at tt, in its Worst column. The comparator delay row is judged with the input at 1.2 V. Design failures, section Drawn comparator pair, records 1.472 ns on the extracted pair with the input at 1.05 V at ss_cold, from a run outside signoff that no row judges.
+The calibration time is that of 215 votes a bit (Calibration manual, section Vote count). The offset before trim is reported per sample, and signoff's table gives its first sample, 5.31 mV at tt, in its Worst column. The comparator delay row is judged with the input at 1.2 V, and comparator_delay_cm with it at 1.05 and 1.35 V at ss_hot and ss_cold: 1.472 ns on the extracted pair at 1.05 V at ss_cold, with trim_range_cm at least 28.3 mV and offset_trimmed_cm at most 0.49 mV on nominal devices (`signoff sim` of those benches at both ends, in the work tree).
 
 ### Channel
 
@@ -302,7 +302,6 @@ These were not run, or not run in full:
 - The bias generator and the allpass are not drawn. Their figures come from schematics with estimated wire loads, and the front end's benches simulate the extracted comparator pair beside them. Several res_high_po widths of the gm cells (for example 2.1, 3.5 and 7.05 um) are not among the kit's drawn widths and must be snapped when the allpass is drawn.
 - The crossings of `signoff/crossings.toml` simulate the comparator pair as a schematic, not as extracted.
 - Noise figures are estimates from .noise. ngspice's devices make no noise in a transient, so the transistor benches that run the search (`slicer_cal`, `channel`) set `VOTES` to 1 and show no noise, and the calibration with noise at 215 votes exists only in the logic's own bench. The model's check of the vote count is of the previous design.
-- No row judges the comparator delay with the input at 1.05 V. Its one figure, 1.472 ns at ss_cold, comes from a run outside signoff.
 - Supply rejection, common-mode rejection of the input, jitter of the decisions and runs of identical bits longer than 30 were not simulated.
 - The whole channel was run over the input window at the four corners on nominal devices only. Beyond that, only the allpass's own rows cover the window: steps of 200 to 800 mV on 5 mismatch samples at ss_hot and ss_cold and on nominal devices at every crossing, and the steps and the operating point at 1.05 and 1.35 V at ss_hot and ss_cold.
 - The drift run held codes across the whole temperature range only. The residual after smaller temperature steps is not known.
