@@ -44,8 +44,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Twice the swing in every integrator cell is past the power budget.** With the bandpass node at full scale, a linear range of twice the 800 mV swing needs about 28 slices in G1 and 32 in G21, where the design has 16 and 20, about 1.3 mA and 2.3 mW more, which would take the channel past 10 mW at tt. The cells hold 1.25 (G1), 1.45 (G21) and 1.55 (G12) times their swing within 10% of their gain. The rows that this range serves are met at the corners: the spread of the crossing delay is at most 0.06 ns over 200 to 800 mV and the gain at 800 mV at least 0.91.
 - **G1's range raised the spread.** Widening G1 to 20 slices with G21 unchanged gave a spread of 0.63 ns at ss_cold, against 0.12 ns, because the lowpass node then swung further into G21's compression. G21 is the cell that sinks G1's whole current at DC, and it got the four slices instead (spread 0.008 ns at ss_cold).
 - **Long tails carried 35% more current.** Tails of L = 2 at the W/L of the L = 1 bias diode carried 36.6 against 27.1 uA (tt, 27 C), because the longer device has the lower threshold, and power rose from 8.7 to 9.6 mW in the operating point. The tails of the cells that the summer gains (G12, the summer's three cells) are L = 2 at 0.74 of that width (`wtail`), which tracks within 1.3% over the tt, ss and ff processes.
-- **Tails out of saturation at ss_lowrc_hot.** At ss with low R and C, 85 C and 1.62 V the bias current is 1.7 times typical. With the reference at 0.7 vdd (1.13 V) the tails of G21, G12 and the summer's bandpass cells had -25 to -17 mV of margin, cmfb2 had -32 degrees of phase margin at ss_lowrc_cold, and the gain at 800 mV fell to 0.47. The reference is now 0.74 vdd (1.2 V at 1.62 V, the common mode that the first allpass was sized for), and the bias diode and every tail are twice as wide at the same current, which lowers each tail's saturation voltage by about 70 mV. The worst margin at the crossings is then 72 mV and every loop keeps at least 52 degrees.
-- **Trim span compressed by the lowpass node's own capacitance.** G21's 20 slices of input gates and G12's longer loads raised the lowpass node's fixed capacitance, so a code moved the delay by 3.9% against 5.6%, and the trim codes ran from 3 (ss) to 15 (ff_cold). G21's input pair is L = 0.15, whose offset reaches only the lowpass node's operating point, and both banks' steps are a sixth larger (18.2 and 27.3 fF). The codes are 2 to 12 over the corners and 3 to 13 over the crossings.
+- **Tails out of saturation at ss_lowrc_hot.** At ss with low R and C, 85 C and 1.62 V the bias current is 1.7 times typical. With the reference at 0.7 vdd (1.13 V) the tails of G21, G12 and the summer's bandpass cells had -25 to -17 mV of margin, cmfb2 had -32 degrees of phase margin at ss_lowrc_cold, and the gain at 800 mV fell to 0.47. The reference is now 0.74 vdd (1.2 V at 1.62 V, the common mode that the first allpass was sized for), and the bias diode and every tail are twice as wide at the same current, which lowers each tail's saturation voltage by about 70 mV. The least margin over the crossings' mismatch samples is then 68 mV, and every loop keeps at least 51.6 degrees at the corners and 57.5 at the crossings.
+- **Trim span compressed by the lowpass node's own capacitance.** G21's 20 slices of input gates and G12's longer loads raised the lowpass node's fixed capacitance, so a code moved the delay by 3.9% against 5.6%, and the trim codes ran from 3 (ss) to 15 (ff_cold). G21's input pair is L = 0.15, whose offset reaches only the lowpass node's operating point, and both banks' steps are a sixth larger (18.2 and 27.3 fF). The codes are 2 to 11 over the corners and 2 to 12 over the crossings.
 - **Output pole from comparator B's wider gates.** Widening the series gates of both comparators (section Drawn comparator pair) put about 30 fF more on the allpass output and lengthened the delay by about 0.08 ns, one trim code. The transconductances were raised by about 9% to recentre the bank.
 - **Gain at 800 mV at the hot crossings with low R and C.** The lowpass node's loss grows with the bias current, which follows 1/(mu R^2), while its cross-coupled cancellation follows 1/R, so the gain at DC falls at ff_hot_low and ss_lowrc_hot, and at 800 mV the compression of the summer's input cell adds to it. The gain at 800 mV there was 0.47 with the reference at 0.7 vdd, 0.82 at 0.74 vdd, 0.79 with the tails at half density, 0.82 with the summer's input cell at ten slices and 0.83 with G12's cross-coupled pair a fifth stronger (lcross 60 against 73). It stays listed, with these attempts recorded (`doc/attempts/`).
 
