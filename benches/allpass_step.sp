@@ -57,7 +57,8 @@ cw_ib_cb ib_cb 0 20f
 
 .control
 save v(inp) v(inn) v(dlyp) v(dlyn) v(xap.bpp) v(xap.bpn) v(xap.lpp) v(xap.lpn)
-tran 10p 130n
+* a 20 ps step reads every crossing of a 10 ps one within 0.1 ps at tt and ss_hot, in less time
+tran 20p 130n
 wrdata step.txt v(inp,inn) v(dlyp,dlyn) v(xap.bpp,xap.bpn) v(xap.lpp,xap.lpn)
 .endc
 .end
