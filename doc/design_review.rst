@@ -180,7 +180,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 34
      - CI time with a second rate: every row at both rates would double about 80 CPU minutes.
      - minor
-     - Not taken yet: the second line rate is not built. The input window's rows add about 20 CPU minutes.
+     - Not taken yet: the second line rate is not built. With the input window's rows the clean-clone CI run takes 29 minutes 25 seconds on eight cores, 35 seconds below the aim, so the rate's rows will need time found elsewhere.
      - The clean-clone CI run recorded in the README.
    * - 35
      - The plan's limits at 125 Mb/s were ambiguous.

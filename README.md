@@ -19,7 +19,7 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-The figures below come from the `make check` run of this design, in the work tree, not a clean clone. That run was of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. Commit ae270dc then added the row channel_window to `signoff/frontend.toml` and changed the pending list and the records of unmet rows, so channel_window has no figure from that run and is given from `make input-window`. Commit db117fb raised the calibration's vote count from 145 to 215 for path B's larger noise, so the logic rows of that run are of the RTL with 145 votes (Calibration manual, section Vote count). No `signoff run --release` was run on this design (section Release check). The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
+The figures below come from the clean-clone run of `.ci/run` on commit 4e0b53b, beside the shared documents, with HOME empty, on eight cores. They are the same, to the digits given, as those of an earlier `make check` run of the tree of commit bf78aea in the work tree, whose analog circuits are those of 4e0b53b; 4e0b53b adds the rows channel_window, comparator_delay_cm, trim_range_cm and offset_trimmed_cm, runs the step bench at a 20 ps step (the same crossings within 0.1 ps) and the logic with 215 votes (Calibration manual, section Vote count). No `signoff run --release` was run on this design (section Release check). The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
 
 | Row | Limit | Worst figure | At | Pair | Bench |
 |---|---|---|---|---|---|
@@ -44,23 +44,24 @@ The figures below come from the `make check` run of this design, in the work tre
 | Trim range, smaller side | at least 20 mV | 28.8 mV | ss_cold | extracted | `slicer_trim` |
 | Hysteresis | at most 0.5 mV | 0.14 mV | ss_cold | extracted | `slicer_trim` |
 | Comparator delay, 10 mV overdrive through 50 ohm | at most 1.5 ns | 1.162 ns (tt 0.846, ss_hot 1.096, ff_cold 0.658) | ss_cold | extracted | `slicer_delay` |
+| The three rows above, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold, nominal devices | as above | 1.472 ns, 28.3 mV, offset after calibration 0.49 mV | ss_cold, 1.05 V (delay) | extracted | `slicer_delay`, `slicer_trim`, `slicer_cal` |
 | Comparator input noise, an estimate from .noise (stretch) | below 0.5 mV | 0.435 mV | ss_hot | extracted | `slicer_noise` |
 | Input noise in calibration, path A and path B (reported) | none | 0.41 and 1.45 mV | ss_hot | extracted | `path_noise` |
 | Total power with data running | at most 10 mW | 9.10 mW | tt | extracted | `channel` |
 | Pulse errors over a PRBS7 burst after calibration | 0 | 0 at every corner | | extracted | `channel` |
 | The same, 4 samples at ss_hot and at ss_cold | 0 | 0 in every sample | | extracted | `channel` |
-| The same at 800 mV and 1.35 V common mode (channel_window, `make input-window`) | 0 | 8 of 64 pulses above 2.1 ns, not met (pending) | ss_hot | extracted | `channel` |
+| The same at 800 mV and 1.35 V common mode (channel_window) | 0 | 8 of 64 pulses above 2.1 ns, not met (pending) | ss_hot | extracted | `channel` |
 | Phase margin, every feedback loop | at least 45 degrees | 51.6 degrees | ff_cold | extracted | `loop_stability` |
 | Reference current after 10 ns and 100 us supply ramps | at least 5 uA | 13.9 uA | ss_cold | not in the bench | `bias_startup` |
 | Model against transistors, delay at DC | at most 5% | 0.88% | ss_cold | extracted | `model` |
 | Calibration logic, bench failures | 0 | 0 | | | `sar_bench` |
 | Calibration logic, unknown outputs after reset | 0 | 0 | | | `sar_reset` |
 | Calibration logic, route violations | 0 | 0 | | | `sar_flow` |
-| Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.36 and 0.73 ns (slow), 14.97 and 0.09 ns (fast) | | | `sar_flow` |
+| Calibration logic, setup and hold slack at slow and fast Liberty, 5% derate | at least 0 | 13.37 and 0.75 ns (slow), 14.98 and 0.09 ns (fast) | | | `sar_flow` |
 
 signoff's table gives offset_untrimmed, a row with no limit, its first sample in the Worst column, so the figure above is the greatest value of `spec/values.csv`. The power limit applies at tt. At ff_cold the channel draws 11.30 mW.
 
-In that run `signoff/slicer_pair.toml` ended SIGNOFF PASS. `signoff/frontend.toml` ended SIGNOFF FAIL on gain_800mv_mismatch alone, and `signoff/crossings.toml` ended SIGNOFF FAIL on gain_800mv (0.818 at ff_hot_low) and on its pending row for the allpass gain at DC, which the run met (0.904 at ss_lowrc_hot), so signoff reported the row as one to remove. Both unmet rows and channel_window now stand in `signoff/pending`, and the gain at DC has left it. No configuration has been run against the list as it now stands.
+In that run `signoff/slicer_pair.toml` ended SIGNOFF PASS, and `signoff/frontend.toml` and `signoff/crossings.toml` ended SIGNOFF OPEN: the frontend on gain_800mv_mismatch (0.872 at ss_hot sample 5) and channel_window (8 pulse errors at ss_hot), the crossings on gain_800mv (0.818 at ff_hot_low), which three recorded attempts show out of reach. All three stand in `signoff/pending`. The allpass gain at DC at the crossings, listed as out of reach before the input window, is met (0.904 at ss_lowrc_hot) and has left the list.
 
 `signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and in the same run gives 0.847 ns at tt, 1.098 ns at ss_hot, 0.659 ns at ff_cold and 1.164 ns at ss_cold, all on the extracted pair. signoff notes the 29 kit devices of that deck that are in no layout. At ss_cold the schematic pair gives 0.603 ns (`signoff/crossings.toml`), so the drawn pair is 93% slower than its schematic there, where 10% was expected (Design failures, section Drawn comparator pair). The series gates of both comparators are pfets of W48, so that comparator A works with a 1.05 V input at ss_cold, where the nfet half of each gate is off. With the earlier W8 gates the extracted delay at ss_cold with a 1.05 V input was 2.78 ns, and the W48 gates give 1.472 ns there (`signoff sim signoff/frontend.toml slicer_delay --corner ss_hot,ss_cold --samples 0 --at cm=1.05,1.35`, in the work tree), which the row comparator_delay_cm now judges in CI with the trim range and the offset after calibration at both ends of the window.
 
@@ -159,7 +160,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 
 `.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side.
 
-CI-TIME-PLACEHOLDER
+On a clean clone of commit 4e0b53b beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 29 minutes 25 seconds and exited 0, with `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/frontend.toml` and `signoff/crossings.toml` at SIGNOFF OPEN. It leaves 35 seconds below the 30-minute aim, in 202 CPU minutes. A clean-clone run of the commit before the step bench's 20 ps step took 30 minutes 26 seconds.
 
 On a clean clone of commit 39f476b, the design before the allpass was redesigned, the whole of `.ci/run` took 23 minutes 41 seconds on eight cores.
 

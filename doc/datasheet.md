@@ -87,7 +87,7 @@ Over 300 to 600 mV at 1.2 V the mean pulse moves at most 31 ps from its value at
 
 Each figure below names its source and its run. Source is *schematic* where the bench holds no drawn block, *extracted pair* where the comparator pair is simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers merged) beside the schematics of the bias generator and the allpass, and *model* for the real-number model. Typ is the figure at tt on nominal devices, and Min and Max are taken over the four corners and, where the conditions say so, over fixed-seed mismatch samples. Every row of the specification is judged at every corner unless its conditions name fewer.
 
-R1 to R3 are one `make check` run of this design, in the work tree, not a clean clone, of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. No `signoff run --release` was run on this design. The row channel_window was added to `signoff/frontend.toml` after that run, and its figure comes from W1. The vote count was raised from 145 to 215 after that run, so R1's logic rows ran `cal_sar` with 145 votes.
+R1 to R3 are one `make check` run of this design, in the work tree, not a clean clone, of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. The clean-clone run of `.ci/run` on commit 4e0b53b, whose circuits are the same, gives the same figures to the digits given, and adds the rows channel_window (8 pulse errors at ss_hot) and the comparators' rows at 1.05 and 1.35 V. No `signoff run --release` was run on this design. The row channel_window was added to `signoff/frontend.toml` after that run, and its figure comes from W1. The vote count was raised from 145 to 215 after that run, so R1's logic rows ran `cal_sar` with 145 votes.
 
 | Run | Command | Tree |
 |---|---|---|
