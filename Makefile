@@ -60,15 +60,19 @@ sar-reset: build/verif/sar_reset.vvp
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, so the short crossing benches fill the cores that the
-# front end's longest runs leave idle; each log is printed whole once both have ended
-check: all test
+# the tests and the configurations run side by side, so the short crossing benches and the tests
+# fill the cores that the front end's longest runs leave idle; each log is printed whole once all
+# have ended
+check: all
 	@rm -rf build/check && mkdir -p build/check
-	@for config in $(CONFIGS); do \
+	@{ $(PYTHON) -m pytest -q tests > build/check/tests.log 2>&1; echo $$? > build/check/tests.status; } & \
+	for config in $(CONFIGS); do \
 		{ $(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1; \
 		  echo $$? > build/check/$$(basename $$config .toml).status; } & \
 	done; wait
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; echo "== pytest -q tests"; cat build/check/tests.log; \
+	test "$$(cat build/check/tests.status)" = 0 || status=1; \
+	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; cat build/check/$$name.log; \
 		test "$$(cat build/check/$$name.status)" = 0 || status=1; \

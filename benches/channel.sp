@@ -89,9 +89,13 @@ alter @vdt3[pulse] = [ $bit3 $bit3 0 0.2n 0.2n 1u 2u ]
 alter @vdt2[pulse] = [ $bit2 $bit2 0 0.2n 0.2n 1u 2u ]
 alter @vdt1[pulse] = [ $bit1 $bit1 0 0.2n 0.2n 1u 2u ]
 alter @vdt0[pulse] = [ $bit0 $bit0 0 0.2n 0.2n 1u 2u ]
-save all
-* a 100 ps step gives the pulses of a 50 ps one within 1 ps at tt, in less time
-tran 100p 1530n
+* only what the measures and the written waves read
+save v(pulse) v(inp) v(inn) v(dnow) v(dlate) v(xfe.dly_p) v(xfe.dly_n) v(cal_done) v(vdd) i(vsup)
+save v(trim_a5) v(trim_a4) v(trim_a3) v(trim_a2) v(trim_a1) v(trim_a0)
+save v(trim_b5) v(trim_b4) v(trim_b3) v(trim_b2) v(trim_b1) v(trim_b0)
+* a 200 ps step gives the pulses of a 50 ps one within 1 ps at tt and ff_cold, in less time;
+* the edges set the step where the pulses are
+tran 200p 1530n
 let vhalf = v(vdd)[0] / 2
 set vhalf = "$&vhalf"
 
