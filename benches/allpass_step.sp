@@ -57,8 +57,9 @@ cw_ib_cb ib_cb 0 20f
 
 .control
 save v(inp) v(inn) v(dlyp) v(dlyn) v(xap.bpp) v(xap.bpn) v(xap.lpp) v(xap.lpn)
-* a 20 ps step reads every crossing of a 10 ps one within 0.1 ps at tt and ss_hot, in less time
-tran 20p 130n
+* a 50 ps step reads every crossing of a 20 ps one within 0.5 ps and their spread within 0.1 ps at tt
+* and ss_hot (and 20 ps those of 10 ps within 0.1 ps), in 0.4 of the time
+tran 50p 130n
 wrdata step.txt v(inp,inn) v(dlyp,dlyn) v(xap.bpp,xap.bpn) v(xap.lpp,xap.lpn)
 .endc
 .end

@@ -21,10 +21,10 @@ SEARCH_NS = CODES * CODE_WINDOW_NS
 STEP_NS = 0.1
 # a pulse starts within this much of its input transition (comparator a and the xor gate)
 START_WINDOW_NS = 0.6 * UNIT_INTERVAL_NS
-# mean pulse of the typical part at tt, 27 C and 1.8 V, on this pattern, with dtrim 6, the code whose
-# ac group delay at dc lies nearest 2.0 ns (2.020 ns); measured by allpass_delay on schematic transistors
-# (1.8307 ns), the xor loaded by an inv_1 and 10 fF as in the channel bench
-TARGET_PULSE_NS = 1.831
+# mean pulse of the typical part at tt, 27 C and 1.8 V, on this pattern, with dtrim 5, the code whose
+# ac group delay at dc lies nearest 2.0 ns (2.033 ns); measured by allpass_delay on schematic transistors
+# with the pair extracted (1.82495 ns), the xor loaded by an inv_1 and 10 fF as in the channel bench
+TARGET_PULSE_NS = 1.825
 # pulses that differ by less than this count as equally near the target, and the lower code wins
 TIE_NS = 1e-4
 

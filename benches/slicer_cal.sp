@@ -26,7 +26,9 @@ ahold [scal dhold_n] qcal hold_gate
 .model hold_gate d_and rise_delay=1p fall_delay=1p
 
 * a 200 ps step reads every trip point and code as 50 ps does (within 3 uV at tt and ss_cold), in a
-* third of the time
+* third of the time, and a relative tolerance of 5e-4 reads them as 1e-4 does (within 0.1 uV at
+* ss_cold), in half the time
+.option reltol=5e-4
 .tran 200p 1330n
 
 .control

@@ -65,7 +65,8 @@ xxor dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
 xload pulse 0 0 vdd vdd pulse_b sky130_fd_sc_hd__inv_1
 cw_pulse pulse 0 10f
 
-* the step and ramp lengths of slicer_cal
+* the step, tolerance and ramp lengths of slicer_cal
+.option reltol=5e-4
 .tran 200p 530n
 
 .control
