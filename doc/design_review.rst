@@ -135,12 +135,12 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 25
      - The allpass was linear only to about the nominal input. Its gain at large signal was 0.76 at 800 mV at tt and 0.82 at ss_hot with the nominal input, and at ff_cold 600 mV moved the output's zero crossing from 1.83 to 2.31 ns, so every pulse failed. The delay rows are small-signal AC figures and saw none of it.
      - serious
-     - The damping is a res_high_po resistor, G1, G21 and G12 carry more current on more degeneration, and G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input. Each integrator cell is linear within 10% of its gain to 1.25 (G1), 1.45 (G21) and 1.55 (G12) times its swing at 800 mV, not the twice that the plan asked, which would cost about 2.3 mW more and pass 10 mW at tt. The spread of the crossing is at most 0.06 ns and the gain at 800 mV at least 0.91 at the corners. At the two hot crossings with low R and C the gain at 800 mV is 0.82, listed as out of reach after three attempts.
+     - The damping is a res_high_po resistor, G1, G21 and G12 carry more current on more degeneration, and G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input. Each integrator cell is linear within 10% of its gain to 1.25 (G1), 1.45 (G21) and 1.55 (G12) times its swing at 800 mV, not the twice that the plan asked, which would cost about 2.3 mW more and pass 10 mW at tt. The spread of the crossing is at most 0.06 ns and the gain at 800 mV at least 0.91 at the corners. At the two hot crossings with low R and C the gain at 800 mV is 0.82, listed as out of reach after three attempts. Under mismatch one of five samples at ss_hot gives 0.872; the summer's output loads, which set the gain there, trade it against the output's speed at ss_hot (Design failures, section Input window), and the row is listed as out of reach after three attempts (``doc/attempts/window_summer_loads.md``, ``window_summer_cancellation.md``, ``gain_800mv_summer.md``).
      - ``allpass_step`` (crossing_spread, gain_800mv) at every corner, with five mismatch samples at ss_hot and ss_cold, and at every crossing in ``signoff/crossings.toml``; ``make input-window``.
    * - 26
      - Every allpass node followed the sensed input common mode, so the channel failed at 1.3 V at ss_hot and at 1.05 V at ss_cold.
      - serious
-     - The three common-mode loops hold the allpass's nodes at ``vcm_ap``, 0.74 of vdd from a res_high_po divider in ``bias_gen`` (1.2 V at 1.62 V), and the bias diode and every tail run at half the former current density, so only the input cells, comparator A, its series gates and the calibration shunts see the input's common mode.
+     - The three common-mode loops hold the allpass's nodes at ``vcm_ap``, 0.74 of vdd from a res_high_po divider in ``bias_gen`` (1.2 V at 1.62 V), and the bias diode and every tail run at half the former current density, so only the input cells, comparator A, its series gates and the calibration shunts see the input's common mode. At 800 mV and 1.35 V at ss_hot 8 of 64 pulses pass 2.1 ns (mean 2.088 ns), because the output's crossing comes 0.106 ns later there and the trim at ss_hot has no code to spare; listed as out of reach after three attempts (``doc/attempts/window_*.md``).
      - ``allpass_step`` (crossing_spread_cm) and ``op_allpass`` (device_margin_cm) at 1.05 and 1.35 V at ss_hot and ss_cold; ``make input-window``; channel_window.
    * - 27
      - The drawn pair left 6% of the comparator delay at ss_cold (1.404 ns), with about 24 fF of wiring on each preamplifier output.
@@ -180,7 +180,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 34
      - CI time with a second rate: every row at both rates would double about 80 CPU minutes.
      - minor
-     - Not taken yet: the second line rate is not built. With the input window's rows the clean-clone CI run takes 29 minutes 25 seconds on eight cores, 35 seconds below the aim, so the rate's rows will need time found elsewhere.
+     - Not taken yet: the second line rate is not built. With the input window's rows the clean-clone CI run took 29 minutes 25 seconds and 38 minutes 8 seconds on eight cores in two runs of the same circuits; with the calibration benches at half their time it takes 24 minutes 21 seconds (the clean-clone run of 1d1ce57), so the rate's rows will still need time found elsewhere.
      - The clean-clone CI run recorded in the README.
    * - 35
      - The plan's limits at 125 Mb/s were ambiguous.

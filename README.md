@@ -19,7 +19,7 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 4e0b53b, beside the shared documents, with HOME empty, on eight cores. They are the same, to the digits given, as those of an earlier `make check` run of the tree of commit bf78aea in the work tree, whose analog circuits are those of 4e0b53b; 4e0b53b adds the rows channel_window, comparator_delay_cm, trim_range_cm and offset_trimmed_cm, runs the step bench at a 20 ps step (the same crossings within 0.1 ps) and the logic with 215 votes (Calibration manual, section Vote count). No `signoff run --release` was run on this design (section Release check). The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
+The figures below come from the clean-clone run of `.ci/run` on commit 1d1ce57, beside the shared documents, with HOME empty, on eight cores. Its analog circuits are those of commit 4e0b53b, whose clean-clone run gave the same figures to the digits given except the offsets after calibration, which move by a code of the search in some samples; 1d1ce57 runs the calibration benches with 100 ns ramps, a 200 ps step and a relative tolerance of 5e-4, the channel's burst at a 200 ps step, the step bench at 50 ps, and the delay trim against 1.825 ns (section Delay trim at production test of the Calibration manual), each checked against the finer setting in the comment beside it. No `signoff run --release` was run on this design (section Release check). The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. The column Pair says how the comparator pair was simulated: every bench of `signoff/frontend.toml` that holds the pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics. signoff labels every such row "met on the schematic", because some block of its bench has no layout. `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run.
 
 | Row | Limit | Worst figure | At | Pair | Bench |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 4e0b53b, 
 | Saturation margin of every allpass tail, pair and load | at least 0 | 91.6 mV | ss_cold | extracted | `op_allpass` |
 | The same, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold, nominal devices | at least 0 | 31.9 mV | ss_hot, 1.05 V | extracted | `op_allpass` |
 | Common mode settled after a supply ramp | at most 4 us | 2.70 us | ss_cold | not in the bench | `allpass_startup` |
-| Offset after calibration, worse path | at most 1.5 mV | 1.22 mV (ff_cold); 0.98 (tt), 0.85 (ss_hot), 0.69 (ss_cold) | ff_cold | extracted | `slicer_cal` |
+| Offset after calibration, worse path | at most 1.5 mV | 1.26 mV (ff_cold); 0.94 (tt), 0.85 (ss_hot), 0.68 (ss_cold) | ff_cold | extracted | `slicer_cal` |
 | Offset before trim, worse path (reported) | none | 29.6 mV, the greatest of 80 values | | extracted | `slicer_cal` |
 | Untrimmed offset over trim range, sigma of 30 samples at tt | at most 1/4.5 | 0.143 (path A), 0.184 (path B) | tt | extracted | `offset_trip` |
 | Trim range, smaller side | at least 20 mV | 28.8 mV | ss_cold | extracted | `slicer_trim` |
@@ -61,7 +61,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 4e0b53b, 
 
 signoff's table gives offset_untrimmed, a row with no limit, its first sample in the Worst column, so the figure above is the greatest value of `spec/values.csv`. The power limit applies at tt. At ff_cold the channel draws 11.30 mW.
 
-In that run `signoff/slicer_pair.toml` ended SIGNOFF PASS, and `signoff/frontend.toml` and `signoff/crossings.toml` ended SIGNOFF OPEN: the frontend on gain_800mv_mismatch (0.872 at ss_hot sample 5) and channel_window (8 pulse errors at ss_hot), the crossings on gain_800mv (0.818 at ff_hot_low), which three recorded attempts show out of reach. All three stand in `signoff/pending`. The allpass gain at DC at the crossings, listed as out of reach before the input window, is met (0.904 at ss_lowrc_hot) and has left the list.
+In that run `signoff/slicer_pair.toml` ended SIGNOFF PASS, and `signoff/frontend.toml` and `signoff/crossings.toml` ended SIGNOFF OPEN: the frontend on gain_800mv_mismatch (0.872 at ss_hot sample 5) and channel_window (8 pulse errors at ss_hot), the crossings on gain_800mv (0.818 at ff_hot_low); three recorded attempts on each show them out of reach. All three stand in `signoff/pending`. The allpass gain at DC at the crossings, listed as out of reach before the input window, is met (0.904 at ss_lowrc_hot) and has left the list.
 
 `signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and in the same run gives 0.847 ns at tt, 1.098 ns at ss_hot, 0.659 ns at ff_cold and 1.164 ns at ss_cold, all on the extracted pair. signoff notes the 29 kit devices of that deck that are in no layout. At ss_cold the schematic pair gives 0.603 ns (`signoff/crossings.toml`), so the drawn pair is 93% slower than its schematic there, where 10% was expected (Design failures, section Drawn comparator pair). The series gates of both comparators are pfets of W48, so that comparator A works with a 1.05 V input at ss_cold, where the nfet half of each gate is off. With the earlier W8 gates the extracted delay at ss_cold with a 1.05 V input was 2.78 ns, and the W48 gates give 1.472 ns there (`signoff sim signoff/frontend.toml slicer_delay --corner ss_hot,ss_cold --samples 0 --at cm=1.05,1.35`, in the work tree), which the row comparator_delay_cm now judges in CI with the trim range and the offset after calibration at both ends of the window.
 
@@ -85,7 +85,7 @@ The crossings of the specification's ranges that the four corners leave out are 
 | Trim range, smaller side | at least 20 mV | 28.2 mV | ss_cold |
 | Hysteresis | at most 0.5 mV | 0.11 mV | ss_cold |
 
-The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.831 ns, in the Calibration manual), then calibrates and runs a 127-bit PRBS7 burst at the corner, 400 mV peak-to-peak at 1.2 V with 400 ps edges. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. In the same run, with the pair extracted:
+The channel bench trims the delay as production test would (the corner's process at 27 C and 1.8 V, the mean XOR pulse of a repeating 11110000 against 1.825 ns, in the Calibration manual), then calibrates and runs a 127-bit PRBS7 burst at the corner, 400 mV peak-to-peak at 1.2 V with 400 ps edges. Each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. In the same run, with the pair extracted:
 
 | Corner | Delay trim code | Mean pulse width | Spread | Power |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ The following records were made on the design of commit 83bfd16, before the allp
 
 The real-number model carries what CI cannot (`make model-records`, model figures). Its records are of the same earlier design, with its 145 votes a bit, and were not made again. There, 1000 power-ups at each corner left no residual above 1.5 mV (`doc/model_calibration.md`), and four calibrated power-ups of 25,000 random bits at each corner gave no pulse error (`doc/model_burst.md`). On this design the model's delay at DC agrees with the transistors within 0.88% (row model_agreement of the run above).
 
-Every figure not met stands in `signoff/pending`, which CI prints. It holds three rows of this design: the allpass gain at 800 mV under mismatch at ss_hot, the same gain at the hot crossings with low R and C, which three recorded attempts show out of reach (`doc/attempts/`), and the channel at 800 mV and 1.35 V at ss_hot, not yet attempted. It also lists the second line rate and the layouts of the allpass and the bias generator, which are not built.
+Every figure not met stands in `signoff/pending`, which CI prints. It holds three rows of this design, each shown out of reach by three recorded attempts (`doc/attempts/`): the allpass gain at 800 mV under mismatch at ss_hot, the same gain at the hot crossings with low R and C, and the channel at 800 mV and 1.35 V at ss_hot. The first and the last meet in a trade on the summer's output loads, where the loads that hold the gain slow the output's crossing and the delay trim at ss_hot has no code to spare to take it back (Design failures, section Input window). It also lists the second line rate and the layouts of the allpass and the bias generator, which are not built.
 
 ### Release check
 
@@ -138,7 +138,7 @@ The `make check` run of this design gives an area of 18,482 um² (slicer_pair.ar
 
 ## Building and checking
 
-The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. In the `make check` run of this design `signoff/slicer_pair.toml` ended SIGNOFF PASS and the other two configurations SIGNOFF FAIL (section Results), and every row that failed there is now on the pending list. The datasheet's curves (`make plots`, `make input-window-plot`) need matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The layout picture needs a Python with the klayout module, named by `PYTHON_EXE`.
+The tools this project needs are on the machine that runs it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its sky130hd platform, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. In the clean-clone run of this design `signoff/slicer_pair.toml` ended SIGNOFF PASS and the other two configurations SIGNOFF OPEN (section Results): every row that failed there is on the pending list, each recorded as out of reach after three attempts. The datasheet's curves (`make plots`, `make input-window-plot`) need matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The layout picture needs a Python with the klayout module, named by `PYTHON_EXE`.
 
 | Command | What it does |
 |---|---|
@@ -146,7 +146,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 | `make layout` | draws the comparator pair into `build/layout/slicer_pair.gds` |
 | `make extracted` | extracts the pair and merges its parallel fingers into `build/extracted/slicer_pair.spice` |
 | `make layout-picture` | draws `doc/slicer_pair.png` from the GDS |
-| `make check` | the whole CI: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | the whole CI: the project's own tests beside `signoff run` on every configuration in `signoff/`, then prints every log and `signoff/pending` |
 | `make channel` | runs the whole channel at tt and plots it into `doc/channel.png` (also part of `make plots`) |
 | `make input-window` | the whole channel at the four corners over the input window (amplitude and common mode at its corners, 50 and 600 ps edges, runs of 30 identical bits, and sweeps of amplitude and common mode through the nominal input), into `doc/input_window.txt` |
 | `make input-window-plot` | the mean pulse against amplitude and common mode from the runs of `make input-window`, into `doc/input_window.png` |
@@ -160,7 +160,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 
 `.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side.
 
-On a clean clone of commit 4e0b53b beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 29 minutes 25 seconds and exited 0, with `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/frontend.toml` and `signoff/crossings.toml` at SIGNOFF OPEN. It leaves 35 seconds below the 30-minute aim, in 202 CPU minutes. A clean-clone run of the commit before the step bench's 20 ps step took 30 minutes 26 seconds.
+On a clean clone of commit 1d1ce57 beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 24 minutes 21 seconds and exited 0, with `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/frontend.toml` and `signoff/crossings.toml` at SIGNOFF OPEN; short simulations of the design work ran beside it on the same machine for part of that time. The same circuits on commit 4e0b53b took 29 minutes 25 seconds in one clean-clone run and 38 minutes 8 seconds in another; the calibration benches, then about a third of the simulation time, now take about half as long, and the tests run beside the configurations. Design failures, section Calibration logic and benches, gives the figures.
 
 On a clean clone of commit 39f476b, the design before the allpass was redesigned, the whole of `.ci/run` took 23 minutes 41 seconds on eight cores.
 

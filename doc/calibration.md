@@ -66,7 +66,7 @@ The terms below are sigmas at tt, referred to the front end's input. Each device
 
 ## Delay trim at production test
 
-The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with both comparators untrimmed at code 32. It measures the pulse at the recovery XOR (`dnow` XOR `dlate` through a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF) for each dtrim code and takes the mean of the rising transition's pulse and the falling transition's pulse. That mean cancels both comparators' offsets to first order, so the comparators need no calibration first, and it includes the part's own skew between the two decision paths. The code whose mean pulse lies nearest the target of 1.831 ns is written to the fuse register, and the lower code wins a tie.
+The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with both comparators untrimmed at code 32. It measures the pulse at the recovery XOR (`dnow` XOR `dlate` through a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF) for each dtrim code and takes the mean of the rising transition's pulse and the falling transition's pulse. That mean cancels both comparators' offsets to first order, so the comparators need no calibration first, and it includes the part's own skew between the two decision paths. The code whose mean pulse lies nearest the target of 1.825 ns is written to the fuse register, and the lower code wins a tie. The target is the mean pulse of the typical part at tt, 27 C and 1.8 V, at code 5, the code whose delay at DC (2.033 ns, `allpass_delay` on schematic transistors with the pair extracted) lies nearest the specification's 2.0 ns. The clean-clone runs of 4e0b53b, against the previous design's 1.831 ns, and of 1d1ce57, against 1.825 ns, give the same code at every corner and crossing.
 
 The target is the mean pulse of the typical part at tt, in the design before the input window, with dtrim 6, the code whose AC group delay at DC lay nearest 2.0 ns (2.020 ns). `allpass_delay` measured 1.8307 ns with a 0.1 ns transient step. A finer step reads each pulse up to 15 ps apart, so the search runs at that step.
 

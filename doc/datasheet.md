@@ -87,7 +87,7 @@ Over 300 to 600 mV at 1.2 V the mean pulse moves at most 31 ps from its value at
 
 Each figure below names its source and its run. Source is *schematic* where the bench holds no drawn block, *extracted pair* where the comparator pair is simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers merged) beside the schematics of the bias generator and the allpass, and *model* for the real-number model. Typ is the figure at tt on nominal devices, and Min and Max are taken over the four corners and, where the conditions say so, over fixed-seed mismatch samples. Every row of the specification is judged at every corner unless its conditions name fewer.
 
-R1 to R3 are one `make check` run of this design, in the work tree, not a clean clone, of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. The clean-clone run of `.ci/run` on commit 4e0b53b, whose circuits are the same, gives the same figures to the digits given, and adds the rows channel_window (8 pulse errors at ss_hot) and the comparators' rows at 1.05 and 1.35 V. No `signoff run --release` was run on this design. The row channel_window was added to `signoff/frontend.toml` after that run, and its figure comes from W1. The vote count was raised from 145 to 215 after that run, so R1's logic rows ran `cal_sar` with 145 votes.
+R1 to R3 are one `make check` run of this design, in the work tree, not a clean clone, of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. The clean-clone run of `.ci/run` on commit 4e0b53b, whose circuits are the same, gives the same figures to the digits given, and adds the rows channel_window (8 pulse errors at ss_hot) and the comparators' rows at 1.05 and 1.35 V. C1, the clean-clone run of commit 1d1ce57, whose circuits are the same, runs the calibration benches with shorter ramps, a coarser step and a looser tolerance, each checked against the finer setting in the bench's comment, and trims against 1.825 ns; it gives the same figures to the digits given except the offset after calibration, where a sample's search ends a code apart, and that row quotes C1. No `signoff run --release` was run on this design. The row channel_window was added to `signoff/frontend.toml` after that run, and its figure comes from W1. The vote count was raised from 145 to 215 after that run, so R1's logic rows ran `cal_sar` with 145 votes.
 
 | Run | Command | Tree |
 |---|---|---|
@@ -95,6 +95,7 @@ R1 to R3 are one `make check` run of this design, in the work tree, not a clean 
 | R2 | `signoff run signoff/slicer_pair.toml`, within `make check` | work tree of bf78aea |
 | R3 | `signoff run signoff/crossings.toml`, within `make check` | work tree of bf78aea |
 | W1 | `make input-window` (`doc/input_window.txt`) | work tree of bf78aea |
+| C1 | `.ci/run` (`make check`, all three configurations) | clean clone of 1d1ce57 |
 
 ### Allpass delay
 
@@ -125,7 +126,7 @@ R1 to R3 are one `make check` run of this design, in the work tree, not a clean 
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, each path at the input | 10 mismatch samples at each corner; the greatest is 0.98 mV at tt, 0.85 at ss_hot, 1.22 at ff_cold and 0.69 at ss_cold | 0.031 | | 1.216 mV (ff_cold) | at most 1.5 mV | extracted pair | R1 `slicer_cal` |
+| Offset after calibration, each path at the input | 10 mismatch samples at each corner; the greatest is 0.94 mV at tt, 0.85 at ss_hot, 1.26 at ff_cold and 0.68 at ss_cold | 0.034 | | 1.255 mV (ff_cold) | at most 1.5 mV | extracted pair | C1 `slicer_cal` |
 | Offset before trim, each path at the input | the same samples, reported | 0.009 | | 29.6 mV (ss_hot) | none | extracted pair | R1 `slicer_cal` |
 | Untrimmed offset over trim range, sigma | 30 mismatch samples at tt, path A and path B | | 0.143 and 0.184 | | at most 1/4.5 | extracted pair | R1 `offset_trip` |
 | Trim range, the smaller side | path A at tt 30.6 mV, path B at tt 60.8 mV | 28.8 mV (ss_cold, path A) | | | at least 20 mV | extracted pair | R1 `slicer_trim` |
@@ -244,7 +245,7 @@ A set of codes is good at the temperature where it was found. The drift run (`ma
 
 ### Delay trim at production test
 
-The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with `rst_n` low (both comparators at code 32). For each `dtrim` code it measures the pulse of the recovery XOR, a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF, and takes the mean of the rising transition's pulse and the falling transition's pulse, which cancels both comparators' offsets to first order. The code whose mean lies nearest 1.831 ns is written to the fuse register, the lower code on a tie. The target was set on the previous design, and on this design the typical part gives 1.825 ns at code 5, whose delay at DC (2.033 ns) lies nearest 2.0 ns. Details and the codes at each corner and crossing are in the Calibration manual, section Delay trim at production test.
+The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with `rst_n` low (both comparators at code 32). For each `dtrim` code it measures the pulse of the recovery XOR, a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF, and takes the mean of the rising transition's pulse and the falling transition's pulse, which cancels both comparators' offsets to first order. The code whose mean lies nearest 1.825 ns is written to the fuse register, the lower code on a tie. The target is the mean pulse of the typical part at code 5, whose delay at DC (2.033 ns) lies nearest 2.0 ns (C1 and R1 `allpass_delay` at tt); R1 to R3 and W1 ran against 1.831 ns, the target of the previous design, and both give the same code at each corner and crossing. Details and the codes at each corner and crossing are in the Calibration manual, section Delay trim at production test.
 
 ## Model
 
@@ -290,9 +291,9 @@ Three rows of the specification's checks are unmet and stay in `signoff/pending`
 
 | Item | Figure | Limit | Why it stands |
 |---|---|---|---|
-| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.872 in one of five samples (nominal 0.914), R1 | 0.9 to 1.1 | The gain at DC is lowest at 85 C, where the lowpass node's loss grows with the bias current, and the summer's input cell compresses by a further 7% at 800 mV. The attempts at the same loss at the hot crossings are recorded under the next item. |
+| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.872 in one of five samples (nominal 0.914), R1 | 0.9 to 1.1 | The summer's output loads near the edge of saturation at the top of a 0.2 V swing at 1.62 V. Wider loads lift it (0.905 in that sample) but slow the output, which drops the delay trim at ss_hot to code 1. Three attempts are recorded (the summer's input cell and G12's cancellation, the summer's output loads, short loads with cancellation), and the row carries them as out of reach. |
 | Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.818 at ff_hot_low, 0.822 at ss_lowrc_hot, R3; best 0.823 in the third attempt | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
-| Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 8 of 64 pulses above 2.1 ns, mean 2.088 ns, W1 | 0 | The delay after the 27 C trim is 8% longer at ss_hot than at tt, and the faster path A at a high common mode lengthens the pulse. Not yet attempted. |
+| Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 8 of 64 pulses above 2.1 ns, mean 2.088 ns, W1 | 0 | The allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, and the delay after the 27 C trim is 4% longer at ss_hot, where the trim sits at code 2, the last with two codes to spare. Three attempts are recorded (a reference that does not follow the supply, the summer's output loads, short loads with cancellation, `doc/attempts/window_*.md`), and the row carries them as out of reach. |
 
 `signoff/pending` also lists what is not built: a programmable delay for a second line rate (4.0 ns for 125 Mb/s), and the layouts of the allpass and the bias generator, whose locked limits wait in `signoff/allpass.limits.toml` and `signoff/bias_gen.limits.toml`.
 

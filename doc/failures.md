@@ -48,6 +48,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Trim span compressed by the lowpass node's own capacitance.** G21's 20 slices of input gates and G12's longer loads raised the lowpass node's fixed capacitance, so a code moved the delay by 3.9% against 5.6%, and the trim codes ran from 3 (ss) to 15 (ff_cold). G21's input pair is L = 0.15, whose offset reaches only the lowpass node's operating point, and both banks' steps are a sixth larger (18.2 and 27.3 fF). The codes are 2 to 11 over the corners and 2 to 12 over the crossings.
 - **Output pole from comparator B's wider gates.** Widening the series gates of both comparators (section Drawn comparator pair) put about 30 fF more on the allpass output and lengthened the delay by about 0.08 ns, one trim code. The transconductances were raised by about 9% to recentre the bank.
 - **Gain at 800 mV at the hot crossings with low R and C.** The lowpass node's loss grows with the bias current, which follows 1/(mu R^2), while its cross-coupled cancellation follows 1/R, so the gain at DC falls at ff_hot_low and ss_lowrc_hot, and at 800 mV the compression of the summer's input cell adds to it. The gain at 800 mV there was 0.47 with the reference at 0.7 vdd, 0.82 at 0.74 vdd, 0.79 with the tails at half density, 0.82 with the summer's input cell at ten slices and 0.83 with G12's cross-coupled pair a fifth stronger (lcross 60 against 73). It stays listed, with these attempts recorded (`doc/attempts/`).
+- **The output node between the gain at 800 mV and the crossing at 800 mV and 1.35 V.** At 800 mV the allpass output swings about 0.2 V a side around 1.2 V within 1.62 V, and at ss_hot the summer's PMOS loads near the edge of saturation at the top of the swing: the gain at 800 mV is 0.914 (0.872 in one mismatch sample), and in the channel at 800 mV and 1.35 V the allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, so 8 of 64 pulses pass 2.1 ns (mean 2.088 ns). Wider loads lift the gain (0.905 in that sample at 1.5 times the W/L) but their capacitance slows the output, and the trim at ss_hot then drops to code 1, one code short of the two to spare; short wide loads give clean pulses at code 2 (mean 2.057 ns) but a gain of 0.884 at 800 mV at ss_hot and 0.885 at DC at ff_hot_low; a cross-coupled pair on the short loads wins back part of the gain and loses the pulses (17 errors). Holding the allpass nodes at a fixed 1.2 V, to take the supply's part out of the 4% by which the delay after the 27 C, 1.8 V trim grows at ss_hot, doubles that part instead, since the delay falls with the loads' headroom. Both rows stay printed as unmet, out of reach within the 4-bit delay trim after three recorded attempts each (`doc/attempts/window_*.md`); a bank with a finer step and a code more of span would free the trade.
 
 ## Comparators and trim DACs
 
@@ -79,6 +80,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Tail tracks shorted.** When the gain tail grew to 20 fingers the tx and t3 tracks, which shared a level of the comparator's upper channel, overlapped and joined, and LVS found the t3 node with only the tail's drains. t3 has its own level, and the comparator's script now stops when two tracks of one level meet.
 - **Probes that extraction renumbers.** op_slicer reads device operating points by name (`@m`), and slicer_noise and path_noise summed the noise of named load resistors, which extraction renumbers. op_slicer runs in the crossings' configuration, where the pair is a schematic, and the noise benches check the poly noise of the allpass's resistor only.
 - **Series gates at a 1.05 V input.** At ss_cold and 1.62 V with the input at 1.05 V the nfet half of each series gate is off (its threshold with body effect is 0.93 V) and the W8 pfet, whose well is at vdd, has almost no overdrive, 7.45 kOhm against 1.62 kOhm at 1.2 V. The extracted comparator delay was 2.78 ns. The pfets are now W48, drawn as two W24 fingers a side, for both comparators (B's always-on copies follow A's): W32 gave 1.607 ns and W40 1.526 ns extracted, since each wider device adds channel capacitance that cancels most of its lower resistance. W48 gives 1.472 ns at ss_cold and 1.05 V, and 1.164 ns at 1.2 V. Three W16 fingers a side failed DRC (a vss via 0.35 um from the trim DAC's on the channel track); two W24 fingers make the gates cell 4.9 um taller than the comparator, and the pair's area is 18,482 um2.
+- **Comparators ring at their trip point at ff_cold.** With nominal devices and both inputs held at the trip point during calibration's settling, `dnow` and `dlate` oscillate in antiphase at about 1.2 GHz with about 1 V of swing, and the allpass output carries a 0.1 mV ripple at that rate (the channel at ff_cold, the clean-clone run of 4e0b53b, and runs of its deck). The ringing costs the channel run at ff_cold twice the simulation time of the other corners, and with one vote a bit in the benches' logic a decision taken during it can end a search a code apart (1.25 and 1.40 mV after calibration at ff_cold with a 1.05 V input in two runs of `slicer_cal`, against at most 1.26 mV in the mismatch row). The logic votes 215 times a bit, which averages the ringing. Not mended here: the pair is drawn again later, and its kick-back into the allpass output and the series gates is the likely loop.
 
 ## Calibration logic and benches
 
@@ -92,6 +94,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other first left up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV). With the new common-mode loop and path B's doubled step they leave up to 2.89 mV (5 of 20) and at most 1.04 mV on path a. Path b's codes now move by at most one step between -20 and 85 C, but that step is about 2 mV. Not fixed in the cells. A search at the operating temperature leaves at most 0.92 mV, so a large temperature change needs a new search through `cal_req`.
 - **Vote count set before path B's step doubled.** The count of 49 assumed a step of 1.11 mV on path B at ss_hot. With comparator B's DAC at twice the unit current the step is 2.15 mV at the input there, which leaves 0.42 mV between half a step and 1.5 mV, so one sample is wrong with a probability of 0.35 and the count is now 145.
 - **CI over 30 minutes with the mismatch rows.** The first clean-clone run with the new rows took 30.5 minutes on eight cores (223 core-minutes), 80 of them in the 40 slicer_cal runs. The slicer_cal and channel transients now run at a 100 ps step, which gives the same trip points within 0.05 uV and the same pulses within 1 ps at tt, the mismatch samples of allpass_delay run the AC of their own code only, and `make check` runs the two configurations side by side.
+- **CI over 30 minutes with the input window's rows.** Clean-clone runs of commit 4e0b53b took 29 minutes 25 seconds and, of its docs-only successor, 38 minutes 8 seconds. A run with each simulation timed (`/usr/bin/time` on every ngspice call) put 59 of 214 CPU minutes in the 44 slicer_cal runs, 45 in the 13 channel runs and 36 in allpass_delay, and each run took about 1.9 times its CPU time alone when the machine was full. The calibration benches now ramp over 100 ns, step at 200 ps and solve to a relative tolerance of 5e-4 (the same trip points within 15 uV at ss_cold, 43 s against 71 s a run alone, then 23 s), the channel's burst steps at 200 ps (a 200 ps step on both of the channel's transients gave the same mean pulse within 0.4 ps at tt and ff_cold in 12% less time; the trim search keeps its 100 ps, at which its target was measured) and saves only what it reads, the step bench steps at 50 ps (the same crossings within 0.5 ps and spread within 0.1 ps, 0.4 of the time), and the tests run beside the configurations. The clean-clone run of 1d1ce57 took 24 minutes 21 seconds. Left as they were: a looser tolerance or XSPICE's own timestep tolerance in the channel (2 to 30 ps on the pulses), faster ramps in slicer_trim (they double the hysteresis reading, 0.135 to 0.271 mV at ss_cold), and a coarser step in allpass_startup (cm_settle 4% shorter).
 
 ## Model
 
