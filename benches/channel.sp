@@ -93,8 +93,9 @@ alter @vdt0[pulse] = [ $bit0 $bit0 0 0.2n 0.2n 1u 2u ]
 save v(pulse) v(inp) v(inn) v(dnow) v(dlate) v(xfe.dly_p) v(xfe.dly_n) v(cal_done) v(vdd) i(vsup)
 save v(trim_a5) v(trim_a4) v(trim_a3) v(trim_a2) v(trim_a1) v(trim_a0)
 save v(trim_b5) v(trim_b4) v(trim_b3) v(trim_b2) v(trim_b1) v(trim_b0)
-* a 200 ps step gives the pulses of a 50 ps one within 1 ps at tt and ff_cold, in less time;
-* the edges set the step where the pulses are
+* a 200 ps step gives the mean pulse of a 100 ps one within 0.4 ps and the longest and shortest
+* within 4 ps at tt and ff_cold, in less time (100 ps gave those of 50 ps within 1 ps at tt); the
+* edges set the step where the pulses are
 tran 200p 1530n
 let vhalf = v(vdd)[0] / 2
 set vhalf = "$&vhalf"

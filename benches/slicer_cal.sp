@@ -25,9 +25,9 @@ ahold [scal dhold_n] qcal hold_gate
 .model logic_inv d_inverter rise_delay=1p fall_delay=1p
 .model hold_gate d_and rise_delay=1p fall_delay=1p
 
-* a 200 ps step reads every trip point and code as 50 ps does (within 3 uV at tt and ss_cold), in a
-* third of the time, and a relative tolerance of 5e-4 reads them as 1e-4 does (within 0.1 uV at
-* ss_cold), in half the time
+* a 200 ps step reads every trip point and code as 100 ps does (within 3 uV at tt, 1 uV at ss_cold;
+* 100 ps reads them as 50 ps within 0.3 uV at ss_cold), in less time, and a relative tolerance of
+* 5e-4 reads them as 1e-4 does (within 0.1 uV at ss_cold), in half the time
 .option reltol=5e-4
 .tran 200p 1330n
 
