@@ -67,10 +67,11 @@ xcc3n outn vcmfb3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ matched to xcc3p
 
 * trim banks in binary steps of 18.2 fF a side on the lowpass node and 27.3 fF on the bandpass node,
 * top plates (c0) on the node and the bottom plates (c1) with their estimated plate and wire load
-* (cw_b*) on the switches. the lowpass step is about a sixth of the node's fixed capacitance, so the
-* bank spans the resistor and capacitor corners together with two codes to spare at each end. the
-* bandpass step keeps c1/c2 near 2 over the codes. a higher code lengthens the delay, by about
-* 0.1 ns a step at tt, where code 5 gives about 2.0 ns
+* (cw_b*) on the switches. a higher code lengthens the delay by about 0.1 ns a step at tt, from
+* 1.55 ns at code 0 to 2.99 ns at code 15, where code 5 gives 2.03 ns (allpass_delay at every code),
+* so the bank spans the resistor and capacitor corners together: codes 2 to 11 at the corners and
+* 2 to 12 at the crossings, two codes to spare at the low end. the bandpass step keeps c1/c2 near 2
+* over the codes
 
 * bpp bank
 xc3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 $ 204 fF
