@@ -180,7 +180,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 34
      - CI time with a second rate: every row at both rates would double about 80 CPU minutes.
      - minor
-     - Not taken yet: the second line rate is not built. With the input window's rows the clean-clone CI run took 29 minutes 25 seconds and 38 minutes 8 seconds on eight cores in two runs of the same circuits; with the calibration benches at half their time it takes 24 minutes 21 seconds (the clean-clone run of 1d1ce57), so the rate's rows will still need time found elsewhere.
+     - Not taken yet: the second line rate is not built. With the input window's rows the clean-clone CI run took 29 minutes 25 seconds and 38 minutes 8 seconds on eight cores in two runs of the same circuits; with the calibration benches at half their time it takes 19 minutes 26 seconds (the clean-clone run of eab2f33), so the rate's rows will still need time found elsewhere.
      - The clean-clone CI run recorded in the README.
    * - 35
      - The plan's limits at 125 Mb/s were ambiguous.

@@ -160,7 +160,7 @@ The tools this project needs are on the machine that runs it: ngspice 45 with d_
 
 `.ci/run` installs what CI needs and calls `make check`, which runs the configurations side by side.
 
-On a clean clone of commit 1d1ce57 beside the shared documents, with HOME empty, on eight cores, the whole of `.ci/run` took 24 minutes 21 seconds and exited 0, with `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/frontend.toml` and `signoff/crossings.toml` at SIGNOFF OPEN; short simulations of the design work ran beside it on the same machine for part of that time. The same circuits on commit 4e0b53b took 29 minutes 25 seconds in one clean-clone run and 38 minutes 8 seconds in another; the calibration benches, then about a third of the simulation time, now take about half as long, and the tests run beside the configurations. Design failures, section Calibration logic and benches, gives the figures.
+On a clean clone of commit eab2f33 beside the shared documents, with HOME empty, on eight cores and with nothing else running, the whole of `.ci/run` took 19 minutes 26 seconds (134 CPU minutes) and exited 0, with `signoff/slicer_pair.toml` at SIGNOFF PASS and `signoff/frontend.toml` and `signoff/crossings.toml` at SIGNOFF OPEN, and gave every figure of the run of 1d1ce57 unchanged; eab2f33 changes comments only. The clean-clone run of 1d1ce57 took 24 minutes 21 seconds, with short simulations of the design work beside it on the same machine for part of that time. The same circuits on commit 4e0b53b took 29 minutes 25 seconds in one clean-clone run and 38 minutes 8 seconds in another; the calibration benches, then about a third of the simulation time, now take about half as long, and the tests run beside the configurations. Design failures, section Calibration logic and benches, gives the figures.
 
 On a clean clone of commit 39f476b, the design before the allpass was redesigned, the whole of `.ci/run` took 23 minutes 41 seconds on eight cores.
 

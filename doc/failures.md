@@ -94,7 +94,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Held codes drift beyond 1.5 mV on path b.** In the drift run, codes found at one end of the temperature range and held at the other first left up to 4.63 mV on path b (6 of 20 cases beyond 1.5 mV). With the new common-mode loop and path B's doubled step they leave up to 2.89 mV (5 of 20) and at most 1.04 mV on path a. Path b's codes now move by at most one step between -20 and 85 C, but that step is about 2 mV. Not fixed in the cells. A search at the operating temperature leaves at most 0.92 mV, so a large temperature change needs a new search through `cal_req`.
 - **Vote count set before path B's step doubled.** The count of 49 assumed a step of 1.11 mV on path B at ss_hot. With comparator B's DAC at twice the unit current the step is 2.15 mV at the input there, which leaves 0.42 mV between half a step and 1.5 mV, so one sample is wrong with a probability of 0.35 and the count is now 145.
 - **CI over 30 minutes with the mismatch rows.** The first clean-clone run with the new rows took 30.5 minutes on eight cores (223 core-minutes), 80 of them in the 40 slicer_cal runs. The slicer_cal and channel transients now run at a 100 ps step, which gives the same trip points within 0.05 uV and the same pulses within 1 ps at tt, the mismatch samples of allpass_delay run the AC of their own code only, and `make check` runs the two configurations side by side.
-- **CI over 30 minutes with the input window's rows.** Clean-clone runs of commit 4e0b53b took 29 minutes 25 seconds and, of its docs-only successor, 38 minutes 8 seconds. A run with each simulation timed (`/usr/bin/time` on every ngspice call) put 59 of 214 CPU minutes in the 44 slicer_cal runs, 45 in the 13 channel runs and 36 in allpass_delay, and each run took about 1.9 times its CPU time alone when the machine was full. The calibration benches now ramp over 100 ns, step at 200 ps and solve to a relative tolerance of 5e-4 (the same trip points within 15 uV at ss_cold, 43 s against 71 s a run alone, then 23 s), the channel's burst steps at 200 ps (a 200 ps step on both of the channel's transients gave the same mean pulse within 0.4 ps at tt and ff_cold in 12% less time; the trim search keeps its 100 ps, at which its target was measured) and saves only what it reads, the step bench steps at 50 ps (the same crossings within 0.5 ps and spread within 0.1 ps, 0.4 of the time), and the tests run beside the configurations. The clean-clone run of 1d1ce57 took 24 minutes 21 seconds. Left as they were: a looser tolerance or XSPICE's own timestep tolerance in the channel (2 to 30 ps on the pulses), faster ramps in slicer_trim (they double the hysteresis reading, 0.135 to 0.271 mV at ss_cold), and a coarser step in allpass_startup (cm_settle 4% shorter).
+- **CI over 30 minutes with the input window's rows.** Clean-clone runs of commit 4e0b53b took 29 minutes 25 seconds and, of its docs-only successor, 38 minutes 8 seconds. A run with each simulation timed (`/usr/bin/time` on every ngspice call) put 59 of 214 CPU minutes in the 44 slicer_cal runs, 45 in the 13 channel runs and 36 in allpass_delay, and each run took about 1.9 times its CPU time alone when the machine was full. The calibration benches now ramp over 100 ns, step at 200 ps and solve to a relative tolerance of 5e-4 (the same trip points within 15 uV at ss_cold, 43 s against 71 s a run alone, then 23 s), the channel's burst steps at 200 ps (a 200 ps step on both of the channel's transients gave the same mean pulse within 0.4 ps at tt and ff_cold in 12% less time; the trim search keeps its 100 ps, at which its target was measured) and saves only what it reads, the step bench steps at 50 ps (the same crossings within 0.5 ps and spread within 0.1 ps, 0.4 of the time), and the tests run beside the configurations. The clean-clone run of eab2f33, the same benches, took 19 minutes 26 seconds (134 CPU minutes) with nothing else running. Left as they were: a looser tolerance or XSPICE's own timestep tolerance in the channel (2 to 30 ps on the pulses), faster ramps in slicer_trim (they double the hysteresis reading, 0.135 to 0.271 mV at ss_cold), and a coarser step in allpass_startup (cm_settle 4% shorter).
 
 ## Model
 
