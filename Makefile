@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions input-window input-window-record input-window-plot op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots clean
+.PHONY: all cosim layout extracted layout-picture test check channel channel-conditions input-window input-window-record input-window-plot op-point crossings channel-mismatch sar-bench sar-reset model-runs model-calibration model-burst model-records drift plots allpass-plot clean
 
 all: cosim layout extracted
 
@@ -81,7 +81,7 @@ check: all
 
 channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
-	$(PYTHON) benches/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
+	$(PYTHON) doc/plots/plot_channel.py build/signoff/frontend.sim.channel/spec/channel/tt/channel.txt doc/channel.png
 
 # every figure that each run printed, one line a run, from the runs' own logs, with the device or
 # node pair that a bench names on the line before a figure
@@ -144,38 +144,52 @@ WINDOW_AT_edges := --at in_ramp=6.25e-11,7.5e-10
 WINDOW_AT_runs := --at pattern=1
 WINDOW_AT_amplitude := --at in_swing=0.075,0.1,0.125,0.15
 WINDOW_AT_common_mode := --at in_cm=1.05,1.35
+# at each line rate, 250 Mb/s in the front end's configuration and 125 Mb/s in the second rate's, each
+# into its own folder and record
+WINDOW_RATES := 250 125
+WINDOW_CONFIG_250 := $(CONFIG)
+WINDOW_CONFIG_125 := signoff/rate125.toml
+WINDOW_RECORD_250 := doc/input_window.txt
+WINDOW_RECORD_125 := doc/input_window_125.txt
 define WINDOW_SIM
-$(SIGNOFF) sim $(CONFIG) channel --corner $(WINDOW_CORNERS) --samples 0 $(WINDOW_AT_$(1)) -j $(WINDOW_JOBS) --out build/input-window/$(1) \
-	> build/input-window/$(1).log 2>&1; echo "# $(1): signoff sim channel --corner $(WINDOW_CORNERS) $(WINDOW_AT_$(1)): exit status $$?" \
-	>> build/input-window/status
+$(SIGNOFF) sim $(WINDOW_CONFIG_$(2)) channel --corner $(WINDOW_CORNERS) --samples 0 $(WINDOW_AT_$(1)) -j $(WINDOW_JOBS) \
+	--out build/input-window/$(2)/$(1) > build/input-window/$(2)/$(1).log 2>&1; \
+	echo "# $(1): signoff sim $(WINDOW_CONFIG_$(2)) channel --corner $(WINDOW_CORNERS) $(WINDOW_AT_$(1)): exit status $$?" \
+	>> build/input-window/$(2)/status
 
 endef
-WINDOW_OPTIONS = build/input-window $(WINDOW_CORNERS) $(foreach sweep,$(WINDOW_SWEEPS),--sweep "$(sweep) $(WINDOW_AT_$(sweep))")
+WINDOW_OPTIONS = build/input-window/$(1) $(WINDOW_CORNERS) $(foreach sweep,$(WINDOW_SWEEPS),--sweep "$(sweep) $(WINDOW_AT_$(sweep))")
 
 input-window: all
-	rm -rf build/input-window && mkdir -p build/input-window
-	$(foreach sweep,$(WINDOW_SWEEPS),$(call WINDOW_SIM,$(sweep)))
+	rm -rf build/input-window && mkdir -p $(foreach rate,$(WINDOW_RATES),build/input-window/$(rate))
+	$(foreach rate,$(WINDOW_RATES),$(foreach sweep,$(WINDOW_SWEEPS),$(call WINDOW_SIM,$(sweep),$(rate))))
 	$(MAKE) input-window-record
 
-# the record alone, from the runs that make input-window left in build/input-window
+# the records alone, from the runs that make input-window left in build/input-window
 input-window-record:
-	{ echo "# written by make input-window from build/input-window: channel at $(WINDOW_CORNERS), slicer pair extracted and the"; \
-	echo "# allpass and bias generator schematic; amplitude and common mode at the window's corners, 50 and 600 ps edges,"; \
-	echo "# runs of 30 identical bits, and amplitude and common-mode sweeps at 1.2 V and 400 mV; a sweep also exits 1 when"; \
-	echo "# signoff sim judges the power row, whose limit holds at tt only, at the other corners, so the tables below give each run's pulses"; \
-	cat build/input-window/status; echo; \
-	$(PYTHON) benches/input_window.py $(WINDOW_OPTIONS) || exit 1; \
+	@for rate in $(WINDOW_RATES); do \
+	case $$rate in 250) config=$(WINDOW_CONFIG_250); record=$(WINDOW_RECORD_250);; \
+	               125) config=$(WINDOW_CONFIG_125); record=$(WINDOW_RECORD_125);; esac; \
+	{ echo "# written by make input-window from build/input-window/$$rate: channel at $$rate Mb/s ($$config) at $(WINDOW_CORNERS),"; \
+	echo "# slicer pair extracted and the allpass and bias generator schematic; amplitude and common mode at the window's corners,"; \
+	echo "# 50 and 600 ps edges, runs of 30 identical bits, and amplitude and common-mode sweeps at 1.2 V and 400 mV; a sweep also"; \
+	echo "# exits 1 when signoff sim judges the power row, whose limit holds at tt only, at the other corners, so the tables below"; \
+	echo "# give each run's pulses"; \
+	cat build/input-window/$$rate/status; echo; \
+	$(PYTHON) benches/input_window.py build/input-window/$$rate $(WINDOW_CORNERS) \
+		$(foreach sweep,$(WINDOW_SWEEPS),--sweep "$(sweep) $(WINDOW_AT_$(sweep))") || exit 1; \
 	echo; echo "## every figure of every run"; \
-	for sweep in $(WINDOW_SWEEPS); do echo "### $$sweep"; $(call FIGURES,build/input-window/$$sweep/spec/channel); done; \
-	} > build/input-window/input_window.txt
-	mv build/input-window/input_window.txt doc/input_window.txt
+	for sweep in $(WINDOW_SWEEPS); do echo "### $$sweep"; $(call FIGURES,build/input-window/$$rate/$$sweep/spec/channel); done; \
+	} > build/input-window/$$rate/input_window.txt || exit 1; \
+	mv build/input-window/$$rate/input_window.txt $$record; done
 
-# the mean pulse against amplitude and common mode, from the runs of make input-window
+# the mean pulse against amplitude and common mode at 250 Mb/s, from the runs of make input-window
 input-window-plot:
-	$(PYTHON) benches/plot_window.py doc/input_window.png $(WINDOW_OPTIONS)
+	$(PYTHON) doc/plots/plot_window.py doc/input_window.png $(call WINDOW_OPTIONS,250)
 
-# the model's records at the four corners: the block runs that give its parameters, then 1000 power-up
-# calibrations with noise and 100000 random bits at each corner
+# the model's records at the four corners: the block runs that give its parameters, the allpass's at
+# both line rates, then 1000 power-up calibrations with noise at 250 Mb/s and 100000 random bits at
+# each corner and rate
 MODEL_SV := model/allpass_model.sv model/comparator_model.sv model/channel_model.sv rtl/cal_sar.sv
 MODEL_RUNS := build/model-runs
 MODEL_CORNERS := tt,ss_hot,ff_cold,ss_cold
@@ -190,17 +204,19 @@ build/model/model_cal.vvp: model/model_cal.sv model/comparator_model.sv rtl/cal_
 
 model-runs: all
 	rm -rf $(MODEL_RUNS)
-	$(SIGNOFF) sim $(CONFIG) model slicer_delay slicer_trim path_noise --corner $(MODEL_CORNERS) --samples 0 -j 6 \
+	$(SIGNOFF) sim $(CONFIG) slicer_delay slicer_trim path_noise --corner $(MODEL_CORNERS) --samples 0 -j 6 \
 		--out $(MODEL_RUNS)/blocks > /dev/null
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --at rate=0,1 -j 6 \
+		--out $(MODEL_RUNS)/rates > /dev/null
 	$(SIGNOFF) sim $(CONFIG) offset_trip --corner $(MODEL_CORNERS) --samples 30 -j 6 --out $(MODEL_RUNS)/mismatch > /dev/null
 
 model-calibration: build/model/model_cal.vvp
-	$(PYTHON) benches/model_records.py calibration $< $(MODEL_RUNS)/blocks/spec $(MODEL_RUNS)/mismatch/spec \
+	$(PYTHON) model/records.py calibration $< $(MODEL_RUNS)/blocks/spec $(MODEL_RUNS)/rates/spec $(MODEL_RUNS)/mismatch/spec \
 		> build/model/model_calibration.md
 	mv build/model/model_calibration.md doc/model_calibration.md
 
 model-burst: build/model/model_burst.vvp
-	$(PYTHON) benches/model_records.py burst $< $(MODEL_RUNS)/blocks/spec $(MODEL_RUNS)/mismatch/spec \
+	$(PYTHON) model/records.py burst $< $(MODEL_RUNS)/blocks/spec $(MODEL_RUNS)/rates/spec $(MODEL_RUNS)/mismatch/spec \
 		> build/model/model_burst.md
 	mv build/model/model_burst.md doc/model_burst.md
 
@@ -222,6 +238,15 @@ drift: all
 	$(PYTHON) benches/drift_table.py build/drift/spec/drift; } > build/drift_run.txt
 	mv build/drift_run.txt doc/drift_run.txt
 
+# the allpass's response at both line rates at the four corners, each at its rate's trim code
+allpass-plot: all
+	rm -rf build/plots/allpass-250 build/plots/allpass-125 && mkdir -p build/plots
+	$(call PLOT_SIM,allpass_delay --corner $(PLOT_CORNERS),allpass-250)
+	$(SIGNOFF) sim signoff/rate125.toml allpass_delay --corner $(PLOT_CORNERS) --samples 0 -j 3 --out build/plots/allpass-125 \
+		> build/plots/allpass-125.log || { cat build/plots/allpass-125.log; exit 1; }
+	$(PYTHON) doc/plots/plot_allpass.py build/plots/allpass-250/spec/allpass_delay doc/allpass_response.png 0 $(subst $(comma), ,$(PLOT_CORNERS))
+	$(PYTHON) doc/plots/plot_allpass.py build/plots/allpass-125/spec/allpass_delay doc/allpass_response_125.png 1 $(subst $(comma), ,$(PLOT_CORNERS))
+
 # the datasheet's curves, each simulation into its own folder of build/plots and each plot drawn from
 # that run; the offset plot reads slicer_cal's mismatch samples from a whole signoff run
 CAL_VALUES ?= build/signoff/frontend/spec/values.csv
@@ -234,15 +259,14 @@ comma := ,
 plots: all
 	@test -f $(CAL_VALUES) || { echo "plots: $(CAL_VALUES) is missing; run make check first or set CAL_VALUES"; exit 1; }
 	mkdir -p build/plots
-	$(call PLOT_SIM,allpass_delay --corner $(PLOT_CORNERS),allpass)
 	$(call PLOT_SIM,trim_sweep --corner tt --at first_code=$(TRIM_GROUPS) --at codes=16,trim_sweep)
 	$(call PLOT_SIM,slicer_overdrive --corner tt$(comma)ss_cold --at overdrive=$(OVERDRIVES),overdrive)
 	$(call PLOT_SIM,channel --corner tt,channel)
-	$(PYTHON) benches/plot_allpass.py build/plots/allpass/spec/allpass_delay doc/allpass_response.png $(subst $(comma), ,$(PLOT_CORNERS))
-	$(PYTHON) benches/plot_trim.py doc/trim_dac.png build/plots/trim_sweep/spec/trim_sweep/*/run.log
-	$(PYTHON) benches/plot_delay.py build/plots/overdrive/spec/slicer_overdrive doc/comparator_delay.png tt ss_cold
-	$(PYTHON) benches/plot_offset.py $(CAL_VALUES) doc/offset_calibration.png
-	$(PYTHON) benches/plot_channel.py build/plots/channel/spec/channel/tt/channel.txt doc/channel.png
+	$(MAKE) allpass-plot
+	$(PYTHON) doc/plots/plot_trim.py doc/trim_dac.png build/plots/trim_sweep/spec/trim_sweep/*/run.log
+	$(PYTHON) doc/plots/plot_delay.py build/plots/overdrive/spec/slicer_overdrive doc/comparator_delay.png tt ss_cold
+	$(PYTHON) doc/plots/plot_offset.py $(CAL_VALUES) doc/offset_calibration.png
+	$(PYTHON) doc/plots/plot_channel.py build/plots/channel/spec/channel/tt/channel.txt doc/channel.png
 
 clean:
 	rm -rf build

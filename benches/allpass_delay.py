@@ -11,8 +11,10 @@ import numpy as np
 import delay_trim
 from pulses import BadWaveform
 
-TARGET_NS = 2.0
-RATIO_HZ = 125e6
+# the delay and the frequency of the ratio and ripple rows at each level of the rate pin: 250 Mb/s
+# and 125 Mb/s, the latter's rows scaled in time
+TARGET_NS = {0: 2.0, 1: 4.0}
+RATIO_HZ = {0: 125e6, 1: 62.5e6}
 SWEEP = "dec 100 1e5 1e9"
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -83,20 +85,22 @@ def delay_at_dc(freq, response):
     return -(phase[1] - phase[0]) / (2 * np.pi * (freq[1] - freq[0]))
 
 
-def figures(freq, response):
-    """Delay at DC in ns, its ratio at 125 MHz, and the magnitude ripple in dB up to 125 MHz."""
+def figures(freq, response, rate=0):
+    """Delay at DC in ns, its ratio at the rate's frequency (125 MHz at 250 Mb/s, 62.5 MHz at 125 Mb/s),
+    and the magnitude ripple in dB up to that frequency."""
     delay_dc = delay_at_dc(freq, response)
     if not delay_dc > 0:
         raise MeasureError(f"the group delay at DC is {delay_dc:g} s")
-    ratio = at_frequency(freq, group_delay(freq, response), RATIO_HZ) / delay_dc
+    top = RATIO_HZ[rate]
+    ratio = at_frequency(freq, group_delay(freq, response), top) / delay_dc
     magnitude = 20 * np.log10(np.abs(response))
-    band = magnitude[freq <= RATIO_HZ]
-    band = np.append(band, at_frequency(freq, magnitude, RATIO_HZ))
-    return {"delay_dc_ns": delay_dc * 1e9, "delay_ratio_125m": ratio,
+    band = magnitude[freq <= top]
+    band = np.append(band, at_frequency(freq, magnitude, top))
+    return {"delay_dc_ns": delay_dc * 1e9, ("delay_ratio_125m", "delay_ratio_62m5")[rate]: ratio,
             "flatness_db": float(band.max() - band.min()), "gain_dc": float(response[0].real)}
 
 
-def nearest_code(delays_ns, target_ns=TARGET_NS):
+def nearest_code(delays_ns, target_ns=TARGET_NS[0]):
     """The code whose delay lies nearest the target; the lower code on a tie."""
     if not delays_ns:
         raise MeasureError("no trim code was measured")
@@ -120,23 +124,26 @@ def kit_cells(netlist_text, names=KIT_CELLS):
 AC_INPUT = ("dc 1.2 ac 0.5", "dc 1.2 ac 0.5 180")
 
 
-def pattern_input():
-    """Repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges (500 ps ramps)."""
-    first, half = delay_trim.FIRST_EDGE_NS, delay_trim.HALF_PERIOD_NS
+def pattern_input(line):
+    """Repeating 11110000 at the line rate, 400 mV peak-to-peak differential with 400 ps edges (500 ps ramps)."""
+    first, half = line.first_edge_ns, line.half_period_ns
     timing = f"{first}n 0.5n 0.5n {half - 0.5}n {2 * half}n"
     return f"pulse(1.1 1.3 {timing})", f"pulse(1.3 1.1 {timing})"
 
 
-def counting_dtrim(vdd):
-    """dtrim sources that step through the codes once, one code window each, changing 8 ns before an edge."""
-    window = delay_trim.CODE_WINDOW_NS
+def counting_dtrim(vdd, line):
+    """dtrim sources that step through the codes once, one code window each, changing two unit
+    intervals before an edge."""
+    window = line.code_window_ns
     return [f"pulse(0 {vdd} {window * 2**bit}n 0.2n 0.2n {window * 2**bit - 0.2}n {window * 2**(bit + 1)}n)"
             for bit in (3, 2, 1, 0)]
 
 
-def circuit(levels, inputs=AC_INPUT):
-    """Bias generator, allpass and slicer pair as in the front end, driven through 50 ohm."""
-    sources = "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2"
+def circuit(levels, rate, inputs=AC_INPUT):
+    """Bias generator, allpass and slicer pair as in the front end, driven through 50 ohm; the code on
+    both code inputs of the allpass, of which the rate pin selects one."""
+    sources = f"vrate rate_in 0 {'{vdd}' if rate else 0}\nxbrate rate_in 0 0 vdd vdd rate sky130_fd_sc_hd__buf_2\n"
+    sources += "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2"
                         for bit, level in zip((3, 2, 1, 0), levels))
     return f"""
 vvdd vdd 0 {{vdd}}
@@ -148,7 +155,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
 xsl vdd 0 inp inn dlyp dlyn vcm cal high low low low low low high low low low low low dnow dlate ib_ca ib_cb slicer_pair
 
 * logic levels through kit buffers: cal low, both comparator trims at code 32
@@ -222,6 +230,8 @@ def mismatch_sample(text):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    rate = delay_trim.line_rate(os.environ.get("SIGNOFF_RATE", "0"))
+    line = delay_trim.RATES[rate]
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     cells = folder / "allpass_kit_cells.spice"
@@ -232,13 +242,13 @@ def main():
     floor = folder / "allpass_trim_header.spice"
     floor.write_text(trim_header(header.read_text()))
     wave = folder / "allpass_trim_wave.txt"
-    control = [f"tran {delay_trim.STEP_NS:g}n {delay_trim.SEARCH_NS:g}n", f"wrdata {wave} v(edge) v(inp,inn)"]
+    control = [f"tran {delay_trim.STEP_NS:g}n {line.search_ns:g}n", f"wrdata {wave} v(edge) v(inp,inn)"]
     search = folder / "allpass_trim.sp"
-    body = circuit(counting_dtrim(TRIM_VDD), pattern_input())
+    body = circuit(counting_dtrim(TRIM_VDD, line), rate, pattern_input(line))
     search.write_text(deck("allpass trim search", floor, netlist, cells, body, control, save="v(edge) v(inp) v(inn)"))
     run(search)
-    pulses = delay_trim.code_pulses(*delay_trim.read_trim_wave(wave), TRIM_VDD)
-    code = delay_trim.nearest_code(pulses)
+    pulses = delay_trim.code_pulses(*delay_trim.read_trim_wave(wave, line), TRIM_VDD, line)
+    code = delay_trim.nearest_code(pulses, line.target_pulse_ns)
 
     # every code at the corner, the chosen one judged; a mismatch sample needs only its own code
     vdd = header_vdd(header.read_text())
@@ -249,9 +259,9 @@ def main():
         control += [f"ac {SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))",
                     f"wrdata {folder}/allpass_corner_{number}.txt h"]
     corner = folder / "allpass_corner.sp"
-    corner.write_text(deck("allpass delay at the corner", header, netlist, cells, circuit(code_levels(0, vdd)), control))
+    corner.write_text(deck("allpass delay at the corner", header, netlist, cells, circuit(code_levels(0, vdd), rate), control))
     run(corner)
-    responses = {number: figures(*read_response(folder / f"allpass_corner_{number}.txt")) for number in codes}
+    responses = {number: figures(*read_response(folder / f"allpass_corner_{number}.txt"), rate) for number in codes}
     result = responses[code]
 
     print(f"dtrim_code = {code}")
@@ -265,7 +275,7 @@ def main():
         for number in CODES:
             print(f"delay_code{number}_ns = {responses[number]['delay_dc_ns']:.6g}")
         delays = {number: responses[number]["delay_dc_ns"] for number in CODES}
-        print(f"delay_nearest_code = {nearest_code(delays)}")
+        print(f"delay_nearest_code = {nearest_code(delays, TARGET_NS[rate])}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -19,7 +19,7 @@ rinns icm inns 50
 * fast ramp, the comparator biases into diodes as in the comparators, comparator b's input and its
 * wire on the output
 xbiasf vddf 0 inpf innf vcmf ibf ib_caf ib_cbf vcmapf bias_gen
-xapf vddf 0 inpf innf dlypf dlynf vcmf vcmapf 0 0 0 0 0 ibf allpass
+xapf vddf 0 inpf innf dlypf dlynf vcmf vcmapf 0 0 0 0 0 0 0 0 0 0 ibf allpass
 xlcaf ib_caf ib_caf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcbf ib_cbf ib_cbf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_dlypf dlypf 0 40f
@@ -27,7 +27,7 @@ cw_dlynf dlynf 0 40f
 
 * fast ramp at the top delay code, the most capacitance on the node pairs
 xbiast vddf 0 inpt innt vcmt ibt ib_cat ib_cbt vcmapt bias_gen
-xapt vddf 0 inpt innt dlypt dlynt vcmt vcmapt 0 vddf vddf vddf vddf ibt allpass
+xapt vddf 0 inpt innt dlypt dlynt vcmt vcmapt 0 0 vddf vddf vddf vddf vddf vddf vddf vddf ibt allpass
 xlcat ib_cat ib_cat 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcbt ib_cbt ib_cbt 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_dlypt dlypt 0 40f
@@ -35,7 +35,7 @@ cw_dlynt dlynt 0 40f
 
 * slow ramp
 xbiass vdds 0 inps inns vcms ibs ib_cas ib_cbs vcmaps bias_gen
-xaps vdds 0 inps inns dlyps dlyns vcms vcmaps 0 0 0 0 0 ibs allpass
+xaps vdds 0 inps inns dlyps dlyns vcms vcmaps 0 0 0 0 0 0 0 0 0 0 ibs allpass
 xlcas ib_cas ib_cas 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlcbs ib_cbs ib_cbs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_dlyps dlyps 0 40f

@@ -1,6 +1,6 @@
 allpass step response at 200, 400 and 800 mV, loaded by comparator b
 
-.param in_cm=1.2 dtrim_code=8
+.param in_cm=1.2 dtrim_code=8 rate=0
 * 0 to 100% ramp of 500 ps, 400 ps from 10 to 90%
 .param in_ramp=0.5n
 
@@ -19,7 +19,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
 xsl vdd 0 inp inn dlyp dlyn vcm cal hi lo lo lo lo lo hi lo lo lo lo lo dnow dlate ib_ca ib_cb slicer_pair
 
 * logic levels through kit buffers: cal low, comparator trims at code 32
@@ -38,6 +39,10 @@ xbd3 ldt3 0 0 vdd vdd dtrim3 sky130_fd_sc_hd__buf_2
 xbd2 ldt2 0 0 vdd vdd dtrim2 sky130_fd_sc_hd__buf_2
 xbd1 ldt1 0 0 vdd vdd dtrim1 sky130_fd_sc_hd__buf_2
 xbd0 ldt0 0 0 vdd vdd dtrim0 sky130_fd_sc_hd__buf_2
+
+* line rate, with the code above on both code inputs
+vrate lrate 0 {vdd*rate}
+xbrate lrate 0 0 vdd vdd rate sky130_fd_sc_hd__buf_2
 
 * decisions into the recovery xor and its wire
 xxor dnow dlate 0 0 vdd vdd edge sky130_fd_sc_hd__xor2_1

@@ -3,53 +3,90 @@
 
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from pulses import BadWaveform, crossings, pulses_of, read_wrdata
 
 CODES = 16
-UNIT_INTERVAL_NS = 4.0
-# repeating 11110000, so a transition every 16 ns
-HALF_PERIOD_NS = 4 * UNIT_INTERVAL_NS
-# each code holds for one period of the pattern, a rising and a falling transition, the first 8 ns after
-# the code changes; later repeats of the pattern at one code agree within 1 ps in simulation
-CODE_WINDOW_NS = 2 * HALF_PERIOD_NS
-FIRST_EDGE_NS = 8.0
-SEARCH_NS = CODES * CODE_WINDOW_NS
-# transient step of the search; the target below holds for this step, and a finer one reads each
-# pulse up to 15 ps apart
-STEP_NS = 0.1
-# a pulse starts within this much of its input transition (comparator a and the xor gate)
-START_WINDOW_NS = 0.6 * UNIT_INTERVAL_NS
-# mean pulse of the typical part at tt, 27 C and 1.8 V, on this pattern, with dtrim 5, the code whose
-# ac group delay at dc lies nearest 2.0 ns (2.033 ns); measured by allpass_delay on schematic transistors
-# with the pair extracted (1.82495 ns), the xor loaded by an inv_1 and 10 fF as in the channel bench
-TARGET_PULSE_NS = 1.825
+# transient step of the search; the targets below hold for this step, and 0.1 ns reads each pulse
+# within 3 ps of it
+STEP_NS = 0.2
 # pulses that differ by less than this count as equally near the target, and the lower code wins
 TIE_NS = 1e-4
 
 
-def read_trim_wave(path):
+@dataclass(frozen=True)
+class LineRate:
+    """The search at one line rate: a repeating 11110000, one period of the pattern a code, with the
+    first transition two unit intervals after the code changes; later repeats of the pattern at one
+    code agree within 1 ps in simulation at 250 Mb/s."""
+    unit_interval_ns: float
+    # mean pulse of the typical part at tt, 27 C and 1.8 V, on this pattern, at the code whose ac
+    # group delay at dc lies nearest the rate's delay
+    target_pulse_ns: float
+
+    @property
+    def half_period_ns(self):
+        return 4 * self.unit_interval_ns
+
+    @property
+    def code_window_ns(self):
+        return 2 * self.half_period_ns
+
+    @property
+    def first_edge_ns(self):
+        return 2 * self.unit_interval_ns
+
+    @property
+    def search_ns(self):
+        return CODES * self.code_window_ns
+
+    @property
+    def start_window_ns(self):
+        """A pulse starts within this much of its input transition (comparator a and the xor gate)."""
+        return 0.6 * self.unit_interval_ns
+
+
+# at both rates the code whose ac group delay at dc lies nearest the rate's delay is 5 at tt, 2.013 ns
+# at 250 Mb/s and 3.875 ns at 125 Mb/s; measured by allpass_delay on schematic transistors with the pair
+# extracted, the xor loaded by an inv_1 and 10 fF as in the channel bench
+RATES = {0: LineRate(unit_interval_ns=4.0, target_pulse_ns=1.837),
+         1: LineRate(unit_interval_ns=8.0, target_pulse_ns=3.680)}
+
+
+def line_rate(text):
+    """The rate pin's level as a bench gives it, 0 or 1; anything else fails."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BadWaveform(f"the rate is {text!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise BadWaveform(f"the rate is {text!r}, not 0 or 1")
+    return int(value)
+
+
+def read_trim_wave(path, line=RATES[0]):
     """(time, xor output, input difference) from an ngspice wrdata file of v(pulse) and v(inp,inn)."""
     times, pulse, difference = read_wrdata(path)
-    if times[-1] < SEARCH_NS * 1e-9:
+    if times[-1] < line.search_ns * 1e-9:
         raise BadWaveform(f"{path}: the waveform ends at {times[-1] * 1e9:.1f} ns, before the last code")
     return times, pulse, difference
 
 
-def code_pulses(times, pulse, difference, vdd):
+def code_pulses(times, pulse, difference, vdd, line=RATES[0]):
     """{code: (mean rising pulse, mean falling pulse)} in ns; a code with a missing or extra pulse is left out."""
     transitions = crossings(times, difference, 0.0)
     found = pulses_of(times, pulse, vdd / 2)
     result = {}
     for code in range(CODES):
-        begin = code * CODE_WINDOW_NS * 1e-9
-        end = begin + CODE_WINDOW_NS * 1e-9
+        begin = code * line.code_window_ns * 1e-9
+        end = begin + line.code_window_ns * 1e-9
         mine = [(time, sense) for time, sense in transitions if begin <= time < end]
         widths = {1: [], -1: []}
         clean = True
         for time, sense in mine:
-            limit = time + START_WINDOW_NS * 1e-9
+            limit = time + line.start_window_ns * 1e-9
             owned = [width for start, width in found if time <= start < limit]
             if len(owned) != 1 or not math.isfinite(owned[0]):
                 clean = False
@@ -70,7 +107,7 @@ def mean_pulse(rise_fall):
     return (rise + fall) / 2
 
 
-def nearest_code(pulses_ns, target_ns=TARGET_PULSE_NS):
+def nearest_code(pulses_ns, target_ns):
     """The code whose mean pulse lies nearest the target; the lower code on a tie."""
     if not pulses_ns:
         raise BadWaveform("no trim code gave a clean pulse for every transition")
@@ -87,9 +124,10 @@ def script(code, pulse_ns):
     return f"*ng_script\n.control\nlet dtrim_code = {code}\nlet trim_pulse_ns = {pulse_ns:.6g}\n.endc\n"
 
 
-def main(wave, out, vdd):
-    found = code_pulses(*read_trim_wave(wave), vdd)
-    code = nearest_code(found)
+def main(wave, out, vdd, rate):
+    line = RATES[rate]
+    found = code_pulses(*read_trim_wave(wave, line), vdd, line)
+    code = nearest_code(found, line.target_pulse_ns)
     for number in range(CODES):
         if number in found:
             print(f"pulse_code{number}_ns = {mean_pulse(found[number]):.6g}")
@@ -100,9 +138,9 @@ def main(wave, out, vdd):
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) != 4:
-            raise BadWaveform("usage: delay_trim.py WAVE OUT VDD")
-        main(sys.argv[1], sys.argv[2], float(sys.argv[3]))
+        if len(sys.argv) != 5:
+            raise BadWaveform("usage: delay_trim.py WAVE OUT VDD RATE")
+        main(sys.argv[1], sys.argv[2], float(sys.argv[3]), line_rate(sys.argv[4]))
     except (BadWaveform, OSError, ValueError) as error:
         print(f"Error: delay_trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -38,8 +38,21 @@ vdt2 ldt2 0 {vdd*(floor(dtrim_code/4)-2*floor(dtrim_code/8))}
 vdt1 ldt1 0 {vdd*(floor(dtrim_code/2)-2*floor(dtrim_code/4))}
 vdt0 ldt0 0 {vdd*(dtrim_code-2*floor(dtrim_code/2))}
 
+* line rate, low at 250 mb/s, and the fuse register bits of the 125 mb/s delay trim
+xbrate lrate 0 0 vdd vdd rate sky130_fd_sc_hd__buf_2
+xbe3 lde3 0 0 vdd vdd dtrim125_3 sky130_fd_sc_hd__buf_2
+xbe2 lde2 0 0 vdd vdd dtrim125_2 sky130_fd_sc_hd__buf_2
+xbe1 lde1 0 0 vdd vdd dtrim125_1 sky130_fd_sc_hd__buf_2
+xbe0 lde0 0 0 vdd vdd dtrim125_0 sky130_fd_sc_hd__buf_2
+vrate lrate 0 {vdd*rate}
+vde3 lde3 0 {vdd*floor(dtrim125_code/8)}
+vde2 lde2 0 {vdd*(floor(dtrim125_code/4)-2*floor(dtrim125_code/8))}
+vde1 lde1 0 {vdd*(floor(dtrim125_code/2)-2*floor(dtrim125_code/4))}
+vde0 lde0 0 {vdd*(dtrim125_code-2*floor(dtrim125_code/2))}
+
 * the front end with its output loads: one xor2_1 input each and 20 fF of wire
-xfe vdd 0 inp inn dtrim3 dtrim2 dtrim1 dtrim0 cal
+xfe vdd 0 inp inn rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim125_3 dtrim125_2 dtrim125_1 dtrim125_0 cal
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate frontend
 cw_dnow dnow 0 20f

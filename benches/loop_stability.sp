@@ -17,7 +17,7 @@ loop gain of every feedback loop by Tian's method
 * A loop that starts near +180 degrees (positive feedback) is shifted by one turn so that it reads
 * a margin at or below zero, and a loop that never reaches unity gain fails its measure.
 
-.param dtrim_code=0
+.param dtrim_code=0 rate=0
 
 * supply and input, 1.2 v common mode through 50 ohm
 vvdd vdd 0 {vdd}
@@ -26,7 +26,8 @@ rinp icm inp 50
 rinn icm inn 50
 
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-xap vdd 0 inp inn dly_p dly_n vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xap vdd 0 inp inn dly_p dly_n vcm vcm_ap cal rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
 xsl vdd 0 inp inn dly_p dly_n vcm cal
 + hi lo lo lo lo lo hi lo lo lo lo lo dnow dlate ib_ca ib_cb slicer_pair
 
@@ -46,6 +47,10 @@ vdt3 ldt3 0 {vdd*floor(dtrim_code/8)}
 vdt2 ldt2 0 {vdd*(floor(dtrim_code/4)-2*floor(dtrim_code/8))}
 vdt1 ldt1 0 {vdd*(floor(dtrim_code/2)-2*floor(dtrim_code/4))}
 vdt0 ldt0 0 {vdd*(dtrim_code-2*floor(dtrim_code/2))}
+
+* line rate, with the code above on both code inputs
+vrate lrate 0 {vdd*rate}
+xbrate lrate 0 0 vdd vdd rate sky130_fd_sc_hd__buf_2
 
 * outputs into the recovery xor and its wire
 xxor dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1

@@ -30,7 +30,16 @@ vdt2 dtrim2 0 {vdd*(floor(dtrim_code/4)-2*floor(dtrim_code/8))}
 vdt1 dtrim1 0 {vdd*(floor(dtrim_code/2)-2*floor(dtrim_code/4))}
 vdt0 dtrim0 0 {vdd*(dtrim_code-2*floor(dtrim_code/2))}
 
-xfe vdd 0 inp inn dtrim3 dtrim2 dtrim1 dtrim0 cal
+* line rate low, at 250 mb/s, and the 125 mb/s delay trim at code 0, through kit buffers
+xbrate low 0 0 vdd vdd rate sky130_fd_sc_hd__buf_2
+xbe3 low 0 0 vdd vdd dtrim125_3 sky130_fd_sc_hd__buf_2
+xbe2 low 0 0 vdd vdd dtrim125_2 sky130_fd_sc_hd__buf_2
+xbe1 low 0 0 vdd vdd dtrim125_1 sky130_fd_sc_hd__buf_2
+xbe0 low 0 0 vdd vdd dtrim125_0 sky130_fd_sc_hd__buf_2
+vlow low 0 0
+
+xfe vdd 0 inp inn rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim125_3 dtrim125_2 dtrim125_1 dtrim125_0 cal
 + msb lsb lsb lsb lsb lsb
 + msb lsb lsb lsb lsb lsb dnow dlate frontend
 

@@ -9,7 +9,7 @@ rinp icm inp 50
 rinn icm inn 50
 
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal code3 code2 code1 code0 ib_ap allpass
+xap vdd 0 inp inn dlyp dlyn vcm vcm_ap cal low code3 code2 code1 code0 code3 code2 code1 code0 ib_ap allpass
 xsl vdd 0 inp inn dlyp dlyn vcm cal high low low low low low high low low low low low dnow dlate ib_ca ib_cb slicer_pair
 
 * logic levels through kit buffers: cal low, dtrim at code 8, comparator trims at code 32

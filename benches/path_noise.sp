@@ -18,7 +18,7 @@ xbcal high_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 * the front end's blocks at the top, as in the frontend subcircuit, so that the pair's inner nets
 * are one level down, where the extracted netlist's names are found
 xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-xap vdd 0 inp inn dly_p dly_n vcm vcm_ap cal low high low low ib_ap allpass
+xap vdd 0 inp inn dly_p dly_n vcm vcm_ap cal low low high low low low high low low ib_ap allpass
 xsl vdd 0 inp inn dly_p dly_n vcm cal
 + high low low low low low
 + high low low low low low dnow dlate ib_ca ib_cb slicer_pair

@@ -4,20 +4,66 @@ import math
 import os
 import statistics
 import sys
+from dataclasses import dataclass, fields
 from pathlib import Path
 
-UNIT_INTERVAL_NS = 4.0
-# a pulse starts within this much of its input transition (comparator a and the xor gate)
-START_WINDOW_NS = 0.6 * UNIT_INTERVAL_NS
-# 0.88 of the 1.6 to 2.4 ns delay limits, the width of an ideal allpass's transition pulse
-MIN_WIDTH_NS = 1.4
-MAX_WIDTH_NS = 2.1
-# largest distance of one pulse from the burst's median width
-SPREAD_NS = 0.2
+# written by the deck for its burst's line rate
+WINDOW_FILE = "pulse_window.txt"
 
 
 class BadWaveform(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class PulseWindow:
+    """The burst's line rate as the deck gives it: its unit interval, the first and last width a
+    pulse may have, its largest distance from the burst's median width, all in ns, and the time from
+    which the burst is judged."""
+    unit_interval_ns: float
+    width_min_ns: float
+    width_max_ns: float
+    spread_ns: float
+    burst_start_ns: float
+
+    @property
+    def start_window_ns(self):
+        """A pulse starts within this much of its input transition (comparator a and the xor gate)."""
+        return 0.6 * self.unit_interval_ns
+
+
+def read_window(path):
+    """The deck's pulse window, one 'name = value' line for each field of PulseWindow."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BadWaveform(f"no pulse window: {error}") from error
+    names = [field.name for field in fields(PulseWindow)]
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = (word.strip() for word in line.partition("="))
+        if not equals or name not in names or name in values:
+            raise BadWaveform(f"{path}:{number}: expected one of {', '.join(names)} once, as name = value")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BadWaveform(f"{path}:{number}: not a number: {value[:60]}") from None
+        if not math.isfinite(values[name]):
+            raise BadWaveform(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BadWaveform(f"{path}: {', '.join(missing)} missing")
+    window = PulseWindow(**values)
+    if not 0 < window.width_min_ns < window.width_max_ns < window.unit_interval_ns:
+        raise BadWaveform(f"{path}: the widths {window.width_min_ns} to {window.width_max_ns} ns do not fit a unit "
+                          f"interval of {window.unit_interval_ns} ns")
+    if window.spread_ns <= 0:
+        raise BadWaveform(f"{path}: the spread must be positive, not {window.spread_ns}")
+    if window.burst_start_ns < 0:
+        raise BadWaveform(f"{path}: the burst starts at {window.burst_start_ns} ns, before time zero")
+    return window
 
 
 def read_wrdata(path):
@@ -73,18 +119,18 @@ def pulses_of(times, values, level):
     return found
 
 
-def judge(times, pulse_volts, input_volts, vdd):
-    transitions = [time for time, _ in crossings(times, input_volts, 0.0)]
+def judge(times, pulse_volts, input_volts, vdd, window):
+    transitions = [time for time, _ in crossings(times, input_volts, 0.0) if time >= window.burst_start_ns * 1e-9]
     if not transitions:
-        raise BadWaveform("the input never changes sign, so there is no burst to judge")
-    start = transitions[0] - UNIT_INTERVAL_NS * 1e-9
+        raise BadWaveform("the input never changes sign in the burst, so there is no burst to judge")
+    start = max(window.burst_start_ns * 1e-9, transitions[0] - window.unit_interval_ns * 1e-9)
     found = [(begin, width) for begin, width in pulses_of(times, pulse_volts, vdd / 2) if begin >= start]
 
     owner = {}
     orphans = 0
     for begin, width in found:
         index = max((i for i, time in enumerate(transitions) if time <= begin), default=None)
-        if index is None or begin - transitions[index] > START_WINDOW_NS * 1e-9:
+        if index is None or begin - transitions[index] > window.start_window_ns * 1e-9:
             orphans += 1
         else:
             owner.setdefault(index, []).append(width)
@@ -99,10 +145,11 @@ def judge(times, pulse_volts, input_volts, vdd):
             errors += 1
             continue
         width = mine[0] * 1e9
-        if not MIN_WIDTH_NS <= width <= MAX_WIDTH_NS or abs(mine[0] - median) * 1e9 > SPREAD_NS:
+        if not window.width_min_ns <= width <= window.width_max_ns or abs(mine[0] - median) * 1e9 > window.spread_ns:
             errors += 1
 
-    figures = {"pulse_errors": errors, "transitions": len(transitions), "pulses": len(found)}
+    figures = {"pulse_errors": errors, "transitions": len(transitions), "pulses": len(found),
+               "unit_interval_ns": window.unit_interval_ns}
     if finite:
         figures |= {
             "pulse_width_ns": statistics.fmean(finite) * 1e9,
@@ -118,7 +165,8 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise BadWaveform("SIGNOFF_VDD is not set")
-    figures = judge(*read_wrdata(folder / "pulses.txt"), float(vdd))
+    window = read_window(folder / WINDOW_FILE)
+    figures = judge(*read_wrdata(folder / "pulses.txt"), float(vdd), window)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

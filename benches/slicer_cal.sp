@@ -2,7 +2,8 @@ offset of both decision paths before and after calibration, referred to the inpu
 .include ../cells/frontend.spice
 .include logic.inc
 
-.param dtrim_code=8 in_cm=1.2
+* line rate low, at 250 mb/s, and the 125 mb/s delay trim at code 0
+.param rate=0 dtrim_code=8 dtrim125_code=0 in_cm=1.2
 
 vsup vdd 0 {vdd}
 

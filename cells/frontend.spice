@@ -3,13 +3,15 @@
 .include allpass.spice
 .include slicer_pair.spice
 
-.subckt frontend vdd vss inp inn dtrim3 dtrim2 dtrim1 dtrim0 cal
+.subckt frontend vdd vss inp inn rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim125_3 dtrim125_2 dtrim125_1 dtrim125_0 cal
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate
 
 xbias vdd vss inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
 
-xap vdd vss inp inn dly_p dly_n vcm vcm_ap cal dtrim3 dtrim2 dtrim1 dtrim0 ib_ap allpass
+xap vdd vss inp inn dly_p dly_n vcm vcm_ap cal rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim125_3 dtrim125_2 dtrim125_1 dtrim125_0 ib_ap allpass
 
 xsl vdd vss inp inn dly_p dly_n vcm cal
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0

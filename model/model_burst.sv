@@ -4,14 +4,19 @@
 module model_burst;
 
     localparam real SAMPLE_NS = 0.01;
-    localparam real UNIT_NS = 4.0;
     localparam real EDGE_NS = 0.5;
     localparam real SWING = 0.2;
-    localparam real RUNT_NS = 0.5;
+
+    // timing at 250 Mb/s, doubled at 125 Mb/s with the edges kept
+    localparam real UNIT_250M_NS = 4.0;
+    localparam real RUNT_250M_NS = 0.5;
     // the channel bench's window: 0.88 of the 1.6 to 2.4 ns delay limits, and 0.2 ns about the burst's median
-    localparam real MIN_WIDTH_NS = 1.4;
-    localparam real MAX_WIDTH_NS = 2.1;
-    localparam real MEDIAN_NS = 0.2;
+    localparam real MIN_WIDTH_250M_NS = 1.4;
+    localparam real MAX_WIDTH_250M_NS = 2.1;
+    localparam real MEDIAN_250M_NS = 0.2;
+
+    int  rate;
+    real scale, unit_ns, runt_ns, min_width_ns, max_width_ns, median_ns;
 
     logic       tick = 1'b0, clk = 1'b0, rst_n = 1'b0, cal_req = 1'b0;
     logic       dnow, dlate, pulse, cal, cal_done;
@@ -34,6 +39,14 @@ module model_burst;
         return value;
     endfunction
 
+    // read as text, since Icarus turns an empty or garbled decimal plusarg into 0 or x
+    function automatic int line_rate();
+        string text;
+        if (!$value$plusargs("rate=%s", text)) $fatal(1, "no +rate=<0|1> given");
+        if (text != "0" && text != "1") $fatal(1, "rate is '%s', not 0 or 1", text);
+        return text.atoi();
+    endfunction
+
     // pulse widths, kept for the median of the burst
     realtime rose;
     real     widths[$];
@@ -45,12 +58,12 @@ module model_burst;
     always @(negedge pulse) if (counting) begin
         real width;
         width = $realtime - rose;
-        if (width < RUNT_NS) runts++;
+        if (width < runt_ns) runts++;
         else widths.push_back(width);
     end
 
     // median to 1 ps from a histogram, which needs no sort of the whole burst
-    localparam int BINS = 5000;
+    localparam int BINS = 10000;
     int counts[BINS];
 
     function automatic real median();
@@ -72,13 +85,23 @@ module model_burst;
         for (int n = 1; n <= steps; n++) begin
             @(negedge tick) vin = start + (level - start) * n / steps;
         end
-        repeat (int'((UNIT_NS - EDGE_NS) / SAMPLE_NS)) @(negedge tick);
+        repeat (int'((unit_ns - EDGE_NS) / SAMPLE_NS)) @(negedge tick);
     endtask
 
     int bits, seed;
     logic level = 1'b0, next;
 
     initial begin
+        // line rate, 0 for 250 Mb/s and 1 for 125 Mb/s
+        rate = line_rate();
+        scale = rate ? 2.0 : 1.0;
+        unit_ns = scale * UNIT_250M_NS;
+        runt_ns = scale * RUNT_250M_NS;
+        min_width_ns = scale * MIN_WIDTH_250M_NS;
+        max_width_ns = scale * MAX_WIDTH_250M_NS;
+        median_ns = scale * MEDIAN_250M_NS;
+
+        // allpass parameters as measured at the rate
         g1 = required("g1");
         gq = required("gq");
         g12 = required("g12");
@@ -121,7 +144,7 @@ module model_burst;
             level = next;
             send(level ? SWING : -SWING);
         end
-        repeat (int'(2 * UNIT_NS / SAMPLE_NS)) @(negedge tick);
+        repeat (int'(2 * unit_ns / SAMPLE_NS)) @(negedge tick);
 
         begin
             real middle, sum, squares, widest, narrowest;
@@ -134,13 +157,14 @@ module model_burst;
             pulses = widths.size();
             middle = median();
             foreach (widths[n]) begin
-                if (widths[n] < MIN_WIDTH_NS || widths[n] > MAX_WIDTH_NS || widths[n] < middle - MEDIAN_NS ||
-                    widths[n] > middle + MEDIAN_NS) misshapen++;
+                if (widths[n] < min_width_ns || widths[n] > max_width_ns || widths[n] < middle - median_ns ||
+                    widths[n] > middle + median_ns) misshapen++;
                 sum += widths[n];
                 squares += widths[n] * widths[n];
                 if (widths[n] > widest) widest = widths[n];
                 if (widths[n] < narrowest) narrowest = widths[n];
             end
+            $display("rate = %0d", rate);
             $display("trim_a = %0d", trim_a);
             $display("trim_b = %0d", trim_b);
             $display("bits = %0d", bits);

@@ -4,12 +4,14 @@
 module model_delay;
 
     localparam real SAMPLE_NS = 0.01;
-    localparam int SAMPLES = 20000;
+    // impulse record of 100 times the rate's nominal delay
+    localparam int SAMPLES_250M = 20000;
 
     logic clk = 1'b0;
     real  g1, gq, g12, g21, g2, c1, c2, gain_in, gain_bp, tau_out;
     real  vin = 0.0, vout;
     real  weighted = 0.0, total = 0.0;
+    int   rate, samples;
 
     allpass_model #(.SAMPLE_NS(SAMPLE_NS)) filter (.*);
 
@@ -21,8 +23,20 @@ module model_delay;
         return value;
     endfunction
 
+    // read as text, since Icarus turns an empty or garbled decimal plusarg into 0 or x
+    function automatic int line_rate();
+        string text;
+        if (!$value$plusargs("rate=%s", text)) $fatal(1, "no +rate=<0|1> given");
+        if (text != "0" && text != "1") $fatal(1, "rate is '%s', not 0 or 1", text);
+        return text.atoi();
+    endfunction
+
     initial begin
-        // siemens, farads and seconds
+        // line rate, 0 for 250 Mb/s and 1 for 125 Mb/s
+        rate = line_rate();
+        samples = SAMPLES_250M << rate;
+
+        // siemens, farads and seconds, as measured at the rate
         g1      = required("g1");
         gq      = required("gq");
         g12     = required("g12");
@@ -39,7 +53,7 @@ module model_delay;
 
         // unit impulse for one edge; between edges n and n+1 vout holds h[n]
         @(negedge clk) vin = 1.0;
-        for (int n = 0; n < SAMPLES; n++) begin
+        for (int n = 0; n < samples; n++) begin
             @(negedge clk) vin = 0.0;
             weighted += n * vout;
             total    += vout;
@@ -48,6 +62,7 @@ module model_delay;
         if (total < 0.5 || total > 1.5) $fatal(1, "gain at DC is %f, not an allpass", total);
         $display("model_delay_dc_ns = %.6f", weighted / total * SAMPLE_NS);
         $display("model_gain_dc = %.6f", total);
+        $display("model_rate = %0d", rate);
         $finish;
     end
 

@@ -49,6 +49,26 @@ def test_half_the_pole_frequency_doubles_the_delay(tmp_path):
     assert found["delay_dc_ns"] == pytest.approx(4.0, rel=2e-3)
 
 
+def test_at_125_mbps_the_ratio_and_ripple_are_read_at_62_5_mhz(tmp_path):
+    w0 = 2 * math.sqrt(3) / 4e-9
+    freq, response = bench.read_response(write(tmp_path / "h.txt", FREQ, allpass(FREQ, w0)))
+    slow = bench.figures(freq, response, 1)
+    assert slow["delay_dc_ns"] == pytest.approx(4.0, rel=2e-3)
+    assert "delay_ratio_125m" not in slow
+    expected = allpass_delay(2 * np.pi * 62.5e6, w0) / allpass_delay(0, w0)
+    assert slow["delay_ratio_62m5"] == pytest.approx(expected, rel=2e-3)
+    # the same filter read at the 250 Mb/s frequency is a long way down its delay curve
+    assert bench.figures(freq, response, 0)["delay_ratio_125m"] < expected - 0.1
+
+
+def test_ripple_band_follows_the_rate(tmp_path):
+    # a lowpass pole at 100 MHz: 0.36 dB down at 62.5 MHz and 0.93 dB at 125 MHz
+    response = 1 / (1 + 1j * FREQ / 100e6)
+    freq, measured = bench.read_response(write(tmp_path / "h.txt", FREQ, response))
+    assert bench.figures(freq, measured, 1)["flatness_db"] == pytest.approx(10 * math.log10(1 + 0.625**2), rel=1e-2)
+    assert bench.figures(freq, measured, 0)["flatness_db"] == pytest.approx(10 * math.log10(1 + 1.25**2), rel=1e-2)
+
+
 def test_pure_delay_unwraps_over_many_turns(tmp_path):
     delay = 2.5e-9
     response = 0.8 * np.exp(-2j * np.pi * FREQ * delay)
@@ -163,9 +183,11 @@ def pulse_level(spec, time_ns):
     return low
 
 
-def test_counting_dtrim_steps_through_every_code_once():
-    sources = bench.counting_dtrim(1.8)
-    window = bench.delay_trim.CODE_WINDOW_NS
+@pytest.mark.parametrize("rate", [0, 1])
+def test_counting_dtrim_steps_through_every_code_once(rate):
+    line = bench.delay_trim.RATES[rate]
+    sources = bench.counting_dtrim(1.8, line)
+    window = line.code_window_ns
     for code in bench.CODES:
         middle = (code + 0.5) * window
         bits = [pulse_level(spec, middle) > 0.9 for spec in sources]
@@ -173,13 +195,15 @@ def test_counting_dtrim_steps_through_every_code_once():
         # the code holds from a little after its window opens until it closes
         early = [pulse_level(spec, code * window + 0.3) > 0.9 for spec in sources]
         assert early == bits
-    assert bench.delay_trim.SEARCH_NS == 16 * window
+    assert line.search_ns == 16 * window
 
 
-def test_pattern_input_is_the_stated_pattern():
-    positive, negative = bench.pattern_input()
-    first = bench.delay_trim.FIRST_EDGE_NS
-    half = bench.delay_trim.HALF_PERIOD_NS
+@pytest.mark.parametrize("rate, half", [(0, 16.0), (1, 32.0)])
+def test_pattern_input_is_the_stated_pattern(rate, half):
+    line = bench.delay_trim.RATES[rate]
+    positive, negative = bench.pattern_input(line)
+    first = line.first_edge_ns
+    assert line.half_period_ns == half
     assert pulse_level(positive, first - 1) == pytest.approx(1.1)
     assert pulse_level(positive, first + 1) == pytest.approx(1.3)
     assert pulse_level(positive, first + half + 1) == pytest.approx(1.1)

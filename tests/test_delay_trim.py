@@ -11,31 +11,32 @@ import delay_trim  # noqa: E402
 VDD = 1.8
 NS = 1e-9
 STEP_NS = 0.01
+FAST, SLOW = delay_trim.RATES[0], delay_trim.RATES[1]
 
 
-def transitions(first_rising=True):
+def transitions(first_rising=True, line=FAST):
     """(time, +1 rising or -1 falling) of the repeating 11110000 over the whole search."""
     found = []
-    time = delay_trim.FIRST_EDGE_NS
+    time = line.first_edge_ns
     sense = 1 if first_rising else -1
-    while time < delay_trim.SEARCH_NS:
+    while time < line.search_ns:
         found.append((time, sense))
-        time += delay_trim.HALF_PERIOD_NS
+        time += line.half_period_ns
         sense = -sense
     return found
 
 
-def wave(width, first_rising=True, delay=1.0, skip=(), extra=()):
+def wave(width, first_rising=True, delay=1.0, skip=(), extra=(), line=FAST):
     """Input difference and xor output; width(code, sense) gives each pulse in ns."""
-    edges = transitions(first_rising)
+    edges = transitions(first_rising, line)
     highs = []
     for time, sense in edges:
-        code = int(time // delay_trim.CODE_WINDOW_NS)
+        code = int(time // line.code_window_ns)
         if round(time, 3) not in skip:
             highs.append((time + delay, time + delay + width(code, sense)))
     highs += list(extra)
     times, pulse, difference = [], [], []
-    count = int(delay_trim.SEARCH_NS / STEP_NS) + 1
+    count = int(line.search_ns / STEP_NS) + 1
     edge = 0
     level = -0.2 if first_rising else 0.2
     for index in range(count):
@@ -51,6 +52,45 @@ def wave(width, first_rising=True, delay=1.0, skip=(), extra=()):
 
 def linear(code, sense):
     return 1.4 + 0.05 * code + (0.06 if sense > 0 else -0.06)
+
+
+def slow_linear(code, sense):
+    return 2.8 + 0.1 * code + (0.06 if sense > 0 else -0.06)
+
+
+def test_the_rates_time_the_search_in_proportion():
+    assert FAST.unit_interval_ns == 4.0 and SLOW.unit_interval_ns == 8.0
+    assert (FAST.first_edge_ns, FAST.half_period_ns, FAST.code_window_ns, FAST.search_ns) == (8, 16, 32, 512)
+    assert (SLOW.first_edge_ns, SLOW.half_period_ns, SLOW.code_window_ns, SLOW.search_ns) == (16, 32, 64, 1024)
+    assert SLOW.target_pulse_ns == pytest.approx(2 * FAST.target_pulse_ns, rel=0.05)
+
+
+def test_known_train_at_125_mbps_gives_each_code():
+    found = delay_trim.code_pulses(*wave(slow_linear, line=SLOW), VDD, SLOW)
+    assert sorted(found) == list(range(16))
+    for code, value in found.items():
+        assert delay_trim.mean_pulse(value) == pytest.approx(2.8 + 0.1 * code, abs=0.02)
+    assert delay_trim.nearest_code(found, 3.5) == 7
+
+
+def test_a_search_read_at_the_wrong_rate_differs_or_fails(tmp_path):
+    times, pulse, difference = wave(slow_linear, line=SLOW)
+    assert delay_trim.code_pulses(times, pulse, difference, VDD, FAST) != \
+        delay_trim.code_pulses(times, pulse, difference, VDD, SLOW)
+    short = write(tmp_path / "fast.txt", *wave(linear))
+    with pytest.raises(delay_trim.BadWaveform):
+        delay_trim.read_trim_wave(short, SLOW)
+
+
+@pytest.mark.parametrize("text", ["0", "1", "1.0", "0.0"])
+def test_rate_levels_read(text):
+    assert delay_trim.line_rate(text) == int(float(text))
+
+
+@pytest.mark.parametrize("text", ["", "2", "0.5", "high", None, "-1"])
+def test_garbled_rate_fails(text):
+    with pytest.raises(delay_trim.BadWaveform):
+        delay_trim.line_rate(text)
 
 
 def test_known_train_gives_each_code_and_edge():
@@ -89,7 +129,7 @@ def test_rising_and_falling_weigh_equally(first_rising):
 
 
 def test_a_missing_pulse_leaves_its_code_out():
-    missing = delay_trim.FIRST_EDGE_NS + 7 * delay_trim.CODE_WINDOW_NS + delay_trim.HALF_PERIOD_NS
+    missing = FAST.first_edge_ns + 7 * FAST.code_window_ns + FAST.half_period_ns
     found = delay_trim.code_pulses(*wave(linear, skip=(round(missing, 3),)), VDD)
     assert 7 not in found
     assert sorted(found) == [code for code in range(16) if code != 7]
@@ -97,7 +137,7 @@ def test_a_missing_pulse_leaves_its_code_out():
 
 
 def test_an_extra_pulse_leaves_its_code_out():
-    time = delay_trim.FIRST_EDGE_NS + 3 * delay_trim.CODE_WINDOW_NS + delay_trim.HALF_PERIOD_NS
+    time = FAST.first_edge_ns + 3 * FAST.code_window_ns + FAST.half_period_ns
     found = delay_trim.code_pulses(*wave(linear, extra=[(time + 4.0, time + 4.5)]), VDD)
     assert 3 not in found and len(found) == 15
 
@@ -105,7 +145,7 @@ def test_an_extra_pulse_leaves_its_code_out():
 def test_no_clean_code_fails():
     times, pulse, difference = wave(linear)
     with pytest.raises(delay_trim.BadWaveform):
-        delay_trim.nearest_code(delay_trim.code_pulses(times, [0.0] * len(pulse), difference, VDD))
+        delay_trim.nearest_code(delay_trim.code_pulses(times, [0.0] * len(pulse), difference, VDD), FAST.target_pulse_ns)
 
 
 def test_tie_goes_to_the_lower_code_in_either_order():
@@ -121,14 +161,35 @@ def write(path, times, pulse, difference):
 
 
 def test_script_hands_back_the_code(tmp_path):
-    wave_file = write(tmp_path / "trim.txt", *wave(lambda code, sense: delay_trim.TARGET_PULSE_NS - 0.6 + 0.1 * code))
+    wave_file = write(tmp_path / "trim.txt", *wave(lambda code, sense: FAST.target_pulse_ns - 0.6 + 0.1 * code))
     out = tmp_path / "code.sp"
-    done = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(wave_file), str(out), "1.8"],
+    done = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(wave_file), str(out), "1.8", "0"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     text = out.read_text()
     assert text.startswith("*ng_script\n.control\n")
     assert "let dtrim_code = 6\n" in text
+
+
+def test_script_at_125_mbps_aims_at_its_own_target(tmp_path):
+    wave_file = write(tmp_path / "trim.txt", *wave(lambda code, sense: SLOW.target_pulse_ns - 0.9 + 0.2 * code,
+                                                    line=SLOW))
+    out = tmp_path / "code.sp"
+    done = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(wave_file), str(out), "1.8", "1"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "let dtrim_code = 4\n" in out.read_text()
+    short = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(wave_file), str(tmp_path / "f.sp"),
+                            "1.8", "0"], capture_output=True, text=True)
+    assert short.returncode != 0 or "let dtrim_code = 4\n" not in (tmp_path / "f.sp").read_text()
+
+
+@pytest.mark.parametrize("arguments", [["1.8"], ["1.8", "2"], ["1.8", "x"]])
+def test_script_without_a_good_rate_fails(tmp_path, arguments):
+    wave_file = write(tmp_path / "trim.txt", *wave(linear))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(wave_file), str(tmp_path / "o.sp"),
+                           *arguments], capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "o.sp").exists()
 
 
 @pytest.mark.parametrize("text", [
@@ -144,7 +205,7 @@ def test_garbled_or_short_waveform_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(delay_trim.BadWaveform):
         delay_trim.read_trim_wave(path)
-    done = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(path), str(tmp_path / "o.sp"), "1.8"],
+    done = subprocess.run([sys.executable, str(ROOT / "benches/delay_trim.py"), str(path), str(tmp_path / "o.sp"), "1.8", "0"],
                           capture_output=True, text=True)
     assert done.returncode != 0 and not (tmp_path / "o.sp").exists()
 

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 import input_window  # noqa: E402
 import plot_window  # noqa: E402
@@ -179,7 +180,7 @@ def test_empty_folder_shows_every_run_failed(tmp_path):
 # plot: reader
 
 def test_plot_reader_imports_no_matplotlib():
-    code = "import sys; sys.path.insert(0, 'benches'); import plot_window; assert 'matplotlib' not in sys.modules"
+    code = "import sys; sys.path.insert(0, 'doc/plots'); import plot_window; assert 'matplotlib' not in sys.modules"
     subprocess.run([sys.executable, "-c", code], cwd=ROOT, check=True)
 
 

@@ -7,10 +7,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import model_records as records  # noqa: E402
-from model import MeasureError  # noqa: E402
+import records  # noqa: E402
+from characterise import MeasureError  # noqa: E402
 
 PARAMS = {"g1": 0.84e-3, "gq": 0.77e-3, "g12": 0.37e-3, "g21": 0.40e-3, "g2": 4e-6, "c1": 286e-15, "c2": 144e-15,
           "gain_in": 1.01, "gain_bp": 2.02, "tau_out": 320e-12}
@@ -103,22 +103,114 @@ def test_read_params_needs_all_ten(tmp_path):
             records.read_params(path)
 
 
+def model_runs(folder, corner, by_rate, names=("0.0", "1.0")):
+    for name, params in zip(names, by_rate):
+        run = folder / "model" / f"{corner}_rate_{name}"
+        run.mkdir(parents=True)
+        (run / "model_params.txt").write_text(params_text(params))
+
+
+def block_logs(folder, corner, noise="path_b_noise_mv = 1.01\npath_a_noise_mv = 0.38\n"):
+    for bench, text in (("slicer_delay", "delay_ns = 0.8\ndelay_ns = 1.0\ndelay_ns = 0.7\ndelay_ns = 0.9\n"),
+                        ("slicer_trim", "step_mv = 0.99\nstep_mv = 2.01\n"), ("path_noise", noise)):
+        (folder / bench / corner).mkdir(parents=True)
+        (folder / bench / corner / "run.log").write_text(text)
+
+
+def test_rate_runs_one_folder_a_rate(tmp_path):
+    model_runs(tmp_path, "tt", [PARAMS, PARAMS])
+    model_runs(tmp_path, "ss_hot", [PARAMS, PARAMS], names=("0", "1"))
+    found = records.rate_runs(tmp_path, "tt")
+    assert found == {0: tmp_path / "model/tt_rate_0.0", 1: tmp_path / "model/tt_rate_1.0"}
+    assert records.rate_runs(tmp_path, "ss_hot")[1] == tmp_path / "model/ss_hot_rate_1"
+    with pytest.raises(MeasureError):
+        records.rate_runs(tmp_path, "ss_cold")
+    (tmp_path / "model/tt_rate_1").mkdir()
+    with pytest.raises(MeasureError):
+        records.rate_runs(tmp_path, "tt")
+
+
+@pytest.mark.parametrize("names", [("0.0",), ("1.0",), ("0.0", "2.0"), ("0.0", "x"), ("0.0", "")])
+def test_rate_runs_refuse_a_missing_or_garbled_rate(tmp_path, names):
+    model_runs(tmp_path, "tt", [PARAMS] * len(names), names=names)
+    with pytest.raises(MeasureError):
+        records.rate_runs(tmp_path, "tt")
+
+
 def test_corner_inputs_from_the_block_logs(tmp_path):
-    (tmp_path / "model/tt").mkdir(parents=True)
-    (tmp_path / "model/tt/model_params.txt").write_text(params_text(PARAMS | {"g2": 0.0}))
-    (tmp_path / "slicer_delay/tt").mkdir(parents=True)
-    (tmp_path / "slicer_delay/tt/run.log").write_text("delay_ns = 0.8\ndelay_ns = 1.0\ndelay_ns = 0.7\ndelay_ns = 0.9\n")
-    (tmp_path / "slicer_trim/tt").mkdir(parents=True)
-    (tmp_path / "slicer_trim/tt/run.log").write_text("step_mv = 0.99\nstep_mv = 2.01\n")
-    (tmp_path / "path_noise/tt").mkdir(parents=True)
-    (tmp_path / "path_noise/tt/run.log").write_text("path_b_noise_mv = 1.01\npath_a_noise_mv = 0.38\n")
-    found = records.corner_inputs(tmp_path, "tt")
+    # at 125 Mb/s both nodes carry twice the capacitance and the damping 30% more
+    fast = PARAMS | {"g2": 0.0}
+    slow = PARAMS | {"c1": 2 * PARAMS["c1"], "c2": 2 * PARAMS["c2"], "gq": 1.3 * PARAMS["gq"]}
+    model_runs(tmp_path / "rates", "tt", [fast, slow])
+    block_logs(tmp_path / "blocks", "tt")
+    found = records.corner_inputs(tmp_path / "blocks", tmp_path / "rates", "tt", 0)
     assert found["noise"] == {"a": 0.38, "b": 1.01}
     assert found["gain"]["b"] == pytest.approx(1.01) and found["gain"]["a"] == 1.0
     assert (found["comparators"]["step_a_mv"], found["comparators"]["step_b_mv"]) == (0.99, 2.01)
-    (tmp_path / "path_noise/tt/run.log").write_text("path_a_noise_mv = 0.38\n")
+    assert found["params"] == pytest.approx(fast)
+    found = records.corner_inputs(tmp_path / "blocks", tmp_path / "rates", "tt", 1)
+    assert found["params"]["c1"] == pytest.approx(572e-15) and found["params"]["gq"] == pytest.approx(1.001e-3)
+    assert found["gain"]["b"] == pytest.approx(records.gain_dc(slow)) and found["gain"]["b"] < 1.0
+    (tmp_path / "blocks/path_noise/tt/run.log").write_text("path_a_noise_mv = 0.38\n")
     with pytest.raises(MeasureError):
-        records.corner_inputs(tmp_path, "tt")
+        records.corner_inputs(tmp_path / "blocks", tmp_path / "rates", "tt", 0)
+
+
+def test_burst_case_at_each_rate_draws_the_same_power_up():
+    inputs = {"params": PARAMS, "gain": {"a": 1.0, "b": 0.9}, "noise": {"a": 0.4, "b": 1.0},
+              "comparators": {"delay_rise_a_ns": 0.8, "delay_fall_a_ns": 0.8, "delay_rise_b_ns": 0.7,
+                              "delay_fall_b_ns": 0.7, "step_a_mv": 1.0, "step_b_mv": 2.0}}
+    mismatch = {"a": (1.0, 5.0, 30), "b": (-2.0, 10.0, 30)}
+    low, trips_low = records.burst_case("b.vvp", inputs, mismatch, 2, 3, 0)
+    high, trips_high = records.burst_case("b.vvp", inputs | {"params": PARAMS | {"c1": 1e-12}}, mismatch, 2, 3, 1)
+    assert trips_low == trips_high
+    assert "+rate=0" in low and "+rate=1" in high and "+rate=1" not in low
+    assert "+c1=1.000000000e-12" in high and "+c1=2.860000000e-13" in low
+    assert [arg for arg in low if not arg.startswith(("+rate=", "+c1="))] == \
+        [arg for arg in high if not arg.startswith(("+rate=", "+c1="))]
+
+
+U = 0.35e-3
+
+
+def textbook(delay_ns):
+    """Node parameters of the ideal allpass whose DC delay 2 sqrt(3)/w0 is delay_ns."""
+    c = U * delay_ns * 1e-9 / (2 * math.sqrt(3))
+    return {"g1": math.sqrt(3) * U, "gq": math.sqrt(3) * U, "g12": U, "g21": U, "g2": 0.0, "c1": c, "c2": c,
+            "gain_in": 1.0, "gain_bp": 2.0, "tau_out": 0.0}
+
+
+def test_burst_record_at_both_rates(tmp_path, monkeypatch):
+    # an ideal 2.0 ns allpass at 250 Mb/s and 4.0 ns at 125 Mb/s, one short burst each: 1.76 and 3.51 ns after
+    # a 400 ps edge, less the 0.1 ns by which comparator b is faster, none in error; the 4.0 ns allpass in the
+    # 250 Mb/s rows, or its window, would give errors
+    binary = tmp_path / "model_burst.vvp"
+    sources = ["model/model_burst.sv", "model/channel_model.sv", "model/comparator_model.sv", "model/allpass_model.sv",
+               "rtl/cal_sar.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / name) for name in sources)], check=True)
+    model_runs(tmp_path / "rates", "tt", [textbook(2.0), textbook(4.0)])
+    block_logs(tmp_path / "blocks", "tt", noise="path_a_noise_mv = 0.05\npath_b_noise_mv = 0.05\n")
+    sample_logs(tmp_path / "mismatch", "tt", [(float(n), -float(n)) for n in range(1, 12)])
+    monkeypatch.setattr(records, "CORNERS", ("tt",))
+    monkeypatch.setattr(records, "BURSTS", 1)
+    monkeypatch.setattr(records, "BITS", 200)
+    text = records.burst(binary, tmp_path / "blocks", tmp_path / "rates", tmp_path / "mismatch")
+
+    totals = re.findall(r"(?m)^\| (250|125) Mb/s \| tt \| 200 \| (\d+) \| (\d+) \| ([\d.]+) \|", text)
+    assert [(rate, int(errors)) for rate, _, errors, _ in totals] == [("250", 0), ("125", 0)]
+    assert float(totals[0][3]) == pytest.approx(1.66, abs=0.03)
+    assert float(totals[1][3]) == pytest.approx(3.41, abs=0.03)
+    assert int(totals[0][1]) == int(totals[1][1]) > 50
+    assert len(re.findall(r"(?m)^\| (250|125) Mb/s \| tt \| 1 \|", text)) == 2
+
+
+def test_burst_record_needs_the_model_at_both_rates(tmp_path, monkeypatch):
+    model_runs(tmp_path / "rates", "tt", [textbook(2.0)])
+    block_logs(tmp_path / "blocks", "tt")
+    sample_logs(tmp_path / "mismatch", "tt", [(float(n), -float(n)) for n in range(1, 12)])
+    monkeypatch.setattr(records, "CORNERS", ("tt",))
+    with pytest.raises(MeasureError, match="no model run at tt and rate 1"):
+        records.burst(tmp_path / "absent.vvp", tmp_path / "blocks", tmp_path / "rates", tmp_path / "mismatch")
 
 
 def test_pooled_bursts():

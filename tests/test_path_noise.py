@@ -104,7 +104,8 @@ def test_bench_wires_the_blocks_as_the_frontend_does():
     body = joined((ROOT / "cells" / "frontend.spice").read_text())
     start = next(i for i, line in enumerate(body) if line.startswith(".subckt frontend"))
     end = body.index(".ends frontend")
-    ties = {"vss": "0", "dtrim3": "low", "dtrim2": "high", "dtrim1": "low", "dtrim0": "low",
+    ties = {"vss": "0", "rate": "low", "dtrim3": "low", "dtrim2": "high", "dtrim1": "low", "dtrim0": "low",
+            "dtrim125_3": "low", "dtrim125_2": "high", "dtrim125_1": "low", "dtrim125_0": "low",
             "trim_a5": "high", "trim_b5": "high",
             **{f"trim_{path}{bit}": "low" for path in "ab" for bit in range(5)}}
     bench = set(joined(BENCH.read_text()))

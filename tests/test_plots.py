@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 import plot_allpass  # noqa: E402
 import plot_channel  # noqa: E402
@@ -20,7 +20,7 @@ from plot_common import PlotError, last_parameter, printed  # noqa: E402
 
 
 def test_readers_import_no_matplotlib():
-    code = ("import sys; sys.path.insert(0, 'benches'); "
+    code = ("import sys; sys.path.insert(0, 'doc/plots'); "
             "import plot_allpass, plot_channel, plot_delay, plot_offset, plot_trim; "
             "assert 'matplotlib' not in sys.modules")
     subprocess.run([sys.executable, "-c", code], cwd=ROOT, check=True)
@@ -279,6 +279,23 @@ def test_allpass_reader_short_sweep_fails(tmp_path):
     allpass_corner(tmp_path / "tt", stop=2e8)
     with pytest.raises(PlotError, match="cover"):
         plot_allpass.corner_curves(tmp_path / "tt")
+
+
+
+@pytest.mark.parametrize("rate", ["0", "1"])
+def test_allpass_plot_is_drawn_at_either_rate(tmp_path, rate):
+    allpass_corner(tmp_path / "runs" / "tt")
+    target = tmp_path / f"response_{rate}.png"
+    plot_allpass.main([str(tmp_path / "runs"), str(target), rate, "tt"])
+    assert target.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("rate", ["", "2", "tt"])
+def test_allpass_plot_without_a_rate_fails(tmp_path, rate):
+    allpass_corner(tmp_path / "runs" / "tt")
+    arguments = [str(tmp_path / "runs"), str(tmp_path / "response.png"), rate, "tt"]
+    with pytest.raises(PlotError, match="RATE"):
+        plot_allpass.main([word for word in arguments if word])
 
 
 # channel burst: reader

@@ -2,7 +2,8 @@
 * with the step set apart below and above code 32 so that code 0 sits low_x below and code 63 high_x above
 * offsets and sides in volts, delays in seconds; stuck_a holds dnow low
 
-.subckt frontend vdd vss inp inn dtrim3 dtrim2 dtrim1 dtrim0 cal
+.subckt frontend vdd vss inp inn rate dtrim3 dtrim2 dtrim1 dtrim0
++ dtrim125_3 dtrim125_2 dtrim125_1 dtrim125_0 cal
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 dnow dlate
 rin inp inn 1meg

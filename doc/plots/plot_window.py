@@ -2,9 +2,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-import input_window
-from plot_common import PlotError, SIZE, caption, save
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+import input_window  # noqa: E402
+from plot_common import PlotError, SIZE, caption, save  # noqa: E402
 
 AXES = ("amplitude", "common_mode")
 

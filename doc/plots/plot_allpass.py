@@ -5,10 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-import allpass_delay
-from plot_common import PlotError, SIZE, caption, printed, read_text, save
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-MARK_HZ = allpass_delay.RATIO_HZ
+import allpass_delay  # noqa: E402
+from plot_common import PlotError, SIZE, caption, printed, read_text, save  # noqa: E402
+
 SHOWN_HZ = (1e6, 500e6)
 
 
@@ -36,7 +37,7 @@ def corner_curves(folder):
     return freq, delay_ns, 20 * np.log10(np.abs(response)), code
 
 
-def draw(curves, target):
+def draw(curves, target, rate=0):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -48,26 +49,28 @@ def draw(curves, target):
         label = f"{corner}, dtrim {code}"
         delay_axis.semilogx(freq[keep], delay_ns[keep], linewidth=1, label=label)
         gain_axis.semilogx(freq[keep], magnitude_db[keep], linewidth=1, label=label)
+    mark_hz = allpass_delay.RATIO_HZ[rate]
     for axis in (delay_axis, gain_axis):
-        axis.axvline(MARK_HZ, color="0.5", linewidth=0.8, linestyle="--")
+        axis.axvline(mark_hz, color="0.5", linewidth=0.8, linestyle="--")
         axis.grid(True, which="both", linewidth=0.3)
-    delay_axis.text(MARK_HZ * 1.05, 0.97, "125 MHz", transform=delay_axis.get_xaxis_transform(), fontsize=7, va="top")
+    delay_axis.text(mark_hz * 1.05, 0.97, f"{mark_hz / 1e6:g} MHz", transform=delay_axis.get_xaxis_transform(), fontsize=7,
+                    va="top")
     delay_axis.set_ylabel("group delay (ns)")
     gain_axis.set_ylabel("magnitude (dB)")
     gain_axis.set_xlabel("frequency (Hz)")
     gain_axis.set_xlim(*SHOWN_HZ)
     delay_axis.legend(fontsize=7, ncol=2)
-    figure.suptitle("Allpass response at the production-test trim code", fontsize=10)
+    figure.suptitle(f"Allpass response at {(250, 125)[rate]} Mb/s at that rate's production-test trim code", fontsize=10)
     caption(figure, "allpass schematic, comparator pair extracted; signoff sim allpass_delay, differential output over input")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, target)
 
 
 def main(arguments):
-    if len(arguments) < 3:
-        raise PlotError("usage: plot_allpass.py BENCH_FOLDER TARGET.png CORNER ...")
-    folder, target, corners = Path(arguments[0]), arguments[1], arguments[2:]
-    draw({corner: corner_curves(folder / corner) for corner in corners}, target)
+    if len(arguments) < 4 or arguments[2] not in ("0", "1"):
+        raise PlotError("usage: plot_allpass.py BENCH_FOLDER TARGET.png RATE CORNER ..., with RATE 0 or 1")
+    folder, target, rate, corners = Path(arguments[0]), arguments[1], int(arguments[2]), arguments[3:]
+    draw({corner: corner_curves(folder / corner) for corner in corners}, target, rate)
 
 
 if __name__ == "__main__":

@@ -7,9 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-import allpass_delay as allpass
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import allpass_delay as allpass  # noqa: E402
+import delay_trim  # noqa: E402
+from pulses import BadWaveform  # noqa: E402
+
 MODEL = [ROOT / "model/model_delay.sv", ROOT / "model/allpass_model.sv"]
 GM_HZ = 1e6
 NODE_HZ = 10e6
@@ -76,29 +80,37 @@ def copy_lines(body, pattern, nodes, tag, own):
     return "\n".join(copied)
 
 
+BITS = (3, 2, 1, 0)
 GLOBAL = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vcm": "vcm", "vcm_ap": "vcm_ap", "cal": "cal",
-          "dtrim3": "dtrim3", "dtrim2": "dtrim2", "dtrim1": "dtrim1", "dtrim0": "dtrim0", "ib": "ib_ap"}
+          "rate": "rate", "rateb": "rateb", "ib": "ib_ap"} | \
+    {f"{name}{bit}": f"{name}{bit}" for name in ("dtrim", "dtrim125_", "dsel") for bit in BITS}
 OPERATING = {"ainp": "vcm", "ainn": "vcm", "bpp": "vcm_ap", "bpn": "vcm_ap", "lpp": "vcm_ap", "lpn": "vcm_ap"}
 
 
-def blocks(body, levels):
+def blocks(body, levels, rate):
     """Gm cells into an ac ground, each integrator node and the summer output as replicas, and their loads.
 
     The summer replica takes the input through copies of the input switches, loaded by both input cells as drawn,
-    so its output pole carries the switches' pole, which both paths of the allpass share."""
+    so its output pole carries the switches' pole, which both paths of the allpass share. The node replicas carry
+    the rate's capacitor copies and damping resistor, switched as the rate pin sets them."""
     size = {name: cell_sizes(body, name) for name in CELLS}
     sink = {"outp": "sinkp", "outn": "sinkn", "vcmfb3": "vcmfbs"}
-    bandpass = copy_lines(body, r"xg1|xrq|xg21|xg12|xsbp[12]|cw_bp[pn]|xcm1|[vi]prb_cmfb1|xcc1[pn]|(xc|xs|cw_b)\dbp[pn]",
+    bandpass = copy_lines(body, r"xg1|xrq|xg21|xg12|xsbp[12]|cw_bp[pn]|xcm1|[vi]prb_cmfb1|xcc1[pn]|(xc|xs|cw_b)\dbp[pn]|"
+                          r"xrd[12]|xqd|(xc|xq)rbp[pn]|cw_rfbp[pn]|(xc|xq|xs)\drbp[pn]|cw_r\dbp[pn]",
                           GLOBAL | sink | {"bpp": "n1p", "bpn": "n1n", "lpp": "sinkp", "lpn": "sinkn", "vcmfb2": "vcmfbs"}, "n1",
                           ("bpp", "bpn"))
-    lowpass = copy_lines(body, r"xg12|xg21|cw_lp[pn]|xcm2|[vi]prb_cmfb2|xcc2[pn]|(xc|xs|cw_b)\dlp[pn]",
+    lowpass = copy_lines(body, r"xg12|xg21|cw_lp[pn]|xcm2|[vi]prb_cmfb2|xcc2[pn]|(xc|xs|cw_b)\dlp[pn]|"
+                         r"(xc|xq)rlp[pn]?|cw_rflp[pn]|(xc|xq|xs)\drlp[pn]?|cw_r\dlp[pn]",
                          GLOBAL | {"lpp": "n2p", "lpn": "n2n", "bpp": "sinkp", "bpn": "sinkn", "vcmfb1": "vcmfbs"}, "n2",
                          ("lpp", "lpn"))
     summer = copy_lines(body, r"xmi[12]|xms[1-8]|cw_ain[pn]|xg1|xsin|xrl|cw_out[pn]|xcm3|[vi]prb_cmfb3|xcc3[pn]",
                         GLOBAL | {"outp": "sop", "outn": "son", "bpp": "sinkp", "bpn": "sinkn", "vcmfb1": "vcmfbs"},
                         "so", ("ainp", "ainn"))
-    dtrim = "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2"
-                      for bit, level in zip((3, 2, 1, 0), levels))
+    select = copy_lines(body, r"xri[12]|xt[fs]\d[np]", GLOBAL, "sel", ())
+    codes = "\n".join(f"vdt{bit} dt{bit}_in 0 {level}\nxbdt{bit} dt{bit}_in 0 0 vdd vdd dtrim{bit} sky130_fd_sc_hd__buf_2\n"
+                      f"xbds{bit} dt{bit}_in 0 0 vdd vdd dtrim125_{bit} sky130_fd_sc_hd__buf_2"
+                      for bit, level in zip(BITS, levels))
+    rate_level = "{vdd}" if rate else 0
     return f"""
 vvdd vdd 0 {{vdd}}
 
@@ -165,7 +177,13 @@ vlow low_in 0 0
 xbhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xblow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbcal low_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
-{dtrim}
+
+* the rate and the same code on both code inputs, selected as in the allpass
+vrate rate_in 0 {rate_level}
+xbrate rate_in 0 0 vdd vdd rate sky130_fd_sc_hd__buf_2
+{codes}
+{select}
+
 xxor dnow dlate 0 0 vdd vdd edge sky130_fd_sc_hd__xor2_1
 cw_dnow dnow 0 20f
 cw_dlate dlate 0 20f
@@ -266,22 +284,24 @@ def delay_dc(params):
     return d1 / d0 - n1 / n0 + params["tau_out"]
 
 
-def run_model(folder, params):
-    """The SV model's DC delay in ns."""
+def run_model(folder, params, rate):
+    """The SV model's DC delay in ns at one line rate."""
     binary = folder / "model_delay.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()[:200]}")
-    plusargs = [f"+{name}={value:.9e}" for name, value in params.items()]
+    plusargs = [f"+{name}={value:.9e}" for name, value in params.items()] + [f"+rate={rate}"]
     done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=folder)
     (folder / "model_delay.log").write_text(done.stdout + done.stderr)
-    return model_figure(done.returncode, done.stdout + done.stderr)
+    return model_figure(done.returncode, done.stdout + done.stderr, rate)
 
 
-def model_figure(returncode, output):
+def model_figure(returncode, output, rate):
     found = re.findall(rf"(?m)^model_delay_dc_ns = ({NUMBER})\s*$", output)
     if returncode != 0 or len(found) != 1:
         raise MeasureError(f"the model gave no delay (exit {returncode}): {output.strip()[:200]}")
+    if re.findall(r"(?m)^model_rate = (\d+)\s*$", output) != [str(rate)]:
+        raise MeasureError(f"the model did not run at rate {rate}")
     return float(found[0])
 
 
@@ -314,8 +334,9 @@ def comparator_figures(delay_log, trim_log):
             "delay_fall_b_ns": delays[3], "step_a_mv": steps[0], "step_b_mv": steps[1]}
 
 
-BURST = ("trim_a", "trim_b", "transitions", "pulses", "pulse_errors", "pulse_width_mean_ns", "pulse_width_median_ns",
-         "pulse_width_sigma_ps", "pulse_width_min_ns", "pulse_width_max_ns", "pulse_width_spread_ps")
+BURST = ("rate", "trim_a", "trim_b", "transitions", "pulses", "pulse_errors", "pulse_width_mean_ns",
+         "pulse_width_median_ns", "pulse_width_sigma_ps", "pulse_width_min_ns", "pulse_width_max_ns",
+         "pulse_width_spread_ps")
 
 
 def burst_figures(returncode, output):
@@ -328,7 +349,26 @@ def burst_figures(returncode, output):
     return found
 
 
+def rate_value(text):
+    """The rate pin's level, 0 or 1, from its text; anything else fails."""
+    try:
+        return delay_trim.line_rate(text)
+    except BadWaveform as error:
+        raise MeasureError(str(error)) from None
+
+
+def line_rate(environment):
+    """The rate pin's level that the run is at, 0 when the run names none."""
+    return rate_value(environment.get("SIGNOFF_RATE", "0"))
+
+
+def trim_code(delays_ns, rate):
+    """The code whose delay at DC lies nearest the rate's own delay."""
+    return allpass.nearest_code(delays_ns, allpass.TARGET_NS[rate])
+
+
 def main():
+    rate = line_rate(os.environ)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -345,21 +385,21 @@ def main():
         steps += [f"ac {allpass.SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))", f"wrdata {folder}/model_trim_{code}.txt h"]
     search = folder / "model_trim.sp"
     search.write_text(allpass.deck("allpass trim search", floor, netlist, cells,
-                                   allpass.circuit(allpass.code_levels(0, allpass.TRIM_VDD)), steps))
+                                   allpass.circuit(allpass.code_levels(0, allpass.TRIM_VDD), rate), steps))
     allpass.run(search)
     trims = {code: allpass.delay_at_dc(*allpass.read_response(folder / f"model_trim_{code}.txt")) * 1e9
              for code in allpass.CODES}
-    code = allpass.nearest_code(trims)
+    code = trim_code(trims, rate)
     levels = ["{vdd}" if level else 0 for level in allpass.code_levels(code, 1)]
 
     # transistors at the corner, and the blocks at the corner, side by side
     whole = folder / "model_transistor.sp"
-    whole.write_text(allpass.deck("allpass delay at the corner", header, netlist, cells, allpass.circuit(levels),
+    whole.write_text(allpass.deck("allpass delay at the corner", header, netlist, cells, allpass.circuit(levels, rate),
                                   [f"ac {allpass.SWEEP}", "let h = (v(dlyp) - v(dlyn))/(v(inp) - v(inn))",
                                    f"wrdata {folder}/model_transistor.txt h"]))
     parts = folder / "model_blocks.sp"
     parts.write_text("\n".join(["model blocks at the corner", f'.include "{header}"', f'.include "{netlist}"',
-                                f'.include "{cells}"', blocks(allpass_body(netlist_text), levels),
+                                f'.include "{cells}"', blocks(allpass_body(netlist_text), levels, rate),
                                 ".control", "save all", *control(), ".endc", ".end", ""]))
     runs = [subprocess.Popen(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                              cwd=folder) for deck in (whole, parts)]
@@ -375,7 +415,7 @@ def main():
 
     params = parameters(measured)
     write_parameters(folder / "model_params.txt", params)
-    model_ns = run_model(folder, params)
+    model_ns = run_model(folder, params, rate)
     w0, q = natural(params)
 
     print(f"model_delay_dc_ns = {model_ns:.6g}")

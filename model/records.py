@@ -9,9 +9,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import BURST, MeasureError, NUMBER, burst_figures, comparator_figures, printed
+from characterise import BURST, MeasureError, NUMBER, burst_figures, comparator_figures, printed, rate_value
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+RATES = {0: "250 Mb/s", 1: "125 Mb/s"}
+# calibration is recorded at 250 Mb/s alone, the rate of the comparator and noise runs
+CALIBRATION_RATE = 0
 PARAMS = ("g1", "gq", "g12", "g21", "g2", "c1", "c2", "gain_in", "gain_bp", "tau_out")
 LIMIT_MV = 1.5
 POWERUPS = 1000
@@ -45,6 +48,20 @@ def gain_dc(params):
     return (params["gain_in"] * d0 - params["gain_bp"] * params["g1"] * params["g2"]) / d0
 
 
+def rate_runs(model_runs, corner):
+    """{rate: folder} of the model bench's runs at one corner, as signoff sim --at rate=0,1 names them."""
+    found = {}
+    for folder in sorted(Path(model_runs, "model").glob(f"{corner}_rate_*")):
+        rate = rate_value(folder.name[len(f"{corner}_rate_"):])
+        if rate in found:
+            raise MeasureError(f"{model_runs} holds two model runs at {corner} and rate {rate}")
+        found[rate] = folder
+    missing = [str(rate) for rate in RATES if rate not in found]
+    if missing:
+        raise MeasureError(f"{model_runs} holds no model run at {corner} and rate " + ", ".join(missing))
+    return found
+
+
 def one(text, name, source):
     values = printed(text, name)
     if len(values) != 1:
@@ -52,10 +69,13 @@ def one(text, name, source):
     return values[0]
 
 
-def corner_inputs(blocks, corner):
-    """Allpass parameters, comparator delays and steps, and each path's noise at one corner."""
+def corner_inputs(blocks, model_runs, corner, rate):
+    """Allpass parameters at the rate, comparator delays and steps, and each path's noise at one corner.
+
+    The comparator and noise runs are those at 250 Mb/s at either rate. The comparators do not depend on the rate,
+    and path b's noise is not measured at 125 Mb/s."""
     blocks = Path(blocks)
-    params = read_params(blocks / "model" / corner / "model_params.txt")
+    params = read_params(rate_runs(model_runs, corner)[rate] / "model_params.txt")
     comparators = comparator_figures((blocks / "slicer_delay" / corner / "run.log").read_text(),
                                      (blocks / "slicer_trim" / corner / "run.log").read_text())
     noise_log = blocks / "path_noise" / corner / "run.log"
@@ -144,8 +164,8 @@ def calibration_case(binary, inputs, mismatch, index):
     return command
 
 
-def calibration(binary, blocks, mismatch_folder):
-    inputs = {corner: corner_inputs(blocks, corner) for corner in CORNERS}
+def calibration(binary, blocks, model_runs, mismatch_folder):
+    inputs = {corner: corner_inputs(blocks, model_runs, corner, CALIBRATION_RATE) for corner in CORNERS}
     mismatch = {corner: spread(mismatch_folder, corner) for corner in CORNERS}
     commands = [calibration_case(binary, inputs[corner], mismatch[corner], index) for index, corner in enumerate(CORNERS)]
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -177,12 +197,13 @@ def calibration(binary, blocks, mismatch_folder):
     return "\n".join([
         "# Offset calibration over power-ups, model figures",
         "",
-        "Written by `make model-calibration` (benches/model_records.py). These are figures of the real-number model, "
-        "not of transistors. At each corner the model's comparators take their delays from `slicer_delay`, their trim "
-        "steps from `slicer_trim` and their input noise from `path_noise` (an estimate from .noise), and path b's "
-        "figures are referred to the input through the allpass gain at DC of the model's parameters from the `model` "
-        "bench, all from `signoff sim` of `signoff/frontend.toml` at that corner with the comparator pair extracted and "
-        "the allpass and bias generator as schematics. Each of the "
+        "Written by `make model-calibration` (model/records.py). These are figures of the real-number model, "
+        f"not of transistors, at {RATES[CALIBRATION_RATE]}. At each corner the model's comparators take their delays "
+        "from `slicer_delay`, their trim steps from `slicer_trim` and their input noise from `path_noise` (an "
+        "estimate from .noise), and path b's figures are referred to the input through the allpass gain at DC of the "
+        f"model's parameters from the `model` bench at {RATES[CALIBRATION_RATE]}, all from `signoff sim` of "
+        "`signoff/frontend.toml` at that corner with the comparator pair extracted and the allpass and bias generator "
+        "as schematics. Each of the "
         f"{POWERUPS} power-ups at a corner draws both paths' untrimmed offsets from a normal distribution with the "
         "mean and sigma of the trip points that `offset_trip` measured on fixed-seed mismatch samples at that corner "
         "(input-referred, the allpass's offset included on path b). `cal_sar` then runs from reset with "
@@ -215,8 +236,10 @@ def pooled(runs):
             "min": min(run["pulse_width_min_ns"] for run in runs), "max": max(run["pulse_width_max_ns"] for run in runs)}
 
 
-def burst_case(binary, inputs, mismatch, corner_index, number):
-    """The burst's command with offsets drawn for one power-up, and those offsets at the input."""
+def burst_case(binary, inputs, mismatch, corner_index, number, rate):
+    """The burst's command at one rate with offsets drawn for one power-up, and those offsets at the input.
+
+    The draw and the seeds do not depend on the rate, so both rates see the same power-ups."""
     draw = random.Random(100 * (corner_index + 1) + number)
     comparators, gain = inputs["comparators"], inputs["gain"]
     trips = {path: draw.gauss(mismatch[path][0], mismatch[path][1]) for path in "ab"}
@@ -225,71 +248,77 @@ def burst_case(binary, inputs, mismatch, corner_index, number):
     case |= {"noise_a_mv": inputs["noise"]["a"], "noise_b_mv": inputs["noise"]["b"]}
     plusargs = [f"+{name}={value:.9e}" for name, value in inputs["params"].items()] + \
         [f"+{name}={value:.6g}" for name, value in case.items()] + \
-        [f"+bits={BITS}", f"+seed={number}", f"+noise_seed={100 * (corner_index + 1) + number}"]
+        [f"+rate={rate}", f"+bits={BITS}", f"+seed={number}", f"+noise_seed={100 * (corner_index + 1) + number}"]
     return ["vvp", "-n", str(binary), *plusargs], trips
 
 
-def burst(binary, blocks, mismatch_folder):
-    inputs = {corner: corner_inputs(blocks, corner) for corner in CORNERS}
+def burst(binary, blocks, model_runs, mismatch_folder):
+    inputs = {(rate, corner): corner_inputs(blocks, model_runs, corner, rate) for rate in RATES for corner in CORNERS}
     mismatch = {corner: spread(mismatch_folder, corner) for corner in CORNERS}
-    cases = [(corner, number, *burst_case(binary, inputs[corner], mismatch[corner], index, number))
-             for index, corner in enumerate(CORNERS) for number in range(1, BURSTS + 1)]
+    cases = [(rate, corner, number, *burst_case(binary, inputs[rate, corner], mismatch[corner], index, number, rate))
+             for rate in RATES for index, corner in enumerate(CORNERS) for number in range(1, BURSTS + 1)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        outputs = list(pool.map(run, [case[2] for case in cases]))
+        outputs = list(pool.map(run, [case[3] for case in cases]))
 
-    rows, totals, runs = [], [], {corner: [] for corner in CORNERS}
-    for (corner, number, _, trips), (returncode, output) in zip(cases, outputs):
+    rows, totals, runs = [], [], {key: [] for key in inputs}
+    for (rate, corner, number, _, trips), (returncode, output) in zip(cases, outputs):
         found = burst_figures(returncode, output)
-        gain, step = inputs[corner]["gain"], inputs[corner]["comparators"]
+        if found["rate"] != rate:
+            raise MeasureError(f"the burst at {corner} ran at rate {found['rate']:g}, not {rate}")
+        gain, step = inputs[rate, corner]["gain"], inputs[rate, corner]["comparators"]
         residuals = [residual_mv(at_pins(trips[path], step[f"step_{path}_mv"], gain[path]), step[f"step_{path}_mv"],
                                  found[f"trim_{path}"], gain[path]) for path in "ab"]
-        runs[corner].append(found)
-        rows.append(f"| {corner} | {number} | {trips['a']:+.2f} / {trips['b']:+.2f} | {found['trim_a']:.0f} / "
-                    f"{found['trim_b']:.0f} | {residuals[0]:+.2f} / {residuals[1]:+.2f} | {found['pulses']:.0f} of "
+        runs[rate, corner].append(found)
+        rows.append(f"| {RATES[rate]} | {corner} | {number} | {trips['a']:+.2f} / {trips['b']:+.2f} | "
+                    f"{found['trim_a']:.0f} / {found['trim_b']:.0f} | {residuals[0]:+.2f} / {residuals[1]:+.2f} | "
+                    f"{found['pulses']:.0f} of "
                     f"{found['transitions']:.0f} | {found['pulse_errors']:.0f} | {found['pulse_width_mean_ns']:.4f} | "
                     f"{found['pulse_width_median_ns']:.3f} | {found['pulse_width_sigma_ps']:.2f} | "
                     f"{found['pulse_width_min_ns']:.4f} | {found['pulse_width_max_ns']:.4f} |")
-    for corner in CORNERS:
-        total = pooled(runs[corner])
-        errors = sum(run["pulse_errors"] for run in runs[corner])
-        totals.append(f"| {corner} | {BURSTS * BITS} | {total['pulses']:.0f} | {errors:.0f} | {total['mean']:.4f} | "
-                      f"{total['sigma_ps']:.2f} | {total['min']:.4f} | {total['max']:.4f} | "
+    for rate, corner in runs:
+        total = pooled(runs[rate, corner])
+        errors = sum(run["pulse_errors"] for run in runs[rate, corner])
+        totals.append(f"| {RATES[rate]} | {corner} | {BURSTS * BITS} | {total['pulses']:.0f} | {errors:.0f} | "
+                      f"{total['mean']:.4f} | {total['sigma_ps']:.2f} | {total['min']:.4f} | {total['max']:.4f} | "
                       f"{1e3 * (total['max'] - total['min']):.1f} |")
     return "\n".join([
         "# Transition pulses over long random bursts, model figures",
         "",
-        "Written by `make model-burst` (benches/model_records.py). These are figures of the real-number channel model, "
-        "not of transistors. At each corner the allpass model takes the parameters that the `model` bench measured on "
-        "the allpass's blocks, and the comparators take their delays from `slicer_delay`, their trim steps from "
-        "`slicer_trim` and their input noise from `path_noise`, all from `signoff sim` of `signoff/frontend.toml` at "
-        f"that corner with the comparator pair extracted. Each corner runs {BURSTS} power-ups. Each draws both "
-        "paths' untrimmed offsets from the mean and sigma of the trip points that `offset_trip` measured on "
-        "fixed-seed mismatch samples at the corner, calibrates from reset with the input idle, the design's vote "
-        f"count and noisy comparators, then sends {BITS} random bits at 250 Mb/s with 400 ps edges and 400 mV "
-        "peak-to-peak. The allpass model carries no offset of its own, so its share of path b's offset sits at "
-        "comparator b. A pulse error is a missing or extra pulse, a runt (narrower than 0.5 ns), or a pulse outside "
-        "1.4 to 2.1 ns or more than 0.2 ns from its burst's median, the rule of the channel bench.",
+        "Written by `make model-burst` (model/records.py). These are figures of the real-number channel model, "
+        "not of transistors, at both line rates, each row at the rate that it names. At each corner and rate the "
+        "allpass model takes the parameters that the `model` bench measured on the allpass's blocks at that rate "
+        "(`--at rate=0,1`), and the comparators take their delays from `slicer_delay`, their trim steps from "
+        "`slicer_trim` and their input noise from `path_noise`, which run at 250 Mb/s, all from `signoff sim` of "
+        "`signoff/frontend.toml` at that corner with the comparator pair extracted. Each corner runs "
+        f"{BURSTS} power-ups at each rate, the same draws at both rates. Each draws both paths' untrimmed offsets "
+        "from the mean and sigma of the trip points that `offset_trip` measured on fixed-seed mismatch samples at "
+        "the corner, calibrates from reset with the input idle, the design's vote count and noisy comparators, then "
+        f"sends {BITS} random bits at the rate with 400 ps edges and 400 mV peak-to-peak. The allpass model carries "
+        "no offset of its own, so its share of path b's offset sits at comparator b. A pulse error is a missing or "
+        "extra pulse, a runt (narrower than 0.5 ns), or a pulse outside 1.4 to 2.1 ns or more than 0.2 ns from its "
+        "burst's median, the rule of the channel bench at 250 Mb/s. At 125 Mb/s every one of these times is "
+        "doubled (runts below 1.0 ns, pulses within 2.8 to 4.2 ns and 0.4 ns of the median).",
         "",
-        "| Corner | Bits | Pulses | Pulse errors | Mean width (ns) | Sigma (ps) | Narrowest (ns) | Widest (ns) | "
-        "Spread (ps) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Rate | Corner | Bits | Pulses | Pulse errors | Mean width (ns) | Sigma (ps) | Narrowest (ns) | "
+        "Widest (ns) | Spread (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *totals,
         "",
         "Each power-up:",
         "",
-        "| Corner | Power-up | Untrimmed a / b (mV) | trim_a / trim_b | Residual a / b (mV) | Pulses | Pulse errors | "
-        "Mean width (ns) | Median (ns) | Sigma (ps) | Narrowest (ns) | Widest (ns) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Rate | Corner | Power-up | Untrimmed a / b (mV) | trim_a / trim_b | Residual a / b (mV) | Pulses | "
+        "Pulse errors | Mean width (ns) | Median (ns) | Sigma (ps) | Narrowest (ns) | Widest (ns) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         *rows,
         ""])
 
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) != 5 or sys.argv[1] not in ("calibration", "burst"):
-            raise MeasureError("usage: model_records.py calibration|burst VVP BLOCK_RUNS MISMATCH_RUNS")
+        if len(sys.argv) != 6 or sys.argv[1] not in ("calibration", "burst"):
+            raise MeasureError("usage: records.py calibration|burst VVP BLOCK_RUNS MODEL_RUNS MISMATCH_RUNS")
         record = calibration if sys.argv[1] == "calibration" else burst
         print(record(*sys.argv[2:]), end="")
     except (MeasureError, OSError) as error:
-        print(f"model_records: {error}", file=sys.stderr)
+        print(f"records: {error}", file=sys.stderr)
         sys.exit(1)

@@ -172,9 +172,9 @@ On a clean clone of commit 39f476b, the design before the allpass was redesigned
 | `benches/` | ngspice testbenches and the measurement scripts they run |
 | `rtl/` | `cal_sar`, the calibration search, and its d_cosim wrapper |
 | `verif/` | the logic's self-checking bench and reset test, in Icarus |
-| `model/` | the real-number model of the channel |
+| `model/` | the real-number model of the channel, the `model` bench that characterises it against the transistors, and the generator of its records |
 | `flow/` | the logic through the stock OpenROAD flow, and its slack at slow and fast Liberty |
 | `layout/` | the Magic script of the comparator pair, its extraction and its picture |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet, the Calibration manual, design review, design failures, recorded runs, the attempts at the unmet rows, and the datasheet's curves |
+| `doc/` | the datasheet, the Calibration manual, design review, design failures, recorded runs, the attempts at the unmet rows, and the datasheet's curves with their plot scripts (`plots/`) |
 | `tests/` | tests of the measurement code, test inputs (`cases/`) and planted faults (`faults/`) |

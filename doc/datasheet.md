@@ -2,7 +2,9 @@
 
 ## Description
 
-farlane-slicer takes the differential output of a limiting amplifier at 250 Mb/s and makes two CMOS decisions, `dnow` and `dlate`, whose edges are one analog delay apart. A recovery block that XORs them gets one pulse for each data transition, and the pulse width follows the delay. The delay is a fully differential gm-C second-order allpass with right-half-plane zeros mirroring its poles and Q² = 1/3, so its group delay at DC, 2√3/ω0 = 2.0 ns, is maximally flat and its magnitude has no roll-off (Choma, *Passive, Constant Resistance, Broadband Delay Filter*, sections 2.0 and 4.0). The gm cells are set against a res_high_po bias and the capacitors are cap_mim_m3_1, so the delay tracks RC, and a 4-bit capacitor bank trimmed once at production test takes out the process spread.
+farlane-slicer takes the differential output of a limiting amplifier at 250 Mb/s or 125 Mb/s and makes two CMOS decisions, `dnow` and `dlate`, whose edges are one analog delay apart. A recovery block that XORs them gets one pulse for each data transition, and the pulse width follows the delay. The delay is a fully differential gm-C second-order allpass with right-half-plane zeros mirroring its poles and Q² = 1/3, so its group delay at DC, 2√3/ω0 = 2.0 ns, is maximally flat and its magnitude has no roll-off (Choma, *Passive, Constant Resistance, Broadband Delay Filter*, sections 2.0 and 4.0). The gm cells are set against a res_high_po bias and the capacitors are cap_mim_m3_1, so the delay tracks RC, and a 4-bit capacitor bank trimmed once at production test takes out the process spread.
+
+The static input `rate` selects the line rate. High for 125 Mb/s, it switches in a copy of each integrator node's capacitance, bottom plate to a switch as in the trim banks, which halves ω0 and doubles the delay to 4.0 ns, and a damping resistor across the bandpass node that keeps the magnitude flat at the lower ω0. Each rate has its own trim code, `dtrim` at 250 Mb/s and `dtrim125` at 125 Mb/s, both from the fuse register, and the allpass passes the one of the selected rate to its banks. A change of `rate` is made in an idle window and followed by a calibration through `cal_req`.
 
 The allpass is built for inputs of 200 to 800 mV peak-to-peak. Its damping is a res_high_po resistor across the bandpass node, which is linear at any swing, draws no current and adds no offset. Its integrator cells (G1, G21 and G12) are degenerated and carry the current that keeps each within 10% of its gain over 1.25 to 1.55 times its largest swing at 800 mV. A linear range of twice the swing would take the channel past the 10 mW budget. The common-mode loop of every node pair holds it at `vcm_ap`, a reference of 0.74 vdd from the bias generator (1.2 V at 1.62 V), so the input's common mode reaches only the input cells (G1 and the summer's input cell), comparator A, its series gates and the calibration shunts.
 
@@ -16,7 +18,7 @@ The IP is designed on SKY130 (sky130A) with nfet_01v8, pfet_01v8, res_high_po an
                  +--------------------------- slicer_pair (drawn) --------------------+
  inp/inn --+-----|-> [sw] comparator A + trim_dac A ---------------------------------> dnow
            |     |                                                                    |
-           +-[sw]--> allpass (gm-C, dtrim[3:0]) --> comparator B + trim_dac B -------> dlate
+           +-[sw]--> allpass (gm-C, dtrim[3:0], dtrim125[3:0], rate) --> comparator B -> dlate
            |         ^ vcm_ap                                                         |
            |     +--------------------------------------------------------------------+
            +-> bias_gen (beta multiplier, replica bias, vcm sense, vcm_ap) --> ib_ap, ib_ca, ib_cb, vcm, vcm_ap
@@ -36,7 +38,9 @@ The analog macro is the subcircuit `frontend` (`cells/frontend.spice`). The cali
 | `inp`, `inn` | in | analog | differential input from the limiting amplifier, 200 to 800 mV peak-to-peak at a common mode of 1.05 to 1.35 V |
 | `dnow` | out | `vdd` CMOS | decision of comparator A on the input |
 | `dlate` | out | `vdd` CMOS | decision of comparator B on the allpass output |
-| `dtrim[3:0]` | in | `vdd` static | delay trim code from the fuse register, written at production test |
+| `rate` | in | `vdd` static | line rate from the chip's register: low for 250 Mb/s and a 2.0 ns delay, high for 125 Mb/s and 4.0 ns; changed only in an idle window, followed by `cal_req` |
+| `dtrim[3:0]` | in | `vdd` static | delay trim code at 250 Mb/s from the fuse register, written at production test |
+| `dtrim125[3:0]` | in | `vdd` static | delay trim code at 125 Mb/s from the fuse register, written at production test from its own search at that rate |
 | `cal` | in | `vdd` | from `cal_sar`: high ties the allpass input and comparator A's input to the sensed common mode, low adds each DAC's half step |
 | `trim_a[5:0]`, `trim_b[5:0]` | in | `vdd` | from `cal_sar`: offset trim codes of comparators A and B, offset binary, 32 is the centre |
 | `clk` | in (`cal_sar`) | `vdd` | calibration clock, 50 MHz |
@@ -56,7 +60,8 @@ The analog macro is the subcircuit `frontend` (`cells/frontend.spice`). The cali
 | Input common mode | 1.05 | 1.2 | 1.35 | V |
 | Identical bits in a run | | | 30 | bits |
 | Source impedance, each side | | 50 | | ohm |
-| Line rate | | 250 | | Mb/s |
+| Line rate, `rate` low | | 250 | | Mb/s |
+| Line rate, `rate` high | | 125 | | Mb/s |
 | Load on `dnow` and `dlate` | | one sky130_fd_sc_hd__xor2_1 input and 20 fF | | |
 | Calibration clock | | 50 | | MHz |
 
@@ -295,7 +300,9 @@ Three rows of the specification's checks are unmet and stay in `signoff/pending`
 | Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.818 at ff_hot_low, 0.822 at ss_lowrc_hot, R3; best 0.823 in the third attempt | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
 | Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 8 of 64 pulses above 2.1 ns, mean 2.088 ns, W1 | 0 | The allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, and the delay after the 27 C trim is 4% longer at ss_hot, where the trim sits at code 2, the last with two codes to spare. Three attempts are recorded (a reference that does not follow the supply, the summer's output loads, short loads with cancellation, `doc/attempts/window_*.md`), and the row carries them as out of reach. |
 
-`signoff/pending` also lists what is not built: a programmable delay for a second line rate (4.0 ns for 125 Mb/s), and the layouts of the allpass and the bias generator, whose locked limits wait in `signoff/allpass.limits.toml` and `signoff/bias_gen.limits.toml`.
+The tables of section Electrical characteristics were not made again after the second line rate was added, which changed the allpass (rate copies, G12 and G21 degeneration, narrower bank switches, trim targets of 1.837 ns at 250 Mb/s and 3.680 ns at 125 Mb/s at a 200 ps search step). The `make check` run of that design in the work tree ended SIGNOFF PASS on `signoff/rate125.toml` and `signoff/slicer_pair.toml` and SIGNOFF OPEN on the other two with only the rows below (channel_window 5 of 64 pulses, gain_800mv_mismatch 0.876, the crossings' gain_800mv 0.822); Design failures, section Second line rate, gives what changed. CI took 47 minutes in that run, over the 30 minutes allowed.
+
+`signoff/pending` also lists what is not built: the layouts of the allpass and the bias generator, whose locked limits wait in `signoff/allpass.limits.toml` and `signoff/bias_gen.limits.toml`.
 
 These were not run, or not run in full:
 - No `signoff run --release` was run on this design, and CI has not been timed on it in a clean clone. The release check recorded in the README is that of the design of commit 83bfd16.

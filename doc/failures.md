@@ -50,6 +50,16 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Gain at 800 mV at the hot crossings with low R and C.** The lowpass node's loss grows with the bias current, which follows 1/(mu R^2), while its cross-coupled cancellation follows 1/R, so the gain at DC falls at ff_hot_low and ss_lowrc_hot, and at 800 mV the compression of the summer's input cell adds to it. The gain at 800 mV there was 0.47 with the reference at 0.7 vdd, 0.82 at 0.74 vdd, 0.79 with the tails at half density, 0.82 with the summer's input cell at ten slices and 0.83 with G12's cross-coupled pair a fifth stronger (lcross 60 against 73). It stays listed, with these attempts recorded (`doc/attempts/`).
 - **The output node between the gain at 800 mV and the crossing at 800 mV and 1.35 V.** At 800 mV the allpass output swings about 0.2 V a side around 1.2 V within 1.62 V, and at ss_hot the summer's PMOS loads near the edge of saturation at the top of the swing: the gain at 800 mV is 0.914 (0.872 in one mismatch sample), and in the channel at 800 mV and 1.35 V the allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, so 8 of 64 pulses pass 2.1 ns (mean 2.088 ns). Wider loads lift the gain (0.905 in that sample at 1.5 times the W/L) but their capacitance slows the output, and the trim at ss_hot then drops to code 1, one code short of the two to spare; short wide loads give clean pulses at code 2 (mean 2.057 ns) but a gain of 0.884 at 800 mV at ss_hot and 0.885 at DC at ff_hot_low; a cross-coupled pair on the short loads wins back part of the gain and loses the pulses (17 errors). Holding the allpass nodes at a fixed 1.2 V, to take the supply's part out of the 4% by which the delay after the 27 C, 1.8 V trim grows at ss_hot, doubles that part instead, since the delay falls with the loads' headroom. Both rows stay printed as unmet, out of reach within the 4-bit delay trim after three recorded attempts each (`doc/attempts/window_*.md`); a bank with a finer step and a code more of span would free the trade.
 
+### Second line rate
+
+- **The copies loaded the nodes at 250 Mb/s.** The first copies for 125 Mb/s had each bit's code switch at the plate and the rate switch below it, at the banks' widths. With `rate` low their junctions and plates still hung on the nodes, 80 fF more on each bandpass node and 43 fF on each lowpass node at tt (node admittance at 1 and 3 GHz), which moved the delay at code 0 from 1.55 to 1.74 ns and the typical trim to code 3, so the slow corners would have left the bank. The rate switch now sits at each copy's plate and is narrow, the code switch below it, and the banks' own switches are half as wide (their on-resistance still under 0.025 of 1/(w0 C)). With `rate` low the nodes then carry 15 fF (bandpass) and 5.5 fF (lowpass) more.
+- **Peaking at 125 Mb/s.** Doubling every integrator node's capacitance alone gave the same phase as at 250 Mb/s at half the frequency but a magnitude ripple of 1.5 dB at code 5 and 3.4 dB at code 15 (tt). Copies on ideal switches gave the same, and a larger bandpass copy made it worse, so neither the switches nor C1/C2 caused it. Part of the balance of the zeros against the poles at 250 Mb/s comes from the cells' own parasitics, which do not scale with the capacitance. A resistor of about 4.6 kOhm across the bandpass node with `rate` high, through a pfet because the node sits at 1.2 V and more, adds about 30% to the damping and leaves 0.1 dB at tt.
+- **The MIM copy widened the corners.** The node's own capacitance is mostly the cells' devices, and its copy is MIM, which follows the cap corner. With bank copies equal to the banks, the codes at 125 Mb/s ran from 1 (ss_hot, ss_cold) to 12 (ff_cold). The bank copies are 2.1 times the banks, so a code moves the delay by about 0.3 ns at tt, and the fixed copies are smaller, which gives codes 2 to 10.
+- **The lowpass node's common-mode loop with the copies to vss.** The copies' plates and junctions loaded the lowpass node's common mode, and cmfb2 kept 33 degrees at code 15 at ff_cold with `rate` high (tt 44.6). The lowpass copies are now pairs of capacitors in series across lpp and lpn, joined through the switches, which only the differential mode sees. cmfb2 then keeps 46.0 degrees there, against 50.4 with `rate` low.
+- **The trim at 250 Mb/s after the copies.** With the comparator pair extracted, the plates and junctions of the copies lengthened the delay at code 5 from 2.033 to 2.087 ns at tt, code 4 became the code nearest 2.0 ns, and the slow corners trimmed to code 1. A smaller Miller capacitor on the lowpass node (20 fF against 25 fF) would have taken the delay back, but cmfb2 fell to 44.3 degrees at code 15 at ff_cold. G12's degeneration is 18.0 kOhm against 19.3, which raises its transconductance by 7% and lowers its linear range from 1.55 to 1.45 times its swing, and the codes are 2 to 11 over the corners again.
+- **Targets measured on the schematic pair.** The first targets of both rates came from `allpass_delay` runs with the comparator pair as a schematic, whose pulses are about 0.07 ns shorter than with the pair extracted, and the channel bench then trimmed the typical part a code low. The targets are measured with the pair extracted, as the benches that use them run it.
+- **Fast edges at 125 Mb/s.** A 50 ps edge was expected to leave the allpass output on the wrong side of zero long enough at 125 Mb/s to make extra pulses. The channel at ff_cold with 50 ps edges (10 to 90%) gave none at either rate, so the delayed path is not band-limited, and the fastest edge is 50 ps at both rates.
+
 ## Comparators and trim DACs
 
 - **Gain stage close to latching at ss_cold.** gm_x R_load reached 0.69 with only 15 mV of tail margin, because the cross-coupled pair (W1/L1 on a 20 uA tail) ran deep in strong inversion. The pair is now W2/L1 on an 8 uA tail, which gives 0.35 to 0.48 over corners and mismatch samples and at least 142 mV of tail margin.

@@ -1,6 +1,6 @@
 # Offset calibration over power-ups, model figures
 
-Written by `make model-calibration` (benches/model_records.py). These are figures of the real-number model, not of transistors. At each corner the model's comparators take their delays from `slicer_delay`, their trim steps from `slicer_trim` and their input noise from `path_noise` (an estimate from .noise), and path b's figures are referred to the input through the allpass gain at DC of the model's parameters from the `model` bench, all from `signoff sim` of `signoff/frontend.toml` at that corner with the comparator pair extracted and the allpass and bias generator as schematics. Each of the 1000 power-ups at a corner draws both paths' untrimmed offsets from a normal distribution with the mean and sigma of the trip points that `offset_trip` measured on fixed-seed mismatch samples at that corner (input-referred, the allpass's offset included on path b). `cal_sar` then runs from reset with 145 votes a bit, against comparators whose input noise is drawn afresh every clock period with a fixed seed. The residual is the trip point at the input after calibration, with the DAC's half step in. The DAC is an ideal linear one, so the differential error of the drawn DAC at its major transitions is not in these figures.
+Written by `make model-calibration` (model/records.py). These are figures of the real-number model, not of transistors, at 250 Mb/s. At each corner the model's comparators take their delays from `slicer_delay`, their trim steps from `slicer_trim` and their input noise from `path_noise` (an estimate from .noise), and path b's figures are referred to the input through the allpass gain at DC of the model's parameters from the `model` bench at 250 Mb/s, all from `signoff sim` of `signoff/frontend.toml` at that corner with the comparator pair extracted and the allpass and bias generator as schematics. Each of the 1000 power-ups at a corner draws both paths' untrimmed offsets from a normal distribution with the mean and sigma of the trip points that `offset_trip` measured on fixed-seed mismatch samples at that corner (input-referred, the allpass's offset included on path b). `cal_sar` then runs from reset with 145 votes a bit, against comparators whose input noise is drawn afresh every clock period with a fixed seed. The residual is the trip point at the input after calibration, with the DAC's half step in. The DAC is an ideal linear one, so the differential error of the drawn DAC at its major transitions is not in these figures.
 
 | Corner | Path | Untrimmed mean / sigma, mV (samples) | Step at the input (mV) | Noise at the input (mV rms) | Codes | Residual mean (mV) | Residual sigma (mV) | Median of magnitude (mV) | 99th percentile (mV) | Greatest (mV) | Above 1.5 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
