@@ -58,6 +58,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **The lowpass node's common-mode loop with the copies to vss.** The copies' plates and junctions loaded the lowpass node's common mode, and cmfb2 kept 33 degrees at code 15 at ff_cold with `rate` high (tt 44.6). The lowpass copies are now pairs of capacitors in series across lpp and lpn, joined through the switches, which only the differential mode sees. cmfb2 then keeps 46.0 degrees there, against 50.4 with `rate` low.
 - **The trim at 250 Mb/s after the copies.** With the comparator pair extracted, the plates and junctions of the copies lengthened the delay at code 5 from 2.033 to 2.087 ns at tt, code 4 became the code nearest 2.0 ns, and the slow corners trimmed to code 1. A smaller Miller capacitor on the lowpass node (20 fF against 25 fF) would have taken the delay back, but cmfb2 fell to 44.3 degrees at code 15 at ff_cold. G12's degeneration is 18.0 kOhm against 19.3, which raises its transconductance by 7% and lowers its linear range from 1.55 to 1.45 times its swing, and the codes are 2 to 11 over the corners again.
 - **Targets measured on the schematic pair.** The first targets of both rates came from `allpass_delay` runs with the comparator pair as a schematic, whose pulses are about 0.07 ns shorter than with the pair extracted, and the channel bench then trimmed the typical part a code low. The targets are measured with the pair extracted, as the benches that use them run it.
+- **Floating plates of the lowpass copies (found, not mended).** Each lowpass copy is a pair of capacitors joined through switches with no DC path to vss, so the simulator's operating point puts the plates at 0 V, but after power-up or a change of rate in silicon they can follow the node's common mode up to about 1.2 V, where the switches' gate drive is too small to turn them on, until junction leakage discharges them. Long keepers of W0.42/L20 from each plate pair to vss with `rate` high (their gate capacitance on the plates) gave a delay of 5.75 ns at tt and a failed operating point at ss_hot in `allpass_delay` at 125 Mb/s, so they are not in the design. A keeper that holds the plates without loading them, and a transient from power-up that shows it, are still to be done.
 - **Fast edges at 125 Mb/s.** A 50 ps edge was expected to leave the allpass output on the wrong side of zero long enough at 125 Mb/s to make extra pulses. The channel at ff_cold with 50 ps edges (10 to 90%) gave none at either rate, so the delayed path is not band-limited, and the fastest edge is 50 ps at both rates.
 
 ## Comparators and trim DACs
