@@ -10,8 +10,13 @@ STUBS = CASES / "kit_stubs.sp"
 
 
 def deck(bench, includes, params):
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    lines = [line for line in lines if line.strip() != ".include ../cells/frontend.spice"]
+    lines = []
+    for line in (ROOT / "benches" / bench).read_text().splitlines():
+        shared = re.match(r"(?i)^\.include\s+(\S+\.inc)\s*$", line)
+        if shared:
+            lines += (ROOT / "benches" / shared[1]).read_text().splitlines()
+        elif line.strip() != ".include ../cells/frontend.spice":
+            lines.append(line)
     head = [f".include {path}" for path in includes]
     head += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines[:1] + head + lines[1:]) + "\n"
@@ -151,3 +156,44 @@ def test_bench_names_no_kit_path(bench):
     # signoff supplies the models, and a deck must run on a machine with the kit elsewhere
     text = (ROOT / "benches" / bench).read_text()
     assert not re.search(r"^\s*\.(lib|include)\s+/", text, re.M | re.I)
+
+
+def settle(tmp_path, **values):
+    params = {"vdd": 1.8, "trip_a": 0.0007, "band_a": 1e-4, "period_a": 2e-9, "q_a": 5,
+              "trip_b": -0.0011, "band_b": 0, "period_b": 1e-9, "q_b": 0.5}
+    params.update(values)
+    return run(tmp_path, "slicer_settle.sp", [STUBS, CASES / "settle_known.sp"], params)
+
+
+def test_slicer_settle_known_trips_peaking_and_toggling(tmp_path):
+    output = settle(tmp_path)
+    # the stub bias senses each input through 20 kohm, so the source reads 50 ohm over 20 kohm more
+    assert figures(output, "trip_a_mv") == [pytest.approx(0.7 * 1.0025, abs=0.001)]
+    assert figures(output, "trip_b_mv") == [pytest.approx(-1.1, abs=0.001)]
+    # a lowpass of q 5 peaks 20 log10(5 / sqrt(0.99)) above its gain at dc, one of q 0.5 not at all
+    assert figures(output, "peaking_a_db") == [pytest.approx(14.02, abs=0.3)]
+    assert figures(output, "peaking_b_db") == [pytest.approx(0.0, abs=0.01)]
+    # 40 ns of a 2 ns period is 40 crossings of mid-supply, from either side
+    assert figures(output, "transitions_a") == [pytest.approx(40, abs=1)] * 2
+    assert figures(output, "transitions_b") == [0, 0]
+    assert len(figures(output, "transitions")) == 4
+
+
+def test_slicer_settle_paths_in_both_orders(tmp_path):
+    output = settle(tmp_path, band_a=0, band_b=1e-4, period_b=4e-9, q_a=0.5, q_b=5)
+    assert figures(output, "transitions_a") == [0, 0]
+    assert figures(output, "transitions_b") == [pytest.approx(20, abs=1)] * 2
+    assert figures(output, "peaking_a_db") == [pytest.approx(0.0, abs=0.01)]
+    assert figures(output, "peaking_b_db") == [pytest.approx(14.02, abs=0.3)]
+
+
+def test_slicer_settle_band_narrower_than_the_hold_gives_no_transition(tmp_path):
+    output = settle(tmp_path, band_a=2e-5)
+    assert figures(output, "transitions_a") == [0, 0]
+
+
+def test_slicer_settle_trip_outside_the_search_fails(tmp_path):
+    output = settle(tmp_path, trip_b=0.06)
+    assert not figures(output, "trip_b_mv")
+    assert not figures(output, "transitions")
+    assert re.search(r"error", output, re.I)

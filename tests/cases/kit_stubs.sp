@@ -10,6 +10,10 @@ cout x vgnd 10f
 rx x vgnd 10k
 .ends
 
+.subckt sky130_fd_sc_hd__inv_1 a vgnd vnb vpb vpwr y
+ry y vgnd 10k
+.ends
+
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
 rds d s 10k
 .ends
@@ -20,4 +24,6 @@ rsn inn vcm 20k
 rap vdd ib_ap 100k
 rca vdd ib_ca 100k
 rcb vdd ib_cb 100k
+rrefh vdd vcm_ap 50k
+rrefl vcm_ap vss 100k
 .ends
