@@ -52,6 +52,14 @@ let gain_b = mag(v(xsl.xcb.gp) - v(xsl.xcb.gn)) / mag(v(dly_p) - v(dly_n))
 let gain_a_dc = gain_a[0]
 let gain_b_dc = gain_b[0]
 print gain_a_dc gain_b_dc
+
+* and to each first output inverter, single ended
+let gain_a_out = mag(v(xsl.xca.d2)) / mag(v(xsl.cap) - v(xsl.can))
+let gain_b_out = mag(v(xsl.xcb.d2)) / mag(v(dly_p) - v(dly_n))
+let gain_a_out_dc = gain_a_out[0]
+let gain_b_out_dc = gain_b_out[0]
+print gain_a_out_dc gain_b_out_dc
+
 let half_a = gain_a_dc / sqrt(2)
 let half_b = gain_b_dc / sqrt(2)
 set half_a = "$&half_a"
@@ -63,6 +71,8 @@ let bandwidth_b_mhz = bw_b / 1e6
 print bandwidth_a_mhz bandwidth_b_mhz
 set gain_a_dc = "$&gain_a_dc"
 set gain_b_dc = "$&gain_b_dc"
+set gain_a_out_dc = "$&gain_a_out_dc"
+set gain_b_out_dc = "$&gain_b_out_dc"
 
 * output noise at each decision node, integrated far past the comparator's own roll-off, over its gain:
 * an estimate from .noise, since ngspice's devices are silent in a transient
@@ -85,6 +95,24 @@ let path_a_noise_mv = onoise_total / $gain_a_dc * 1e3
 print path_a_noise_mv
 if path_a_noise_mv le 0
   echo "Error: path a shows no noise"
+end
+
+* the same read at each first output inverter over its gain at 1 khz, so that any peaking of the
+* output stage counts; a zero or nan gives no figure
+noise v(xsl.xcb.d2) vsp dec 20 1k 10g 1
+let path_b_noise_out_mv = onoise_total / $gain_b_out_dc * 1e3
+if path_b_noise_out_mv gt 0
+  print path_b_noise_out_mv
+else
+  echo "Error: path b shows no noise at d2"
+end
+
+noise v(xsl.xca.d2) vsp dec 20 1k 10g 1
+let path_a_noise_out_mv = onoise_total / $gain_a_out_dc * 1e3
+if path_a_noise_out_mv gt 0
+  print path_a_noise_out_mv
+else
+  echo "Error: path a shows no noise at d2"
 end
 .endc
 

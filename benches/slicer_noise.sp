@@ -2,6 +2,7 @@ slicer pair input noise of the linear stages
 
 .param vdd=1.8
 .param cm=1.2
+.param b5=1 blo=0
 
 vdd vdd 0 {vdd}
 
@@ -16,31 +17,7 @@ rsb spb b_inp 50
 rnb snb b_inn 50
 
 * bias and calibration state: code 32, cal low
-xbias vdd 0 inp inn vcm ib_ap ib_ca ib_cb vcm_ap bias_gen
-* allpass bias input
-xmap ib_ap ib_ap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vhi hi 0 {vdd}
-vlo lo 0 0
-xbcal lo 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
-xba5 hi 0 0 vdd vdd ta5 sky130_fd_sc_hd__buf_2
-xba4 lo 0 0 vdd vdd ta4 sky130_fd_sc_hd__buf_2
-xba3 lo 0 0 vdd vdd ta3 sky130_fd_sc_hd__buf_2
-xba2 lo 0 0 vdd vdd ta2 sky130_fd_sc_hd__buf_2
-xba1 lo 0 0 vdd vdd ta1 sky130_fd_sc_hd__buf_2
-xba0 lo 0 0 vdd vdd ta0 sky130_fd_sc_hd__buf_2
-xbb5 hi 0 0 vdd vdd tb5 sky130_fd_sc_hd__buf_2
-xbb4 lo 0 0 vdd vdd tb4 sky130_fd_sc_hd__buf_2
-xbb3 lo 0 0 vdd vdd tb3 sky130_fd_sc_hd__buf_2
-xbb2 lo 0 0 vdd vdd tb2 sky130_fd_sc_hd__buf_2
-xbb1 lo 0 0 vdd vdd tb1 sky130_fd_sc_hd__buf_2
-xbb0 lo 0 0 vdd vdd tb0 sky130_fd_sc_hd__buf_2
-
-xdut vdd 0 inp inn b_inp b_inn vcm cal ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 dnow dlate ib_ca ib_cb slicer_pair
-
-* recovery-block load
-xload dnow dlate 0 0 vdd vdd pulse sky130_fd_sc_hd__xor2_1
-cw_dnow dnow 0 20f
-cw_dlate dlate 0 20f
+.include pair_codes.inc
 
 .control
 * balance of each gain stage from a 20 mV/us ramp
@@ -66,6 +43,38 @@ print noise_in_mv
 noise v(xdut.xcb.gp, xdut.xcb.gn) vpb dec 20 1k 1g 1
 let noise_in_mv = inoise_total*1e3
 print noise_in_mv
+
+* gain from each input to its first output inverter at 1 khz, one input driven at a time
+alter vpb acmag = 0
+ac lin 1 1k 1k
+let gain_out_a = mag(v(xdut.xca.d2))
+print gain_out_a
+set gain_out_a = "$&gain_out_a"
+alter vpa acmag = 0
+alter vpb acmag = 1
+ac lin 1 1k 1k
+let gain_out_b = mag(v(xdut.xcb.d2))
+print gain_out_b
+set gain_out_b = "$&gain_out_b"
+alter vpa acmag = 1
+
+* the same noise read after the output inverter, single ended and integrated to 10 ghz over the
+* gain at 1 khz, so that any peaking of the output stage counts
+noise v(xdut.xca.d2) vpa dec 20 1k 10g 1
+let noise_out_mv = onoise_total / $gain_out_a * 1e3
+if noise_out_mv gt 0
+  print noise_out_mv
+else
+  echo "Error: comparator a shows no noise at d2"
+end
+
+noise v(xdut.xcb.d2) vpb dec 20 1k 10g 1
+let noise_out_mv = onoise_total / $gain_out_b * 1e3
+if noise_out_mv gt 0
+  print noise_out_mv
+else
+  echo "Error: comparator b shows no noise at d2"
+end
 .endc
 
 .end

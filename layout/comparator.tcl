@@ -345,9 +345,14 @@ proc draw_comparator {cell} {
     }
     set x [cx [lindex [dict get [lindex $mirror 0] sd] 1]]
     riser runs $x [dict get $mirror_gates dm] [dict get $middle dm] [list $mirror_gates dm $middle dm]
-    set x [expr {[lindex [dict get [find_device $signal xm4n] box] 2] - 60}]
-    riser runs $x [dict get $mirror_gates d1] [dict get $upper d1] [list $mirror_gates d1 $middle d1 $upper d1]
-    puts "LAYOUT comparator d1 riser $x out port $out_x"
+    # d1 rises on the left of its inverter and the output on the right, with a vss spine between
+    # them, because two bare spines side by side coupled 2.4 fF from the output back to d1 and
+    # closed a positive loop round both inverters
+    set d1_x [expr {[lindex [dict get [find_device $signal xm4n] box] 0] + 40}]
+    riser runs $d1_x [dict get $mirror_gates d1] [dict get $upper d1] [list $mirror_gates d1 $middle d1 $upper d1]
+    set shield_x [expr {[lindex [dict get [find_device $signal xm4n] box] 2] - 60}]
+    riser runs $shield_x [dict get $mirror_gates vdd] [dict get $upper vss] [list $middle vss $upper vss]
+    puts "LAYOUT comparator d1 riser $d1_x shield $shield_x out port $out_x"
 
     # tracks
     foreach {a b} {trimn trimp gn gp} {pair_runs runs $middle $a $b}

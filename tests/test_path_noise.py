@@ -29,15 +29,30 @@ def run(tmp_path, case=None):
     return found, log
 
 
-def expected(gm=1e-3, rload=20e3, cload=80e-15, rsource=5e3):
+def expected(gm=1e-3, rload=20e3, cload=80e-15, rsource=5e3, gout_a=0.1e-3, gout_b=0.025e-3, rout=10e3, cout=20e-15):
+    four_kt = 4 * BOLTZMANN * KELVIN
     load = rload * 1e9 / (rload + 1e9)
     gain = gm * load
     corner = 1 / (2 * math.pi * load * cload)
     band = corner * (math.atan(10e9 / corner) - math.atan(1e3 / corner))
     loads = 2 * BOLTZMANN * KELVIN / cload / gain**2
+
+    # at d2 the input-referred white noise passes both poles, and d2's own load adds its noise over the gain
+    output_corner = 1 / (2 * math.pi * rout * cout)
+
+    def both_poles(f):
+        scale = (corner * output_corner) ** 2 / (output_corner ** 2 - corner ** 2)
+        return scale * (math.atan(f / corner) / corner - math.atan(f / output_corner) / output_corner)
+
+    through = both_poles(10e9) - both_poles(1e3)
+    own = four_kt * rout * output_corner * (math.atan(10e9 / output_corner) - math.atan(1e3 / output_corner))
+    white = 2 * four_kt * load / gain**2
     return {"gain": gain, "bandwidth_mhz": corner / 1e6,
             "a_mv": math.sqrt(loads) * 1e3,
-            "b_mv": math.sqrt(4 * BOLTZMANN * KELVIN * rsource * band + loads) * 1e3}
+            "b_mv": math.sqrt(4 * BOLTZMANN * KELVIN * rsource * band + loads) * 1e3,
+            "gain_a_out": gain * gout_a * rout, "gain_b_out": gain * gout_b * rout,
+            "a_out_mv": math.sqrt(white * through + own / (gain * gout_a * rout) ** 2) * 1e3,
+            "b_out_mv": math.sqrt((white + four_kt * rsource) * through + own / (gain * gout_b * rout) ** 2) * 1e3}
 
 
 def test_known_paths(tmp_path):
@@ -49,6 +64,19 @@ def test_known_paths(tmp_path):
     assert found["bandwidth_a_mhz"] == pytest.approx(answer["bandwidth_mhz"], rel=0.01)
     assert found["path_a_noise_mv"] == pytest.approx(answer["a_mv"], rel=0.02)
     assert found["path_b_noise_mv"] == pytest.approx(answer["b_mv"], rel=0.02)
+    assert found["gain_a_out_dc"] == pytest.approx(answer["gain_a_out"], rel=1e-3)
+    assert found["gain_b_out_dc"] == pytest.approx(answer["gain_b_out"], rel=1e-3)
+    assert found["path_a_noise_out_mv"] == pytest.approx(answer["a_out_mv"], rel=0.02)
+    assert found["path_b_noise_out_mv"] == pytest.approx(answer["b_out_mv"], rel=0.02)
+
+
+def test_output_stages_in_both_orders(tmp_path):
+    case = CASE.read_text()
+    assert ".param gout_a=0.1m gout_b=0.025m " in case
+    found, _ = run(tmp_path, case.replace(".param gout_a=0.1m gout_b=0.025m ", ".param gout_a=0.025m gout_b=0.1m "))
+    answer = expected(gout_a=0.025e-3, gout_b=0.1e-3)
+    assert found["path_a_noise_out_mv"] == pytest.approx(answer["a_out_mv"], rel=0.02)
+    assert found["path_b_noise_out_mv"] == pytest.approx(answer["b_out_mv"], rel=0.02)
 
 
 def test_source_noise_reaches_path_b_alone(tmp_path):
@@ -56,6 +84,8 @@ def test_source_noise_reaches_path_b_alone(tmp_path):
     answer = expected(rsource=20e3)
     assert found["path_b_noise_mv"] == pytest.approx(answer["b_mv"], rel=0.02)
     assert found["path_a_noise_mv"] == pytest.approx(answer["a_mv"], rel=0.02)
+    assert found["path_b_noise_out_mv"] == pytest.approx(answer["b_out_mv"], rel=0.02)
+    assert found["path_a_noise_out_mv"] == pytest.approx(answer["a_out_mv"], rel=0.02)
 
 
 def test_higher_gain_lowers_the_input_noise(tmp_path):
@@ -63,11 +93,22 @@ def test_higher_gain_lowers_the_input_noise(tmp_path):
     answer = expected(gm=2e-3)
     assert found["gain_a_dc"] == pytest.approx(answer["gain"], rel=1e-3)
     assert found["path_a_noise_mv"] == pytest.approx(answer["a_mv"], rel=0.02)
+    assert found["path_a_noise_out_mv"] == pytest.approx(answer["a_out_mv"], rel=0.02)
 
 
 def test_silent_resistors_fail(tmp_path):
-    _, log = run(tmp_path, CASE.read_text().replace("rbody a b {r}", "rbody a b {r} noisy=0"))
+    found, log = run(tmp_path, CASE.read_text().replace("rbody a b {r}", "rbody a b {r} noisy=0"))
     assert "Error: path b shows no noise" in log and "Error: path a shows no noise" in log
+    assert "Error: path b shows no noise at d2" in log and "Error: path a shows no noise at d2" in log
+    assert "path_a_noise_out_mv" not in found and "path_b_noise_out_mv" not in found
+
+
+def test_a_missing_output_node_fails(tmp_path):
+    case = CASE.read_text()
+    assert "gd2 0 d2 gp gn" in case
+    found, log = run(tmp_path, case.replace(" d2 ", " d3 "))
+    assert "path_a_noise_out_mv" not in found and "path_b_noise_out_mv" not in found
+    assert re.search(r"(?i)error", log)
 
 
 def test_quiet_poly_loads_fail(tmp_path):

@@ -96,7 +96,10 @@ def test_trim_reader_garbled_value_fails(tmp_path):
 def run_deck(tmp_path, bench, params):
     """The deck with the known-answer pair and kit stand-ins, and params after its own, as signoff
     appends them."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    lines = []
+    for line in (ROOT / "benches" / bench).read_text().splitlines():
+        shared = re.match(r"(?i)^\.include\s+(\S+\.inc)\s*$", line)
+        lines += (ROOT / "benches" / shared[1]).read_text().splitlines() if shared else [line]
     end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
     head = [f".include {CASES / 'kit_stubs.sp'}", f".include {CASES / 'slicer_known.sp'}"]
     tail = [f".param {name}={value}" for name, value in params.items()]

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import subprocess
@@ -157,6 +158,79 @@ def test_bench_names_no_kit_path(bench):
     text = (ROOT / "benches" / bench).read_text()
     assert not re.search(r"^\s*\.(lib|include)\s+/", text, re.M | re.I)
 
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+
+def noise(tmp_path, case=None, **values):
+    path = tmp_path / "noise_known.sp"
+    path.write_text(case or (CASES / "slicer_noise_known.sp").read_text())
+    return run(tmp_path, "slicer_noise.sp", [STUBS, path], {"vdd": 1.8, **values})
+
+
+def noise_expected(gm, gout, divider, source, rload=20e3, cload=0.8e-15, rout=10e3, cout=20e-15):
+    """Input noise of a known comparator in mV: white at the gain stage to 1 GHz, and at d2 to 10 GHz over
+    both poles plus d2's own load, over the gain at low frequency."""
+    four_kt = 4 * BOLTZMANN * KELVIN
+    density = four_kt * source + 2 * four_kt / (divider * gm) ** 2 / rload
+    gain_pole = 1 / (2 * math.pi * rload * cload)
+    output_pole = 1 / (2 * math.pi * rout * cout)
+
+    def both_poles(f):
+        scale = (gain_pole * output_pole) ** 2 / (output_pole ** 2 - gain_pole ** 2)
+        return scale * (math.atan(f / gain_pole) / gain_pole - math.atan(f / output_pole) / output_pole)
+
+    through = both_poles(10e9) - both_poles(1e3)
+    own = output_pole * (math.atan(10e9 / output_pole) - math.atan(1e3 / output_pole))
+    gain = divider * gm * rload * gout * rout
+    return {"in_mv": math.sqrt(density * (1e9 - 1e3)) * 1e3,
+            "out_mv": math.sqrt(density * through + four_kt * rout * own / gain ** 2) * 1e3}
+
+
+# path a's input sees the stub bias's two 20 kohm to vcm, a divider of 40/40.1 whose resistors add
+# 0.25 ohm to the 100 ohm of the sources; path b's input draws nothing
+DIVIDER_A = 40e3 / 40.1e3
+SOURCE_A = 100 + 40e3 * (100 / 40e3) ** 2
+
+
+def test_slicer_noise_known_comparators(tmp_path):
+    output = noise(tmp_path)
+    a = noise_expected(1e-3, 0.1e-3, DIVIDER_A, SOURCE_A)
+    b = noise_expected(2e-3, 0.2e-3, 1, 100)
+    assert not re.search(r"error", output, re.I)
+    assert figures(output, "noise_in_mv") == [pytest.approx(a["in_mv"], rel=0.02), pytest.approx(b["in_mv"], rel=0.02)]
+    assert figures(output, "noise_out_mv") == [pytest.approx(a["out_mv"], rel=0.02), pytest.approx(b["out_mv"], rel=0.02)]
+
+
+def test_slicer_noise_comparators_in_both_orders(tmp_path):
+    output = noise(tmp_path, gm_a="2m", gout_a="0.2m", gm_b="1m", gout_b="0.1m")
+    a = noise_expected(2e-3, 0.2e-3, DIVIDER_A, SOURCE_A)
+    b = noise_expected(1e-3, 0.1e-3, 1, 100)
+    assert figures(output, "noise_out_mv") == [pytest.approx(a["out_mv"], rel=0.02), pytest.approx(b["out_mv"], rel=0.02)]
+
+
+def test_slicer_noise_output_stage_gain_divides_its_own_noise(tmp_path):
+    output = noise(tmp_path, gout_a="0.4m")
+    a = noise_expected(1e-3, 0.4e-3, DIVIDER_A, SOURCE_A)
+    assert figures(output, "noise_out_mv")[0] == pytest.approx(a["out_mv"], rel=0.02)
+
+
+def test_slicer_noise_missing_output_node_fails(tmp_path):
+    case = (CASES / "slicer_noise_known.sp").read_text()
+    assert "gout 0 d2 gp gn" in case
+    output = noise(tmp_path, case.replace(" d2 ", " d3 "))
+    assert not figures(output, "noise_out_mv")
+    assert re.search(r"error", output, re.I)
+
+
+def test_slicer_noise_silent_output_fails(tmp_path):
+    # no gain and no noise at d2 leave no figure, and no zero passes for one
+    case = (CASES / "slicer_noise_known.sp").read_text()
+    assert "rd2 d2 0 {rout}" in case
+    output = noise(tmp_path, case.replace("rd2 d2 0 {rout}", "rd2 d2 0 {rout} noisy=0"), gout_a=0, gout_b=0)
+    assert not figures(output, "noise_out_mv")
+    assert re.search(r"error: comparator a shows no noise", output, re.I)
 
 def settle(tmp_path, **values):
     params = {"vdd": 1.8, "trip_a": 0.0007, "band_a": 1e-4, "period_a": 2e-9, "q_a": 5,

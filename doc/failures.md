@@ -91,7 +91,7 @@ Each entry gives what failed, its cause and the fix now in the design.
 - **Tail tracks shorted.** When the gain tail grew to 20 fingers the tx and t3 tracks, which shared a level of the comparator's upper channel, overlapped and joined, and LVS found the t3 node with only the tail's drains. t3 has its own level, and the comparator's script now stops when two tracks of one level meet.
 - **Probes that extraction renumbers.** op_slicer reads device operating points by name (`@m`), and slicer_noise and path_noise summed the noise of named load resistors, which extraction renumbers. op_slicer runs in the crossings' configuration, where the pair is a schematic, and the noise benches check the poly noise of the allpass's resistor only.
 - **Series gates at a 1.05 V input.** At ss_cold and 1.62 V with the input at 1.05 V the nfet half of each series gate is off (its threshold with body effect is 0.93 V) and the W8 pfet, whose well is at vdd, has almost no overdrive, 7.45 kOhm against 1.62 kOhm at 1.2 V. The extracted comparator delay was 2.78 ns. The pfets are now W48, drawn as two W24 fingers a side, for both comparators (B's always-on copies follow A's): W32 gave 1.607 ns and W40 1.526 ns extracted, since each wider device adds channel capacitance that cancels most of its lower resistance. W48 gives 1.472 ns at ss_cold and 1.05 V, and 1.164 ns at 1.2 V. Three W16 fingers a side failed DRC (a vss via 0.35 um from the trim DAC's on the channel track); two W24 fingers make the gates cell 4.9 um taller than the comparator, and the pair's area is 18,482 um2.
-- **Comparators ring at their trip point at ff_cold.** With nominal devices and both inputs held at the trip point during calibration's settling, `dnow` and `dlate` oscillate in antiphase at about 1.2 GHz with about 1 V of swing, and the allpass output carries a 0.1 mV ripple at that rate (the channel at ff_cold, the clean-clone run of 4e0b53b, and runs of its deck). The ringing costs the channel run at ff_cold twice the simulation time of the other corners, and with one vote a bit in the benches' logic a decision taken during it can end a search a code apart (1.25 and 1.40 mV after calibration at ff_cold with a 1.05 V input in two runs of `slicer_cal`, against at most 1.26 mV in the mismatch row). The logic votes 215 times a bit, which averages the ringing. Not mended here: the pair is drawn again later, and its kick-back into the allpass output and the series gates is the likely loop.
+- **Comparators oscillate at their trip point.** With its input held within about 1 mV of its trip point, each drawn comparator toggled at 0.6 to 1.1 GHz: 54 output transitions in 40 ns at tt and 90 to 91 at ff_cold on both paths, with the gain from the input to `d2` peaking 20.7 to 22.1 dB above its value at 1 MHz (`slicer_settle` on the pair of commit 28e3acc), and none at 1.62 V. In calibration the inputs are shorted, so the last bits of a search were decided inside the oscillating band, by the phase that the synchroniser met. The schematic pair settles. The cause was the drawing: the `d1` riser and the output's port spine ran side by side on metal3 for about 23 um, 0.47 um apart, which put 2.4 fF from each output back onto its own `d1`. That closes a positive loop round both output inverters while the shunt feedback holds `d1` and `d2` at the inverters' threshold, where both have their full gain. The `d1` riser now stands on the left of its inverter and the output on the right, with a vss spine between them, which leaves 0.27 fF. The held inputs then give no transition and no peaking at any of the four corners (`signoff sim signoff/frontend.toml slicer_settle --corner tt,ff_cold,ss_hot,ss_cold` in the work tree). The benches had missed it because every trip point came from a ramp or a sweep that crosses the band in picoseconds, and the noise benches read the gain stage, before the output inverters.
 
 ## Calibration logic and benches
 
