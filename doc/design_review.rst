@@ -197,3 +197,13 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - minor
      - The damping resistor took the place of a seven-slice gm cell on the bandpass node, G21's input pair is L = 0.15 for the least load on the lowpass node, and the lowest code's delay is 1.55 ns at tt. The rate's switches are not built yet.
      - ``allpass_delay`` at every code at the four corners.
+   * - 38
+     - Drawn comparators oscillate near their trip point, where calibration decides its last bits.
+     - serious
+     - Output spine moved from ``d1``'s riser, vss spine between: 2.4 fF became 0.27 fF.
+     - ``slicer_settle`` (comparator_settle); ``offset_static`` (offset_trimmed_static).
+   * - 39
+     - The datasheet and Calibration manual state a test sequence and figures that the current design does not bear out.
+     - minor
+     - Restated from the clean-clone run of this design; delay trim after calibration.
+     - The documents' runs.

@@ -1,6 +1,6 @@
 # Calibration
 
-Two trims set the front end. The comparator offsets are trimmed by `cal_sar` at every power-up and on `cal_req`, and the delay is trimmed once at production test through `dtrim[3:0]`, which the chip holds in its fuse register. Every figure below is from schematic transistors or from the behavioural bench of the logic, as stated with each.
+Two trims set the front end. The comparator offsets are trimmed by `cal_sar` at every power-up and on `cal_req`, and the delay is trimmed once at production test through `dtrim[3:0]`, which the chip holds in its fuse register. Every figure below is from transistors, with the comparator pair extracted and the other blocks as schematics, or from the behavioural bench of the logic, as stated with each. C1 is the clean-clone run of `.ci/run` on commit 7a33b50.
 
 ## Offset search
 
@@ -18,24 +18,24 @@ The transistor benches that run the search through d_cosim (`slicer_cal`, `chann
 
 ## Vote count
 
-Near the end of a search the comparator input sits within a step of its trip point, so noise decides some samples. The noise of each path in the calibration state (`cal` high, the allpass input tied to `vcm`) comes from `path_noise`: the output noise at each comparator's decision node (the gain stage's output pair), integrated from 1 kHz to 10 GHz, so that the comparator's own response sets the band, over the low-frequency gain from the comparator's input pins to that node. It is an estimate from .noise.
+Near the end of a search the comparator input sits within a step of its trip point, so noise decides some samples. The noise of each path in the calibration state (`cal` high, the allpass input tied to `vcm`) comes from `path_noise`, an estimate from .noise. It is read at two nodes of each comparator, the gain stage's output pair (`gp`, `gn`) and the output stage (`d2`), whose decision the synchroniser samples. At each node the output noise, integrated from 1 kHz to 10 GHz so that the comparator's own response sets the band, is divided by the low-frequency gain from the comparator's input pins to that node. The two readings agree within 10%, because the output stage is flat to beyond the gain stage's band.
 
-| Corner | Path a (mV rms) | Path b (mV rms) | Bandwidth a and b (MHz) | Allpass gain at DC | Path b at the input (mV rms) |
+| Corner | Path a, at `gp`, `gn` and at `d2` (mV rms) | Path b, at `gp`, `gn` and at `d2` (mV rms) | Bandwidth a and b (MHz) | Allpass gain at DC | Path b at the input, at `gp`, `gn` and at `d2` (mV rms) |
 |---|---|---|---|---|---|
-| tt | 0.368 | 1.403 | 733 and 604 | 1.042 | 1.346 |
-| ss_hot | 0.415 | 1.447 | 619 and 521 | 0.991 | 1.461 |
-| ff_cold | 0.335 | 1.317 | 994 and 699 | 1.062 | 1.240 |
-| ss_cold | 0.316 | 1.220 | 604 and 483 | 1.050 | 1.162 |
+| tt | 0.369 and 0.358 | 1.353 and 1.360 | 725 and 600 | 1.035 | 1.307 and 1.313 |
+| ss_hot | 0.415 and 0.397 | 1.399 and 1.403 | 620 and 523 | 0.986 | 1.419 and 1.423 |
+| ff_cold | 0.331 and 0.326 | 1.265 and 1.275 | 853 and 691 | 1.055 | 1.199 and 1.209 |
+| ss_cold | 0.316 and 0.285 | 1.179 and 1.161 | 603 and 487 | 1.043 | 1.130 and 1.113 |
 
-These figures come from `path_noise` in a `make check` run of this design in the work tree, with the allpass and bias generator as schematics and the comparator pair extracted.
+These figures come from `path_noise` and `allpass_delay` in C1.
 
-Path b carries the allpass's output noise, which rose by about 40% when the allpass's cells took the current for an 800 mV input. The poly resistors give about 5% of it (`poly_share_b`); the shares of the other devices were not broken down for this design. About 91% of its power lies above 10 MHz, so samples one clock apart are independent. The 4% below 1 MHz changes little during one calibration and is not averaged by the votes, but it is counted in the figures above.
+Path b carries the allpass's output noise, which rose by about 40% when the allpass's cells took the current for an 800 mV input. The poly resistors give about 5% of it (`poly_share_b`, 4.7 to 5.3% in C1); the shares of the other devices were not broken down for this design. About 91% of its power lies above 10 MHz, so samples one clock apart are independent. The 4% below 1 MHz changes little during one calibration and is not averaged by the votes, but it is counted in the figures above.
 
 The offset after calibration is judged at the front end's input, so path b's noise and step are divided by the allpass's gain. After the half step the residual lies within half a step of zero. A wrong decision at a bit whose threshold lies a distance d from the offset leaves a residual of about d, because the later bits converge to the edge of the wrong half. The residual therefore exceeds the specification's 1.5 mV only if a decision goes wrong at d greater than the margin m = 1.5 mV less half a step. One sample at distance m is wrong with probability p = Q(m/sigma), and a majority of N samples with probability
 
 P = sum over k > N/2 of C(N, k) p^k (1 - p)^(N - k).
 
-The worst corner is ss_hot. Comparator B's DAC runs at twice the unit current, so that its range covers 4.5 sigma of path b's untrimmed offset, and its step there is 2.04 mV at the comparator (`slicer_trim`), 2.06 mV at the input over the gain of 0.991. So m = 0.47 mV, sigma = 1.46 mV and p = 0.374. A majority of 211 samples gives P below 1e-4, and the count is set a little above, at 215 (P = 8.1e-5), the stated bound being 1e-4 for each path and calibration with the offset placed worst. Offsets spread over the trim range fail far less often. Path a, with a step of 0.99 mV and 0.42 mV of noise, has p = 8e-3 and no measurable risk at that count. The other corners need fewer votes (125 at tt, 83 at ff_cold, 97 at ss_cold). The count was 145 before the allpass was widened for the input window, against 1.06 mV of noise at ss_hot.
+The worst corner is ss_hot. Comparator B's DAC runs at twice the unit current, so that its range covers 4.5 sigma of path b's untrimmed offset, and its step there is 2.04 mV at the comparator (`slicer_trim`). The count was set on the design before the second line rate, where the step was 2.06 mV at the input over a gain of 0.991, so m = 0.47 mV, and path b's noise was 1.46 mV at the input, read at the gain stage, so sigma = 1.46 mV and p = 0.374. A majority of 211 samples gives P below 1e-4, and the count is set a little above, at 215 (P = 8.1e-5), the stated bound being 1e-4 for each path and calibration with the offset placed worst. Offsets spread over the trim range fail far less often. Path a, with a step of 0.99 mV and 0.42 mV of noise, has p = 8e-3 and no measurable risk at that count. The other corners need fewer votes (125 at tt, 83 at ff_cold, 97 at ss_cold). In C1 path b's noise at ss_hot is 1.42 mV at the input read at either node, with a step of 2.07 mV at the input (m = 0.47 mV, p = 0.37), so the count stands. The count was 145 before the allpass was widened for the input window, against 1.06 mV of noise at ss_hot.
 
 The logic's bench checks the count with a seeded noisy comparator: 200 power-ups with random offsets within +/-30 mV on path a and +/-60 mV on path b, the ss_hot steps (0.99 and 2.06 mV) and Gaussian noise of 0.42 and 1.46 mV rms drawn afresh every cycle. With 215 votes none of the 400 residuals exceeds 1.5 mV (`make sar-bench`). The counts of misses with fewer votes were measured at the former noise of 1.09 mV: 49 of 400 with 1 vote, 10 with 9 votes and 2 with 25.
 
@@ -66,37 +66,37 @@ The terms below are sigmas at tt, referred to the front end's input. Each device
 
 ## Delay trim at production test
 
-The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with both comparators untrimmed at code 32. It measures the pulse at the recovery XOR (`dnow` XOR `dlate` through a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF) for each dtrim code and takes the mean of the rising transition's pulse and the falling transition's pulse. That mean cancels both comparators' offsets to first order, so the comparators need no calibration first, and it includes the part's own skew between the two decision paths. The code whose mean pulse lies nearest the target of 1.825 ns is written to the fuse register, and the lower code wins a tie. The target is the mean pulse of the typical part at tt, 27 C and 1.8 V, at code 5, the code whose delay at DC (2.033 ns, `allpass_delay` on schematic transistors with the pair extracted) lies nearest the specification's 2.0 ns. The clean-clone runs of 4e0b53b, against the previous design's 1.831 ns, and of 1d1ce57, against 1.825 ns, give the same code at every corner and crossing.
+The search runs at 27 C and 1.8 V after a calibration, with `cal_done` high, so that `cal` is low, both comparators carry their found codes and the inputs are connected. The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak differential with 400 ps edges through 50 ohm a side. It measures the pulse at the recovery XOR (`dnow` XOR `dlate` through a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF) for each dtrim code and takes the mean of the rising transition's pulse and the falling transition's pulse. A residual offset on either path lengthens one of the two pulses and shortens the other, so the mean cancels the calibrated residuals to first order, as it cancels untrimmed offsets, and it includes the part's own skew between the two decision paths. The code whose mean pulse lies nearest the target is written to the fuse register, and the lower code wins a tie. At 125 Mb/s the same search steps `dtrim125` with `rate` high.
 
-The target is the mean pulse of the typical part at tt, in the design before the input window, with dtrim 6, the code whose AC group delay at DC lay nearest 2.0 ns (2.020 ns). `allpass_delay` measured 1.8307 ns with a 0.1 ns transient step. A finer step reads each pulse up to 15 ps apart, so the search runs at that step.
+| Rate | Target | Code of the typical part |
+|---|---|---|
+| 250 Mb/s | 1.837 ns | 5 (mean pulse 1.837 ns, delay at DC 2.013 ns) |
+| 125 Mb/s | 3.680 ns | 5 (mean pulse 3.681 ns, delay at DC 3.875 ns) |
 
-`allpass_delay` and the channel bench emulate the search with one transient at the corner's process, 27 C and 1.8 V. dtrim counts through its 16 codes, each held for one period of the pattern (32 ns, a rising and a falling transition, the first 8 ns after the code changes), 512 ns in all. A code whose window lacks a pulse for a transition, or holds an extra one, is left out of the search. The channel bench keeps the logic in reset and `cal` low during the search, then runs its burst at the corner with the code found.
+Each target is the mean pulse of the typical part at its code 5, with the comparator pair extracted, at the search's 200 ps step. At 250 Mb/s the neighbouring codes give 1.746 ns (code 4) and 1.923 ns (code 6) at tt.
 
-The allpass widened for the input window gives 1.825 ns at tt with dtrim 5, its code nearest 2.0 ns (2.033 ns), within 6 ps of the target, so the target stands.
+The project's own search (`allpass_delay`, and the channel bench before its burst) runs with `cal` low and both comparators untrimmed at code 32, a state that the benches set directly and the chip never holds. It connects the inputs as a calibrated part does, and its untrimmed offsets cancel in the mean as a calibrated part's residuals do. The search is one transient at the corner's process, 27 C and 1.8 V. dtrim counts through its 16 codes, each held for one period of the pattern (32 ns, a rising and a falling transition, the first 8 ns after the code changes), 512 ns in all. A code whose window lacks a pulse for a transition, or holds an extra one, is left out of the search.
 
-`allpass_delay` gives these figures in the `make check` run of this design in the work tree (allpass and bias generator as schematics, comparator pair extracted in `signoff/frontend.toml` and a schematic in `signoff/crossings.toml`, nominal devices). The channel bench runs the same search before its burst.
+`allpass_delay` gives these codes in C1, at the four corners with the pair extracted (`signoff/frontend.toml` and `signoff/rate125.toml`) and at the crossings with the pair as a schematic (`signoff/crossings.toml`), nominal devices:
 
-| Corner | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC at the corner (ns) | Delay at code 0 and 15 (ns) |
-|---|---|---|---|---|
-| tt | 5 | 1.825 | 2.033 | 1.550 to 2.990 |
-| ss_hot | 2 | 1.865 | 2.200 | 1.933 to 3.889 |
-| ff_cold | 11 | 1.823 | 1.962 | 1.215 to 2.235 |
-| ss_cold | 2 | 1.865 | 2.130 | 1.871 to 3.769 |
+| Corner or crossing | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC there (ns) | dtrim125 | Delay at DC at 125 Mb/s (ns) |
+|---|---|---|---|---|---|
+| tt | 5 | 1.837 | 2.013 | 5 | 3.875 |
+| ss_hot | 2 | 1.874 | 2.171 | 2 | 3.860 |
+| ff_cold | 11 | 1.837 | 1.944 | 10 | 3.931 |
+| ss_cold | 2 | 1.874 | 2.107 | 2 | 3.751 |
+| ff_hot_low | 12 | 1.838 | 2.110 | 10 | 4.078 |
+| ss_lowrc_cold | 12 | 1.855 | 2.094 | 10 | 4.038 |
+| ss_lowrc_hot | 12 | 1.855 | 2.058 | 10 | 3.935 |
+| ff_highrc_cold | 3 | 1.876 | 1.985 | 3 | 3.828 |
+| ff_highrc_hot | 3 | 1.876 | 2.074 | 3 | 4.010 |
 
-At the crossings of the specification's ranges the same search gives the following. Every corner and crossing leaves at least two codes to spare at each end of the bank, with none to spare beyond that at ss_hot and ss_cold.
+Every corner and crossing leaves at least two codes to spare at each end of the bank at both rates, with none beyond that at the bottom at ss_hot and ss_cold. At ss_hot and ss_cold the mean pulse runs from 1.630 ns at code 0 to 3.306 ns at code 15, and at tt from 1.383 to 2.673 ns.
 
-| Crossing | dtrim | Mean pulse at 27 C and 1.8 V (ns) | Delay at DC at the crossing (ns) | Delay at code 0 and 15 (ns) |
-|---|---|---|---|---|
-| ff_hot_low | 12 | 1.820 | 2.135 | 1.277 to 2.344 |
-| ss_lowrc_cold | 12 | 1.836 | 2.112 | 1.294 to 2.312 |
-| ss_lowrc_hot | 12 | 1.836 | 2.077 | 1.273 to 2.274 |
-| ff_highrc_cold | 3 | 1.860 | 2.003 | 1.619 to 3.486 |
-| ff_highrc_hot | 3 | 1.860 | 2.093 | 1.691 to 3.655 |
-
-The delay after a 27 C trim is 8% longer at ss_hot than at tt, against 7% before the input window, which brings the transition pulse at ss_hot to about 1.97 ns with the nominal input and makes it the corner nearest the pulse window's upper end (Design failures, section Allpass).
+The delay after a 27 C trim is 8% longer at ss_hot than at tt, which brings the transition pulse at ss_hot to about 1.98 ns with the nominal input and makes it the corner nearest the pulse window's upper end (Design failures, section Allpass).
 
 ## Drift over temperature
 
 A code found at one end of the temperature range and held at the other leaves the residual that the drift run (`make drift`) records. Each mismatch sample calibrates at -20 C and at 85 C through `slicer_cal`, and `slicer_hold` applies each set of codes at the other end through voltage sources. The untrimmed trip points of the two decks agree within 0.001 mV for every sample, so both carry the same mismatch draw.
 
-Over five samples at tt (1.8 V) and five at ss with high resistors and capacitors (1.62 V), path a stays within 1.04 mV of zero with held codes. Path b exceeds the specification's 1.5 mV in 5 of 20 cases, up to 2.89 mV (the record that `make drift` writes, schematic). Its codes move by at most 1 between the two ends, but its step is twice path a's, so one code is worth about 2 mV, and the allpass's own offset moves with temperature. A search run at the operating temperature leaves at most 0.92 mV in these samples, so a system that sees the die temperature move by more than a few tens of degrees must request one through `cal_req` in an idle window.
+Over five samples at tt (1.8 V) and five at ss with high resistors and capacitors (1.62 V), path a stays within 1.04 mV of zero with held codes. Path b exceeds the specification's 1.5 mV in 5 of 20 cases, up to 2.89 mV (the record that `make drift` writes, schematic). Its codes move by at most 1 between the two ends, but its step is twice path a's, so one code is worth about 2 mV, and the allpass's own offset moves with temperature. A search run at the operating temperature leaves at most 0.92 mV in these samples. A set of codes is good at the supply and the temperature where it was found: codes found at tt and held while the supply falls to 1.62 V also leave more than 1.5 mV on path b in some samples. The system requests a calibration through `cal_req` in an idle window whenever the supply or the die temperature has moved since the last one.

@@ -76,7 +76,7 @@ The specification's rows are judged on the typical input unless their conditions
 
 ### Input window
 
-The channel has been run over the input window at the four corners, with the delay trimmed on the typical input as at production test (W1, `make input-window`, `doc/input_window.txt`, nominal devices, comparator pair extracted). Each run calibrates and then sends a 127-bit PRBS7 burst, or a burst with runs of up to 30 identical bits, and each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. Every run is clean except 800 mV at 1.35 V at ss_hot, where 8 of 64 pulses exceed 2.1 ns. That combination is the row channel_window, which is unmet and stands in `signoff/pending`, so the window is not yet shown clean at ss_hot for the largest input at the top of the common-mode range.
+The table below is of the design of commit bf78aea, before the second line rate, and was not made again on this design. The channel was run over the input window at the four corners, with the delay trimmed on the typical input as at production test (W1, `make input-window`, `doc/input_window.txt`, nominal devices, comparator pair extracted). Each run calibrates and then sends a 127-bit PRBS7 burst, or a burst with runs of up to 30 identical bits, and each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. Every run is clean except 800 mV at 1.35 V at ss_hot, where 8 of 64 pulses exceed 2.1 ns. That combination is the row channel_window, which CI runs on this design (5 of 64 in C1), is unmet and stands in `signoff/pending`, so the window is not yet shown clean at ss_hot for the largest input at the top of the common-mode range.
 
 | Condition, the others typical | Values | Runs | Mean pulse | Largest spread in a burst | Pulse errors |
 |---|---|---|---|---|---|
@@ -92,120 +92,136 @@ Over 300 to 600 mV at 1.2 V the mean pulse moves at most 31 ps from its value at
 
 Each figure below names its source and its run. Source is *schematic* where the bench holds no drawn block, *extracted pair* where the comparator pair is simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers merged) beside the schematics of the bias generator and the allpass, and *model* for the real-number model. Typ is the figure at tt on nominal devices, and Min and Max are taken over the four corners and, where the conditions say so, over fixed-seed mismatch samples. Every row of the specification is judged at every corner unless its conditions name fewer.
 
-R1 to R3 are one `make check` run of this design, in the work tree, not a clean clone, of the tree of commit bf78aea, whose analog circuits and judged benches are those of this design. The clean-clone run of `.ci/run` on commit 4e0b53b, whose circuits are the same, gives the same figures to the digits given, and adds the rows channel_window (8 pulse errors at ss_hot) and the comparators' rows at 1.05 and 1.35 V. C1, the clean-clone run of commit 1d1ce57, whose circuits are the same, runs the calibration benches with shorter ramps, a coarser step and a looser tolerance, each checked against the finer setting in the bench's comment, and trims against 1.825 ns; it gives the same figures to the digits given except the offset after calibration, where a sample's search ends a code apart, and that row quotes C1. No `signoff run --release` was run on this design. The row channel_window was added to `signoff/frontend.toml` after that run, and its figure comes from W1. The vote count was raised from 145 to 215 after that run, so R1's logic rows ran `cal_sar` with 145 votes.
+C1 is the clean-clone run of `.ci/run` on commit 7a33b50, with HOME empty, beside the shared documents, on eight cores. It runs `signoff/frontend.toml`, `signoff/slicer_pair.toml`, `signoff/rate125.toml` and `signoff/crossings.toml`. W1 is the run of `make input-window` on the design of commit bf78aea, before the second line rate, whose figures are marked as that design's where they are quoted. No `signoff run --release` was run on this design.
 
 | Run | Command | Tree |
 |---|---|---|
-| R1 | `signoff run signoff/frontend.toml`, within `make check` | work tree of bf78aea |
-| R2 | `signoff run signoff/slicer_pair.toml`, within `make check` | work tree of bf78aea |
-| R3 | `signoff run signoff/crossings.toml`, within `make check` | work tree of bf78aea |
-| W1 | `make input-window` (`doc/input_window.txt`) | work tree of bf78aea |
-| C1 | `.ci/run` (`make check`, all three configurations) | clean clone of 1d1ce57 |
+| C1 | `.ci/run` (`make check`, all four configurations) | clean clone of 7a33b50 |
+| W1 | `make input-window` (`doc/input_window.txt`) | work tree of bf78aea, the design before the second line rate |
 
 ### Allpass delay
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Group delay at DC | after the production-test trim at 27 C and 1.8 V | 1.962 (ff_cold) | 2.033 | 2.200 (ss_hot) | 1.6 to 2.4 ns | extracted pair | R1 `allpass_delay` |
-| Group delay at 125 MHz over the delay at DC | | 0.983 (ss_cold) | 0.996 | 1.001 (ss_hot) | 0.85 to 1.15 | extracted pair | R1 `allpass_delay` |
-| Magnitude ripple, DC to 125 MHz | greatest less least | 0.25 (tt) | 0.25 | 1.05 (ss_hot) | at most 1.5 dB | extracted pair | R1 `allpass_delay` |
-| Group delay at DC | 10 mismatch samples each at tt, ss_hot and ss_cold | 2.014 (tt) | | 2.221 (ss_hot) | 1.6 to 2.4 ns | extracted pair | R1 `allpass_delay` |
-| Delay ratio at 125 MHz | the same samples | 0.977 (ss_cold) | | 1.008 (ss_hot) | 0.85 to 1.15 | extracted pair | R1 `allpass_delay` |
-| Magnitude ripple | the same samples | 0.20 (tt) | | 1.19 (ss_hot) | at most 1.5 dB | extracted pair | R1 `allpass_delay` |
-| Gain at DC | the same samples | 0.975 (ss_hot) | | 1.057 (ss_cold) | 0.9 to 1.1 | extracted pair | R1 `allpass_delay` |
-| Delay trim code chosen at production test | | 2 (ss_hot, ss_cold) | 5 | 11 (ff_cold) | 2 to 13 | extracted pair | R1 `allpass_delay` |
-| Spread of the output's zero-crossing delay | steps of 200, 400 and 800 mV peak-to-peak at 1.2 V | 0.021 ns (tt) | 0.021 ns | 0.058 ns (ss_hot) | at most 0.1 ns | extracted pair | R1 `allpass_step` |
-| Spread of the zero-crossing delay | the same steps, 5 mismatch samples each at ss_hot and ss_cold | 0.010 ns (ss_cold) | | 0.060 ns (ss_hot) | at most 0.1 ns | extracted pair | R1 `allpass_step` |
-| Spread of the zero-crossing delay | the same steps at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 0.009 ns (ss_cold, 1.35 V) | | 0.065 ns (ss_hot, 1.05 V) | at most 0.1 ns | extracted pair | R1 `allpass_step` |
-| Gain at large signal | settled output over settled input of an 800 mV step | 0.914 (ss_hot) | 0.987 | 1.019 (ff_cold) | 0.9 to 1.1 | extracted pair | R1 `allpass_step` |
-| Gain at large signal | the same, 5 mismatch samples each at ss_hot and ss_cold | 0.872 (ss_hot), not met | | 0.977 (ss_cold) | 0.9 to 1.1 | extracted pair | R1 `allpass_step` |
-| Common-mode error of every node pair against `vcm_ap` | 10 mismatch samples at each corner | | | 24.5 mV (ss_cold) | at most 30 mV | extracted pair | R1 `op_allpass` |
-| Saturation margin of every tail, pair and load | 10 mismatch samples at each corner | 91.6 mV (ss_cold) | | | at least 0 | extracted pair | R1 `op_allpass` |
-| Saturation margin of every tail, pair and load | input at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 31.9 mV (ss_hot, 1.05 V) | | | at least 0 | extracted pair | R1 `op_allpass` |
-| Common mode settled within 30 mV after a 10 ns supply ramp | | 1.63 us (ff_cold) | 1.88 us | 2.70 us (ss_cold) | at most 4 us | schematic | R1 `allpass_startup` |
-| Model against transistors, delay at DC | | 0.52% (ff_cold) | 0.66% | 0.88% (ss_cold) | at most 5% | model and extracted pair | R1 `model` |
+| Group delay at DC | after the production-test trim at 27 C and 1.8 V | 1.944 (ff_cold) | 2.013 | 2.171 (ss_hot) | 1.6 to 2.4 ns | extracted pair | C1 `allpass_delay` |
+| Group delay at 125 MHz over the delay at DC | | 1.001 (ss_cold) | 1.015 | 1.023 (ss_hot) | 0.85 to 1.15 | extracted pair | C1 `allpass_delay` |
+| Magnitude ripple, DC to 125 MHz | greatest less least | 0.21 (tt) | 0.21 | 0.98 (ss_hot) | at most 1.5 dB | extracted pair | C1 `allpass_delay` |
+| Group delay at DC | 10 mismatch samples each at tt, ss_hot and ss_cold | 1.987 (ss_cold) | | 2.202 (ss_hot) | 1.6 to 2.4 ns | extracted pair | C1 `allpass_delay` |
+| Delay ratio at 125 MHz | the same samples | 0.996 (ss_cold) | | 1.031 (ss_hot) | 0.85 to 1.15 | extracted pair | C1 `allpass_delay` |
+| Magnitude ripple | the same samples | 0.16 (tt) | | 1.16 (ss_hot) | at most 1.5 dB | extracted pair | C1 `allpass_delay` |
+| Gain at DC | the same samples | 0.971 (ss_hot) | | 1.051 (ss_cold) | 0.9 to 1.1 | extracted pair | C1 `allpass_delay` |
+| Delay trim code chosen at production test | | 2 (ss_hot, ss_cold) | 5 | 11 (ff_cold) | 2 to 13 | extracted pair | C1 `allpass_delay` |
+| Spread of the output's zero-crossing delay | steps of 200, 400 and 800 mV peak-to-peak at 1.2 V | 0.015 ns (ff_cold) | 0.028 ns | 0.065 ns (ss_hot) | at most 0.1 ns | extracted pair | C1 `allpass_step` |
+| Spread of the zero-crossing delay | the same steps, 5 mismatch samples each at ss_hot and ss_cold | 0.011 ns (ss_cold) | | 0.067 ns (ss_hot) | at most 0.1 ns | extracted pair | C1 `allpass_step` |
+| Spread of the zero-crossing delay | the same steps at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 0.012 ns (ss_cold, 1.35 V) | | 0.071 ns (ss_hot, 1.05 V) | at most 0.1 ns | extracted pair | C1 `allpass_step` |
+| Gain at large signal | settled output over settled input of an 800 mV step | 0.913 (ss_hot) | 0.984 | 1.014 (ff_cold) | 0.9 to 1.1 | extracted pair | C1 `allpass_step` |
+| Gain at large signal | the same, 5 mismatch samples each at ss_hot and ss_cold | 0.876 (ss_hot), not met | | 0.975 (ss_cold) | 0.9 to 1.1 | extracted pair | C1 `allpass_step` |
+| Common-mode error of every node pair against `vcm_ap` | 10 mismatch samples at each corner | | | 24.5 mV (ss_cold) | at most 30 mV | extracted pair | C1 `op_allpass` |
+| Saturation margin of every tail, pair and load | 10 mismatch samples at each corner | 91.6 mV (ss_cold) | | | at least 0 | extracted pair | C1 `op_allpass` |
+| Saturation margin of every tail, pair and load | input at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 31.9 mV (ss_hot, 1.05 V) | | | at least 0 | extracted pair | C1 `op_allpass` |
+| Common mode settled within 30 mV after a 10 ns supply ramp | | 1.64 us (ff_cold) | 1.89 us | 2.59 us (ss_cold) | at most 4 us | schematic | C1 `allpass_startup` |
+| Model against transistors, delay at DC | | 0.45% (ff_cold) | 0.56% | 0.77% (ss_cold) | at most 5% | model and extracted pair | C1 `model` |
 
-`allpass_step` drives the allpass, loaded by the comparator pair, through 50 ohm a side with a slow ramp to each amplitude and then a step up and down from rest, and reads the zero crossing of the output against the input's and the settled levels. It runs at a fixed trim code, so its delays are not those of a trimmed part and only their spread is judged.
+`allpass_step` drives the allpass, loaded by the comparator pair, through 50 ohm a side with a slow ramp to each amplitude and then a step up and down from rest, and reads the zero crossing of the output against the input's and the settled levels. It runs at dtrim 8, not at a trimmed part's code, so its delays are not those of a trimmed part and only their spread and the settled gain are judged.
+
+At 125 Mb/s (`rate` high, `signoff/rate125.toml`, extracted pair, C1):
+
+| Parameter | Conditions | Min | Typ | Max | Limit |
+|---|---|---|---|---|---|
+| Group delay at DC | after that rate's trim | 3.751 ns (ss_cold) | 3.875 ns | 3.931 ns (ff_cold) | 3.2 to 4.8 ns |
+| Group delay at DC | 10 mismatch samples each at tt, ss_hot and ss_cold | 3.718 ns (ss_cold) | | 3.909 ns (tt) | 3.2 to 4.8 ns |
+| Group delay at 62.5 MHz over the delay at DC | corners and the same samples | 1.044 (ff_cold) | 1.070 | 1.111 (ss_hot) | 0.85 to 1.15 |
+| Magnitude ripple, DC to 62.5 MHz | corners and the same samples | 0.05 dB (tt) | 0.11 dB | 0.72 dB (ss_hot) | at most 1.5 dB |
+| Gain at DC | | 0.986 (ss_hot) | 1.036 | 1.055 (ff_cold) | 0.9 to 1.1 |
+| Delay trim code `dtrim125` | | 2 (ss_hot, ss_cold) | 5 | 10 (ff_cold) | 2 to 13 |
+| Phase margin of every loop | | 46.0 deg (ff_cold) | 59.7 deg | | at least 45 deg |
+| Total power with data running | tt | | 9.08 mW | | at most 10 mW |
+| Pulse errors over a PRBS7 burst after calibration | every corner, 50 ps edges at ff_cold, and a burst after a change of rate at tt | | 0 | 0 | 0 |
+| Model against transistors, delay at DC | | 0.22% (ss_hot) | 0.28% | 0.36% (ss_cold) | at most 5% |
 
 ### Comparators and calibration
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Offset after calibration, each path at the input | 10 mismatch samples at each corner; the greatest is 0.94 mV at tt, 0.85 at ss_hot, 1.26 at ff_cold and 0.68 at ss_cold | 0.034 | | 1.255 mV (ff_cold) | at most 1.5 mV | extracted pair | C1 `slicer_cal` |
-| Offset before trim, each path at the input | the same samples, reported | 0.009 | | 29.6 mV (ss_hot) | none | extracted pair | R1 `slicer_cal` |
-| Untrimmed offset over trim range, sigma | 30 mismatch samples at tt, path A and path B | | 0.143 and 0.184 | | at most 1/4.5 | extracted pair | R1 `offset_trip` |
-| Trim range, the smaller side | path A at tt 30.6 mV, path B at tt 60.8 mV | 28.8 mV (ss_cold, path A) | | | at least 20 mV | extracted pair | R1 `slicer_trim` |
-| Trim step at the comparator, path A | | 0.925 mV (ss_cold) | 0.984 mV | 0.992 mV (ss_hot) | | extracted pair | R1 `slicer_trim` |
-| Trim step at the comparator, path B | | 1.838 mV (ff_cold) | 1.953 mV | 2.039 mV (ss_hot) | | extracted pair | R1 `slicer_trim` |
-| Hysteresis | rising trip point less falling | 0.014 mV (ff_cold) | 0.021 mV | 0.135 mV (ss_cold) | at most 0.5 mV | extracted pair | R1 `slicer_trim` |
-| Comparator delay | 10 mV overdrive through 50 ohm, input at 1.2 V, worse of the rising and falling decision and of the two paths | 0.658 ns (ff_cold) | 0.846 ns | 1.162 ns (ss_cold) | at most 1.5 ns | extracted pair | R1 `slicer_delay` |
-| Comparator delay, the pair alone | as above, bias generator schematic in the deck | 0.659 ns (ff_cold) | 0.847 ns | 1.164 ns (ss_cold) | at most 1.5 ns | extracted pair | R2 `slicer_delay` |
-| Comparator input noise, an estimate from .noise (stretch) | worse of the two | 0.298 mV (ff_cold) | 0.358 mV | 0.435 mV (ss_hot) | below 0.5 mV | extracted pair | R1 `slicer_noise` |
-| Input noise in calibration, path A | at the comparator's pins, an estimate from .noise | 0.316 mV (ss_cold) | 0.368 mV | 0.415 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
-| Input noise in calibration, path B (allpass and comparator B) | as above | 1.220 mV (ss_cold) | 1.403 mV | 1.447 mV (ss_hot) | none | extracted pair | R1 `path_noise` |
+| Offset after calibration, each path at the input | 10 mismatch samples at each corner, from ramps; the greatest is 0.80 mV at tt, 1.10 at ss_hot, 0.69 at ff_cold and 0.82 at ss_cold | 0.008 | | 1.102 mV (ss_hot) | at most 1.5 mV | extracted pair | C1 `slicer_cal` |
+| Offset after calibration from the static trip points | 10 mismatch samples at ff_cold, found codes held, `.dc` at the front end's input pins | 0.008 | | 0.689 mV | at most 1.5 mV | extracted pair | C1 `offset_static` |
+| Offset before trim, each path at the input | the same samples as the first row, reported | 0.006 | | 17.4 mV (ss_cold) | none | extracted pair | C1 `slicer_cal` |
+| Untrimmed offset over trim range, sigma | 30 mismatch samples at tt, path A and path B | | 0.154 and 0.150 | | at most 1/4.5 | extracted pair | C1 `offset_trip` |
+| Trim range, the smaller side | path A at tt 30.6 mV, path B at tt 62.2 mV | 28.8 mV (ss_cold, path A) | | | at least 20 mV | extracted pair | C1 `slicer_trim` |
+| Trim step at the comparator, path A | | 0.925 mV (ss_cold) | 0.984 mV | 0.992 mV (ss_hot) | | extracted pair | C1 `slicer_trim` |
+| Trim step at the comparator, path B | | 1.838 mV (ff_cold) | 1.953 mV | 2.039 mV (ss_hot) | | extracted pair | C1 `slicer_trim` |
+| Hysteresis | rising trip point less falling | 0.023 mV (ff_cold) | 0.033 mV | 0.152 mV (ss_cold) | at most 0.5 mV | extracted pair | C1 `slicer_trim` |
+| Comparator delay | 10 mV overdrive through 50 ohm, input at 1.2 V, worse of the rising and falling decision and of the two paths | 0.666 ns (ff_cold) | 0.851 ns | 1.168 ns (ss_cold) | at most 1.5 ns | extracted pair | C1 `slicer_delay` |
+| Comparator delay | as above, input at 1.05 and 1.35 V, ss_hot and ss_cold | | | 1.479 ns (ss_cold, 1.05 V) | at most 1.5 ns | extracted pair | C1 `slicer_delay` |
+| Comparator delay, the pair alone | as above at 1.2 V, bias generator schematic in the deck | 0.667 ns (ff_cold) | 0.852 ns | 1.169 ns (ss_cold) | at most 1.5 ns | extracted pair | C1 `slicer_delay` of `signoff/slicer_pair.toml` |
+| Output transitions at the trip point | input held 30 uV from the static trip point after a 2 mV step from either side, last 40 ns of 60, both paths, tt and ff_cold | | 0 | 0 | 0 | extracted pair | C1 `slicer_settle` |
+| Peaking of the gain from the input to `d2` | at the static trip point, over the gain at 1 MHz | | 0 dB | 0 dB | | extracted pair | C1 `slicer_settle` |
+| Comparator input noise read at the gain stage's outputs `gp`, `gn` (stretch) | worse of the two, an estimate from .noise | 0.299 mV (ff_cold) | 0.358 mV | 0.435 mV (ss_hot) | below 0.5 mV | extracted pair | C1 `slicer_noise` |
+| Comparator input noise read at the output stage `d2` (stretch) | worse of the two, over the gain to `d2` at 1 kHz | 0.240 mV (ss_cold) | 0.318 mV | 0.355 mV (ss_hot) | below 0.5 mV | extracted pair | C1 `slicer_noise` |
+| Input noise in calibration, path A | at the comparator's pins, read at `gp`, `gn` and at `d2` | 0.316 and 0.285 mV (ss_cold) | 0.369 and 0.358 mV | 0.415 and 0.397 mV (ss_hot) | none | extracted pair | C1 `path_noise` |
+| Input noise in calibration, path B (allpass and comparator B) | as above | 1.179 and 1.161 mV (ss_cold) | 1.353 and 1.360 mV | 1.399 and 1.404 mV (ss_hot) | none | extracted pair | C1 `path_noise` |
 | Calibration time | `rst_n` rising to `cal_done` at 50 MHz, 215 votes a bit | | 30.2 us (1511 cycles) | | | logic RTL | `make sar-bench`, Calibration manual |
 
-The calibration time is that of 215 votes a bit (Calibration manual, section Vote count). The offset before trim is reported per sample, and signoff's table gives its first sample, 5.31 mV at tt, in its Worst column. The comparator delay row is judged with the input at 1.2 V, and comparator_delay_cm with it at 1.05 and 1.35 V at ss_hot and ss_cold: 1.472 ns on the extracted pair at 1.05 V at ss_cold, with trim_range_cm at least 28.3 mV and offset_trimmed_cm at most 0.49 mV on nominal devices (`signoff sim` of those benches at both ends, in the work tree).
+The calibration time is that of 215 votes a bit (Calibration manual, section Vote count). The trim range and the offset after calibration are also judged with the input at 1.05 and 1.35 V at ss_hot and ss_cold on nominal devices: at least 28.3 mV and at most 0.49 mV in C1. The noise rows read each comparator at a node and divide by the gain from its input to that node at low frequency. Both nodes give the figures above, because the output stage is flat up to the band's edge.
 
 ### Channel
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Total power with data running | | 6.13 mW (ss_cold) | 9.10 mW | 11.30 mW (ff_cold) | at most 10 mW at tt | extracted pair | R1 `channel` |
-| Pulse errors over a 127-bit PRBS7 burst after calibration | every corner | | 0 | 0 | 0 | extracted pair | R1 `channel` |
-| Pulse errors, mismatch | 4 samples each at ss_hot and ss_cold | | | 0 | 0 | extracted pair | R1 `channel` |
-| Pulse errors at 800 mV and 1.35 V common mode (channel_window) | ss_hot | | | 8 of 64, not met | 0 | extracted pair | W1 `channel` |
-| Mean transition pulse width | nominal devices | 1.738 ns (ff_cold) | 1.821 ns | 1.977 ns (ss_hot) | within 1.4 to 2.1 ns and 0.2 ns of the median, each pulse | extracted pair | R1 `channel` |
-| Single pulse widths | nominal devices and the 8 mismatch samples | 1.731 ns (ff_cold) | 1.813 to 1.829 ns | 2.002 ns (ss_hot) | as above | extracted pair | R1 `channel` |
-| Spread of the pulse widths in one burst | nominal devices | 13 ps (ff_cold) | 16 ps | 54 ps (ss_cold) | | extracted pair | R1 `channel` |
-| Spread of the pulse widths in one burst | the 8 mismatch samples | 13 ps (ss_hot) | | 80 ps (ss_cold) | | extracted pair | R1 `channel` |
-| Mean transition pulse width over the input window | 200 to 800 mV, 1.05 to 1.35 V, 50 to 600 ps edges and runs of 30, nominal devices | 1.641 ns (ff_cold, 800 mV, 1.05 V) | 1.756 to 1.848 ns | 2.088 ns (ss_hot, 800 mV, 1.35 V) | as above | extracted pair | W1 `channel` |
-| Move of the mean pulse over 300 to 600 mV at 1.2 V | from its value at 400 mV | 4.8 ps (ff_cold) | 11.0 ps | 31.2 ps (ss_hot) | at most 75 ps | extracted pair | W1 `channel` |
+| Total power with data running | | 6.13 mW (ss_cold) | 9.10 mW | 11.31 mW (ff_cold) | at most 10 mW at tt | extracted pair | C1 `channel` |
+| Pulse errors over a 127-bit PRBS7 burst after calibration | every corner, and 50 ps edges at ff_cold | | 0 | 0 | 0 | extracted pair | C1 `channel` |
+| Pulse errors, mismatch | 4 samples each at ss_hot and ss_cold | | | 0 | 0 | extracted pair | C1 `channel` |
+| Pulse errors at 800 mV and 1.35 V common mode (channel_window) | ss_hot | | | 5 of 64, not met | 0 | extracted pair | C1 `channel` |
+| Mean transition pulse width | nominal devices | 1.754 ns (ff_cold) | 1.833 ns | 1.979 ns (ss_hot) | within 1.4 to 2.1 ns and 0.2 ns of the median, each pulse | extracted pair | C1 `channel` |
+| Single pulse widths | nominal devices | 1.748 ns (ff_cold) | 1.825 to 1.840 ns | 1.989 ns (ss_hot) | as above | extracted pair | C1 `channel` |
+| Spread of the pulse widths in one burst | nominal devices | 13 ps (ff_cold) | 16 ps | 55 ps (ss_cold) | | extracted pair | C1 `channel` |
+
+The channel over the whole input window was run on the design before the second line rate only (W1, section Input window).
 
 ### Bias, loops and logic
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Allpass reference `vcm_ap` | 10 mismatch samples at each corner | 1.195 V (ss_hot, ss_cold) | 1.327 to 1.332 V | 1.465 V (ff_cold) | 0.74 vdd | schematic | R1 `op_allpass` |
-| Phase margin of every feedback loop | each CMFB loop and the bias regulation, at both ends of the delay bank | 51.6 deg (ff_cold) | 62.8 deg | | at least 45 deg | extracted pair | R1 `loop_stability` |
-| Reference current after 10 ns and 100 us supply ramps | | 13.9 uA (ss_cold) | 19.8 uA | 22.2 uA (ff_cold) | at least 5 uA | schematic | R1 `bias_startup` |
-| Calibration logic, bench failures | self-checking bench around the model | | 0 | | 0 | logic RTL | R1 `sar_bench` |
-| Calibration logic, unknown outputs after reset | Icarus | | 0 | | 0 | logic RTL | R1 `sar_reset` |
-| Calibration logic, route violations | stock OpenROAD flow, sky130hd | | 0 | | 0 | logic layout | R1 `sar_flow` |
-| Setup and hold slack, slow Liberty, 5% derate | 50 MHz | | 13.36 and 0.73 ns | | at least 0 | logic layout | R1 `sar_flow` |
-| Setup and hold slack, fast Liberty, 5% derate | 50 MHz | | 14.97 and 0.09 ns | | at least 0 | logic layout | R1 `sar_flow` |
-
-`vcm_ap` does not follow the input. At ss_hot with the input at 1.05 V and at 1.35 V it is 1.196 V in both runs of `op_allpass`.
+| Phase margin of every feedback loop | each CMFB loop and the bias regulation, at both ends of the delay bank | 50.4 deg (ff_cold) | 62.0 deg | | at least 45 deg | extracted pair | C1 `loop_stability` |
+| Reference current after 10 ns and 100 us supply ramps | | 13.9 uA (ss_cold) | 19.8 uA | 22.2 uA (ff_cold) | at least 5 uA | schematic | C1 `bias_startup` |
+| Calibration logic, bench failures | self-checking bench around the model | | 0 | | 0 | logic RTL | C1 `sar_bench` |
+| Calibration logic, unknown outputs after reset | Icarus | | 0 | | 0 | logic RTL | C1 `sar_reset` |
+| Calibration logic, route violations | stock OpenROAD flow, sky130hd | | 0 | | 0 | logic layout | C1 `sar_flow` |
+| Setup and hold slack, slow Liberty, 5% derate | 50 MHz | | 13.37 and 0.75 ns | | at least 0 | logic layout | C1 `sar_flow` |
+| Setup and hold slack, fast Liberty, 5% derate | 50 MHz | | 14.97 and 0.09 ns | | at least 0 | logic layout | C1 `sar_flow` |
 
 ### At the crossings of the specification's ranges
 
-`signoff/crossings.toml` runs the blocks' shortest benches at the crossings that the four corners leave out, with the comparator pair as a schematic: ss_cold, ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_lowrc_cold and ss_lowrc_hot (ss, 1.62 V, low R and C, -20 and 85 C), ff_highrc_cold and ff_highrc_hot (ff, 1.98 V, high R and C, -20 and 85 C). All figures are from R3, on schematics.
+`signoff/crossings.toml` runs the blocks' shortest benches at the crossings that the four corners leave out, with the comparator pair as a schematic: ss_cold, ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_lowrc_cold and ss_lowrc_hot (ss, 1.62 V, low R and C, -20 and 85 C), ff_highrc_cold and ff_highrc_hot (ff, 1.98 V, high R and C, -20 and 85 C). All figures are from C1, on schematics.
 
 | Parameter | Min | Max | Limit |
 |---|---|---|---|
-| Group delay at DC after the trim at 27 C and 1.8 V | 2.003 ns (ff_highrc_cold) | 2.135 ns (ff_hot_low) | 1.6 to 2.4 ns |
-| Group delay at 125 MHz over the delay at DC | 1.001 | 1.084 (ss_lowrc_hot) | 0.85 to 1.15 |
-| Magnitude ripple | 0.15 dB | 0.65 dB (ss_lowrc_hot) | at most 1.5 dB |
-| Delay trim code | 2 (ss_cold) | 12 | 2 to 13 |
-| Allpass gain at DC | 0.904 (ss_lowrc_hot) | 1.067 (ff_highrc_cold) | 0.9 to 1.1 |
-| Spread of the zero-crossing delay, 200 to 800 mV steps | 0.005 ns | 0.062 ns (ss_lowrc_cold) | at most 0.1 ns |
-| Allpass gain at 800 mV peak-to-peak | 0.818 (ff_hot_low), not met | 1.010 (ff_highrc_cold) | 0.9 to 1.1 |
+| Group delay at DC after the trim at 27 C and 1.8 V | 1.985 ns (ff_highrc_cold) | 2.110 ns (ff_hot_low) | 1.6 to 2.4 ns |
+| Group delay at 125 MHz over the delay at DC | 1.020 (ff_highrc_cold) | 1.113 (ss_lowrc_hot) | 0.85 to 1.15 |
+| Magnitude ripple | 0.10 dB | 0.60 dB (ss_lowrc_hot) | at most 1.5 dB |
+| Delay trim code | 2 (ss_cold) | 12 (ff_hot_low, ss_lowrc_cold, ss_lowrc_hot) | 2 to 13 |
+| Group delay at DC at 125 Mb/s | 3.828 ns (ff_highrc_cold) | 4.078 ns (ff_hot_low) | 3.2 to 4.8 ns |
+| Delay ratio at 62.5 MHz and ripple at 125 Mb/s | 1.050 | 1.103 and 0.90 dB (ss_lowrc_hot) | 0.85 to 1.15, at most 1.5 dB |
+| Delay trim code at 125 Mb/s | 3 (ff_highrc_cold, ff_highrc_hot, ss_cold) | 10 | 2 to 13 |
+| Allpass gain at DC | 0.904 (ss_lowrc_hot) | 1.059 (ff_highrc_cold) | 0.9 to 1.1 |
+| Spread of the zero-crossing delay, 200 to 800 mV steps | 0.004 ns | 0.066 ns (ss_lowrc_cold) | at most 0.1 ns |
+| Allpass gain at 800 mV peak-to-peak | 0.822 (ff_hot_low), not met | 1.005 (ff_highrc_cold) | 0.9 to 1.1 |
 | Common-mode error, 5 mismatch samples a crossing | | 27.5 mV (ff_highrc_hot) | at most 30 mV |
 | Saturation margin, 5 mismatch samples a crossing | 68.3 mV (ss_lowrc_hot) | | at least 0 |
-| Common mode settled after a supply ramp | 1.54 us | 2.70 us (ss_cold) | at most 4 us |
-| Phase margin of every loop | 57.5 deg (ff_highrc_cold) | | at least 45 deg |
+| Common mode settled after a supply ramp | 1.54 us | 2.59 us (ss_cold) | at most 4 us |
+| Phase margin of every loop, 250 and 125 Mb/s | 56.7 and 53.6 deg (ff_highrc_cold) | | at least 45 deg |
 | Reference current after supply ramps | 13.4 uA (ff_highrc_cold) | | at least 5 uA |
 | Comparator delay, schematic pair | 0.360 ns | 0.603 ns (ss_cold) | at most 1.5 ns |
 | Trim range, the smaller side | 28.2 mV (ss_cold) | | at least 20 mV |
 | Hysteresis | | 0.113 mV (ss_cold) | at most 0.5 mV |
 
-The allpass gain at 800 mV at ff_hot_low and at ss_lowrc_hot (0.822) is unmet (section Open items and what was not run). The gain at DC holds at every crossing.
+The allpass gain at 800 mV at ff_hot_low is unmet (section Open items and what was not run). The gain at DC holds at every crossing.
 
 ## Typical curves
 
 ![Mean transition pulse over the input window](input_window.png)
 
-`make input-window-plot` draws the mean transition pulse of the channel against the input's amplitude (300 to 600 mV peak-to-peak at 1.2 V) and common mode (1.05 to 1.35 V at 400 mV) at the four corners, from the runs of W1 (nominal devices, comparator pair extracted, allpass and bias generator schematic, PRBS7 with 400 ps edges). Each corner's dotted lines lie 75 ps either side of its mean pulse at 400 mV.
+The curve is of the design of commit bf78aea, before the second line rate, and was not drawn again. `make input-window-plot` draws the mean transition pulse of the channel against the input's amplitude (300 to 600 mV peak-to-peak at 1.2 V) and common mode (1.05 to 1.35 V at 400 mV) at the four corners, from the runs of W1 (nominal devices, comparator pair extracted, allpass and bias generator schematic, PRBS7 with 400 ps edges). Each corner's dotted lines lie 75 ps either side of its mean pulse at 400 mV.
 
 | Curve | Runs | Figures read from it |
 |---|---|---|
@@ -240,23 +256,23 @@ These five curves were drawn by `make plots` on the design of commit 83bfd16, be
 | `RELEASE_CYCLES` | 8 | 0.16 us |
 | Whole calibration, `rst_n` rising to `cal_done` | 1511 cycles | 30.2 us |
 
-The settling wait covers the common-mode start-up of the allpass (at most 2.70 us at ss_cold after a 10 ns supply ramp, R1 and R3 `allpass_startup`). The vote count holds the chance that noise leaves a residual above 1.5 mV below 1e-4 a calibration with the offset placed worst, for path B's noise of 1.46 mV at the input at ss_hot. Its basis, the noise of each path and the steps, are in the Calibration manual, section Vote count.
+The settling wait covers the common-mode start-up of the allpass (at most 2.59 us at ss_cold after a 10 ns supply ramp, C1 `allpass_startup` at the corners and the crossings). The vote count holds the chance that noise leaves a residual above 1.5 mV below 1e-4 a calibration with the offset placed worst, for path B's noise of 1.46 mV at the input at ss_hot, read at comparator B's gain stage on the design before the second line rate. In C1 path B's noise at ss_hot, referred to the front end's input over the allpass gain of 0.986, is 1.42 mV read at comparator B's gain stage and 1.42 mV read at its output stage `d2`, below that basis, so the count stands. Its basis, the noise of each path and the steps, are in the Calibration manual, section Vote count.
 
 ### Handshake
 
 `cal_req` and `cal_done` form a four-phase handshake. After a calibration `cal_done` is high. The system raises `cal_req` only in an idle window of at least 31 us between bursts, and `cal_sar` starts again from the settling wait once it has seen the request low since the last run and then high. `cal_done` falls at once, `cal` rises and the decisions are not valid until `cal_done` rises again. The system then lowers `cal_req`. A request held high through power-up does not start a second run.
 
-A set of codes is good at the temperature where it was found. The drift run (`make drift`, `doc/drift_run.txt`, schematic transistors) was made on an earlier design, before the pair was drawn and the allpass redesigned, and was not made again. It held codes found at -20 C at 85 C and the reverse: path A stayed within 1.04 mV, path B reached 2.89 mV in 5 of 20 cases, because its step is about 2 mV and the allpass's offset moves with temperature, while a new search at the operating temperature left at most 0.92 mV. The system must therefore request a calibration whenever the die temperature has moved since the last one. No step smaller than the full range was run.
+A set of codes is good at the supply and the temperature where it was found. The system must request a calibration through `cal_req` whenever either has moved since the last one. Codes found at tt (1.8 V, 27 C) and held while the supply falls to 1.62 V leave more than 1.5 mV on path B in some mismatch samples, and on path A in one. The drift run (`make drift`, `doc/drift_run.txt`, schematic transistors) was made on an earlier design, before the pair was drawn and the allpass redesigned, and was not made again. It held codes found at -20 C at 85 C and the reverse: path A stayed within 1.04 mV, path B reached 2.89 mV in 5 of 20 cases, because its step is about 2 mV and the allpass's offset moves with temperature, while a new search at the operating temperature left at most 0.92 mV. No step of temperature or supply smaller than these was run.
 
 ### Delay trim at production test
 
-The tester drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak with 400 ps edges through 50 ohm a side, at 27 C and 1.8 V, with `rst_n` low (both comparators at code 32). For each `dtrim` code it measures the pulse of the recovery XOR, a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF, and takes the mean of the rising transition's pulse and the falling transition's pulse, which cancels both comparators' offsets to first order. The code whose mean lies nearest 1.825 ns is written to the fuse register, the lower code on a tie. The target is the mean pulse of the typical part at code 5, whose delay at DC (2.033 ns) lies nearest 2.0 ns (C1 and R1 `allpass_delay` at tt); R1 to R3 and W1 ran against 1.831 ns, the target of the previous design, and both give the same code at each corner and crossing. Details and the codes at each corner and crossing are in the Calibration manual, section Delay trim at production test.
+The search runs at 27 C and 1.8 V after a calibration, with `cal_done` high, so that `cal` is low and both inputs are connected. The tester then drives a repeating 11110000 at 250 Mb/s, 400 mV peak-to-peak with 400 ps edges through 50 ohm a side. For each `dtrim` code it measures the pulse of the recovery XOR, a sky130_fd_sc_hd__xor2_1 loaded by an inv_1 and 10 fF, and takes the mean of the rising transition's pulse and the falling transition's pulse. A residual offset lengthens one of the two pulses and shortens the other, so the mean cancels the calibrated residuals to first order, as it would cancel untrimmed offsets. The code whose mean lies nearest 1.837 ns is written to the fuse register, the lower code on a tie. At 125 Mb/s (`rate` high) the same search steps `dtrim125` against 3.680 ns. Each target is the mean pulse of the typical part at code 5 at its rate. The codes at each corner and crossing are in the Calibration manual, section Delay trim at production test.
 
 ## Model
 
-`model/` holds a real-number SystemVerilog model of the channel: the allpass as its node equations in discrete time (10 ps a sample), each comparator's offset, trim step, input noise and rising and falling delay, and the `cal_sar` RTL. Its parameters at a corner come from block simulations at that corner: the `model` bench measures each gm cell, the node admittances and the summer, and `slicer_delay`, `slicer_trim`, `path_noise` and `offset_trip` give the comparators. On this design its delay at DC agrees with the transistors within 0.88% at every corner (row model_agreement, limit 5%, R1).
+`model/` holds a real-number SystemVerilog model of the channel: the allpass as its node equations in discrete time (10 ps a sample), each comparator's offset, trim step, input noise and rising and falling delay, and the `cal_sar` RTL. Its parameters at a corner come from block simulations at that corner: the `model` bench measures each gm cell, the node admittances and the summer, and `slicer_delay`, `slicer_trim`, `path_noise` and `offset_trip` give the comparators. On this design its delay at DC agrees with the transistors within 0.77% at every corner at 250 Mb/s and 0.36% at 125 Mb/s (row model_agreement, limit 5%, C1).
 
-Two records that CI cannot hold are made with the model at each of the four corners, from block runs of `signoff/frontend.toml` with the comparator pair extracted (`make model-records`). Every figure in them is a model figure, and none stands in for a row judged on transistors. The records now in `doc/` were made on the design of commit 83bfd16, before the allpass was redesigned, with 145 votes a bit and that design's noise and offsets, and were not made again. They do not describe this design, whose path B is noisier (1.45 mV against 1.06 mV at ss_hot) and which calibrates with 215 votes.
+Two records that CI cannot hold are made with the model at each of the four corners, from block runs of `signoff/frontend.toml` with the comparator pair extracted (`make model-records`). Every figure in them is a model figure, and none stands in for a row judged on transistors. The records now in `doc/` were made on the design of commit 83bfd16, before the allpass was redesigned, with 145 votes a bit and that design's noise and offsets, and were not made again. They do not describe this design, whose path B is noisier (1.40 mV against 1.06 mV at ss_hot) and which calibrates with 215 votes.
 
 | Record of the previous design | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -274,9 +290,9 @@ The full records, with the distribution of the residual, are `doc/model_calibrat
 
 ## Layout
 
-![Layout of slicer_pair, earlier drawing](slicer_pair.png)
+![Layout of slicer_pair](slicer_pair.png)
 
-`slicer_pair` is drawn by `layout/slicer_pair.tcl` in Magic from the kit's device generators. The upper row holds the calibration buffer and each half's input gates and comparator, and each trim DAC sits below its comparator. The two halves are the same cells one pitch apart in the same orientation, so their delays match. The picture shows an earlier drawing, before the series gates were widened to W48, and was not drawn again on this design.
+`slicer_pair` is drawn by `layout/slicer_pair.tcl` in Magic from the kit's device generators. The upper row holds the calibration buffer and each half's input gates and comparator, and each trim DAC sits below its comparator. The two halves are the same cells one pitch apart in the same orientation, so their delays match.
 
 | Devices | Arrangement |
 |---|---|
@@ -288,7 +304,7 @@ The full records, with the distribution of the residual, are `doc/model_calibrat
 | DAC unit sources, W1/L4 | an 11 by 11 array in a ring of dummies, each binary group spread about its centre |
 | DAC steering switches | the trimn half mirrors the trimp half |
 
-The tracks of each differential pair span the same length. In R2 the kit's KLayout deck and Magic's full rules find no violation, LVS matches 338 devices and 24 ports against the schematic, the cell measures 131 by 141 um (18,482 um²), and the extraction carries 1,918 fF of wiring capacitance, most of it on the supplies and the DACs' bias nodes. Each comparator's inputs behind the series gates carry about 42 fF and its preamplifier outputs about 24 fF of wiring. The picture is drawn from the GDS by `make layout-picture`.
+The tracks of each differential pair span the same length. Each comparator's `d1` rises on the left of its first output inverter and its output on the right, with a vss spine between them, so the output couples 0.27 fF back onto `d1`. In C1 the kit's KLayout deck and Magic's full rules find no violation, LVS matches 338 devices and 24 ports against the schematic, and the cell measures 131 by 141 um (18,482 um²). Summed from the extracted netlist of 7a33b50, the wiring carries 1,923 fF, most of it on the supplies and the DACs' bias nodes. Each comparator's inputs behind the series gates carry about 42 fF and its preamplifier outputs about 24 fF of wiring. The picture is drawn from the GDS of 7a33b50 by `make layout-picture`.
 
 ## Open items and what was not run
 
@@ -296,21 +312,21 @@ Three rows of the specification's checks are unmet and stay in `signoff/pending`
 
 | Item | Figure | Limit | Why it stands |
 |---|---|---|---|
-| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.872 in one of five samples (nominal 0.914), R1 | 0.9 to 1.1 | The summer's output loads near the edge of saturation at the top of a 0.2 V swing at 1.62 V. Wider loads lift it (0.905 in that sample) but slow the output, which drops the delay trim at ss_hot to code 1. Three attempts are recorded (the summer's input cell and G12's cancellation, the summer's output loads, short loads with cancellation), and the row carries them as out of reach. |
-| Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.818 at ff_hot_low, 0.822 at ss_lowrc_hot, R3; best 0.823 in the third attempt | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
-| Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 8 of 64 pulses above 2.1 ns, mean 2.088 ns, W1 | 0 | The allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, and the delay after the 27 C trim is 4% longer at ss_hot, where the trim sits at code 2, the last with two codes to spare. Three attempts are recorded (a reference that does not follow the supply, the summer's output loads, short loads with cancellation, `doc/attempts/window_*.md`), and the row carries them as out of reach. |
+| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.876 in one of five samples (nominal 0.913), C1 | 0.9 to 1.1 | The summer's output loads near the edge of saturation at the top of a 0.2 V swing at 1.62 V. Wider loads lift it (0.905 in that sample) but slow the output, which drops the delay trim at ss_hot to code 1. Three attempts are recorded (the summer's input cell and G12's cancellation, the summer's output loads, short loads with cancellation), and the row carries them as out of reach. |
+| Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.822 at ff_hot_low, C1; best 0.823 in the third attempt | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
+| Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 5 of 64 pulses above 2.1 ns, C1 (8 of 64, mean 2.088 ns, in W1 on the design before the second line rate) | 0 | The allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, and the delay after the 27 C trim is 4% longer at ss_hot, where the trim sits at code 2, the last with two codes to spare. Three attempts are recorded (a reference that does not follow the supply, the summer's output loads, short loads with cancellation, `doc/attempts/window_*.md`), and the row carries them as out of reach. |
 
-The tables of section Electrical characteristics were not made again after the second line rate was added, which changed the allpass (rate copies, G12 and G21 degeneration, narrower bank switches, trim targets of 1.837 ns at 250 Mb/s and 3.680 ns at 125 Mb/s at a 200 ps search step). The `make check` run of that design in the work tree ended SIGNOFF PASS on `signoff/rate125.toml` and `signoff/slicer_pair.toml` and SIGNOFF OPEN on the other two with only the rows below (channel_window 5 of 64 pulses, gain_800mv_mismatch 0.876, the crossings' gain_800mv 0.822); Design failures, section Second line rate, gives what changed. CI took 47 minutes in that run, over the 30 minutes allowed.
+`signoff/pending` also lists the floating plates of the 125 Mb/s lowpass copies, which have no DC path to vss, found and not mended (Design failures, section Second line rate).
 
 `signoff/pending` also lists what is not built: the layouts of the allpass and the bias generator, whose locked limits wait in `signoff/allpass.limits.toml` and `signoff/bias_gen.limits.toml`.
 
 These were not run, or not run in full:
-- No `signoff run --release` was run on this design, and CI has not been timed on it in a clean clone. The release check recorded in the README is that of the design of commit 83bfd16.
-- The records `doc/op_point.txt`, `doc/crossings.txt`, `doc/channel_mismatch.txt`, `doc/channel_conditions.txt`, `doc/drift_run.txt`, `doc/model_calibration.md` and `doc/model_burst.md`, and the curves of section Curves of the previous design, were made on the design of commit 83bfd16 or earlier and were not made again.
+- No `signoff run --release` was run on this design. The release check recorded in the README is that of the design of commit 83bfd16. C1 took 39 minutes 28 seconds on eight cores, over the 30 minutes allowed.
+- `doc/input_window.txt` (W1) was made on the design before the second line rate, and was not made again. The records `doc/op_point.txt`, `doc/crossings.txt`, `doc/channel_mismatch.txt`, `doc/channel_conditions.txt`, `doc/drift_run.txt`, `doc/model_calibration.md` and `doc/model_burst.md`, and the curves of section Curves of the previous design, were made on the design of commit 83bfd16 or earlier and were not made again.
 - The bias generator and the allpass are not drawn. Their figures come from schematics with estimated wire loads, and the front end's benches simulate the extracted comparator pair beside them. Several res_high_po widths of the gm cells (for example 2.1, 3.5 and 7.05 um) are not among the kit's drawn widths and must be snapped when the allpass is drawn.
 - The crossings of `signoff/crossings.toml` simulate the comparator pair as a schematic, not as extracted.
 - Noise figures are estimates from .noise. ngspice's devices make no noise in a transient, so the transistor benches that run the search (`slicer_cal`, `channel`) set `VOTES` to 1 and show no noise, and the calibration with noise at 215 votes exists only in the logic's own bench. The model's check of the vote count is of the previous design.
 - Supply rejection, common-mode rejection of the input, jitter of the decisions and runs of identical bits longer than 30 were not simulated.
-- The whole channel was run over the input window at the four corners on nominal devices only. Beyond that, only the allpass's own rows cover the window: steps of 200 to 800 mV on 5 mismatch samples at ss_hot and ss_cold and on nominal devices at every crossing, and the steps and the operating point at 1.05 and 1.35 V at ss_hot and ss_cold.
-- The drift run held codes across the whole temperature range only. The residual after smaller temperature steps is not known.
+- The whole channel was run over the input window at the four corners on nominal devices only, on the design before the second line rate (W1). Beyond that, only the allpass's own rows cover the window: steps of 200 to 800 mV on 5 mismatch samples at ss_hot and ss_cold and on nominal devices at every crossing, and the steps and the operating point at 1.05 and 1.35 V at ss_hot and ss_cold.
+- The drift run held codes across the whole temperature range only. The residual after smaller steps of temperature or supply is not known.
 - The channel's pulse width on this design was characterised over 127-bit bursts and over the 22 transitions of the runs-of-30 burst on transistors only.
