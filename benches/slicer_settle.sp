@@ -90,15 +90,22 @@ print trip_a_mv trip_b_mv
 alterparam start_a = $trip_a
 alterparam start_b = $trip_b
 reset
+* one input driven at a time, so that neither path's gain carries the other's through the bias
+alter vdb acmag = 0
 ac dec 20 1meg 10g
 let gain_a = mag(v(xdut.xca.d2))
-let gain_b = mag(v(xdut.xcb.d2))
 meas ac gain_a_low find gain_a at=1meg
 meas ac gain_a_peak max gain_a
+let peaking_a_db = 20 * log10(gain_a_peak / gain_a_low)
+set peaking_a_db = "$&peaking_a_db"
+alter vda acmag = 0
+alter vdb acmag = 1
+ac dec 20 1meg 10g
+let gain_b = mag(v(xdut.xcb.d2))
 meas ac gain_b_low find gain_b at=1meg
 meas ac gain_b_peak max gain_b
-let peaking_a_db = 20 * log10(gain_a_peak / gain_a_low)
 let peaking_b_db = 20 * log10(gain_b_peak / gain_b_low)
+let peaking_a_db = $peaking_a_db
 print peaking_a_db peaking_b_db
 let peaking_db = peaking_a_db
 print peaking_db
