@@ -1,4 +1,4 @@
-allpass step response at 200, 400 and 800 mV, loaded by comparator b
+allpass step response from rest at 200, 400 and 800 mV, loaded by comparator b
 
 .param in_cm=1.2 dtrim_code=8 rate=0
 * 0 to 100% ramp of 500 ps, 400 ps from 10 to 90%
@@ -6,15 +6,12 @@ allpass step response at 200, 400 and 800 mV, loaded by comparator b
 
 vvdd vdd 0 {vdd}
 
-* limiting amplifier through 50 ohm a side; each amplitude is reached by a slow ramp from the last,
-* then stepped up and down from rest, 15 ns apart
-.param a1=0.05 a2=0.1 a3=0.2
-vsp sp 0 pwl(0 {in_cm-a1} 10n {in_cm-a1} {10n+in_ramp} {in_cm+a1} 25n {in_cm+a1} {25n+in_ramp} {in_cm-a1}
-+ 40n {in_cm-a1} 45n {in_cm-a2} 55n {in_cm-a2} {55n+in_ramp} {in_cm+a2} 70n {in_cm+a2} {70n+in_ramp} {in_cm-a2}
-+ 85n {in_cm-a2} 90n {in_cm-a3} 100n {in_cm-a3} {100n+in_ramp} {in_cm+a3} 115n {in_cm+a3} {115n+in_ramp} {in_cm-a3})
-vsn sn 0 pwl(0 {in_cm+a1} 10n {in_cm+a1} {10n+in_ramp} {in_cm-a1} 25n {in_cm-a1} {25n+in_ramp} {in_cm+a1}
-+ 40n {in_cm+a1} 45n {in_cm+a2} 55n {in_cm+a2} {55n+in_ramp} {in_cm-a2} 70n {in_cm-a2} {70n+in_ramp} {in_cm+a2}
-+ 85n {in_cm+a2} 90n {in_cm+a3} 100n {in_cm+a3} {100n+in_ramp} {in_cm-a3} 115n {in_cm-a3} {115n+in_ramp} {in_cm+a3})
+* limiting amplifier through 50 ohm a side; each side sits at in_cm + v_from until 2 ns and then
+* steps to in_cm + v_to, and the transient starts from the operating point at v_from, so every
+* step starts from rest and the level before it is the settled one; the control block sets both
+.param v_from=-0.05 v_to=0.05
+vsp sp 0 pwl(0 {in_cm+v_from} 2n {in_cm+v_from} {2n+in_ramp} {in_cm+v_to})
+vsn sn 0 pwl(0 {in_cm-v_from} 2n {in_cm-v_from} {2n+in_ramp} {in_cm-v_to})
 rsp sp inp 50
 rsn sn inn 50
 
@@ -62,9 +59,27 @@ cw_ib_cb ib_cb 0 20f
 
 .control
 save v(inp) v(inn) v(dlyp) v(dlyn) v(xap.bpp) v(xap.bpn) v(xap.lpp) v(xap.lpn)
-* a 50 ps step reads every crossing of a 20 ps one within 0.5 ps and their spread within 0.1 ps at tt
-* and ss_hot (and 20 ps those of 10 ps within 0.1 ps), in 0.4 of the time
-tran 50p 130n
-wrdata step.txt v(inp,inn) v(dlyp,dlyn) v(xap.bpp,xap.bpn) v(xap.lpp,xap.lpn)
+* each amplitude (differential peak-to-peak) stepped up from rest at its low level and down from
+* rest at its high level; the allpass's common-mode loops settle over hundreds of ns, so neither
+* step follows the other
+foreach amplitude 200 400 800
+  foreach sign 1 -1
+    let from = -$sign * $amplitude / 4000
+    let to = -from
+    set from = "$&from"
+    set to = "$&to"
+    set sense = fall
+    if $sign > 0
+      set sense = rise
+    end
+    alterparam v_from = $from
+    alterparam v_to = $to
+    reset
+    * a 50 ps step reads every crossing of a 20 ps one within 0.5 ps and their spread within 0.1 ps
+    * at tt and ss_hot; 12 ns after the input's crossing the output has made its edge
+    tran 50p 15n
+    wrdata step_{$amplitude}_{$sense}.txt v(inp,inn) v(dlyp,dlyn) v(xap.bpp,xap.bpn) v(xap.lpp,xap.lpn)
+  end
+end
 .endc
 .end

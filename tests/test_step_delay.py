@@ -17,83 +17,59 @@ NS = 1e-9
 DECK = (ROOT / "benches" / "allpass_step.sp").read_text()
 
 
-def deck_value(text, params):
-    text = text.strip("{}")
-    text = re.sub(r"(\d)n\b", r"\1e-9", text)
-    text = re.sub(r"(\d)p\b", r"\1e-12", text)
-    return eval(text, {}, params)
+def deck_time(word):
+    word = word.strip("{}")
+    return float(re.sub(r"n$", "e-9", word))
 
 
-def deck_source(name):
-    """Corner times and levels of one of the deck's pwl sources."""
-    params = {}
-    for line in re.findall(r"^\.param (.*)$", DECK, re.M):
-        for name_value in line.split():
-            key, value = name_value.split("=")
-            params[key] = deck_value(value, params)
-    text = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)$", DECK, re.M | re.S).group(1)
-    words = text.replace("\n+", " ").split()
-    values = [deck_value(word, params) for word in words]
-    return values[0::2], values[1::2], params["in_cm"]
+STEP_AT = deck_time(re.search(r"^vsp sp 0 pwl\(0 \S+ (\S+) ", DECK, re.M).group(1))
+RAMP = deck_time(re.search(r"^\.param in_ramp=(\S+)$", DECK, re.M).group(1))
+STOP = deck_time(re.search(r"^\s*tran \S+ (\S+)$", DECK, re.M).group(1))
 
 
-def deck_input():
-    times, positive, cm = deck_source("vsp")
-    negative_times, negative, _ = deck_source("vsn")
-    assert negative_times == times
-    assert all(p + n == pytest.approx(2 * cm) for p, n in zip(positive, negative))
-    return times, [p - n for p, n in zip(positive, negative)]
+def record(nominal, sense, delay, gain=0.95, bump=0.0, tail=0.0, drift=0.0, step=0.01, follows=True,
+           stop=None, start=None, nodes=(), input_drift=0.0):
+    """The deck's input for one step from rest, and an output that is it delayed by delay ns.
 
-
-STOP = deck_value(re.search(r"^tran \S+ (\S+)$", DECK, re.M).group(1), {})
-CORNERS, LEVELS = deck_input()
-
-
-def edges():
-    """Start of each fast step of the deck's input: (time, sense), two for each amplitude."""
-    found = []
-    for index in range(1, len(CORNERS)):
-        before, after = LEVELS[index - 1], LEVELS[index]
-        if before * after < 0:
-            found.append((CORNERS[index - 1], 1 if after > 0 else -1))
-    return found
-
-
-def waveform(delays, gain=0.95, bump=0.0, step=0.01, follows=True, stop=None):
-    """The deck's input, and an output that is it delayed by delays[amplitude] = (rise, fall) in ns.
-
-    A bump of the given share of the step, in the step's direction, rises and falls within
-    0.1 to 0.7 ns after each input crossing, as the allpass's feedthrough does. An output that
-    does not follow stays at its first level, with the bumps.
+    A bump of the given share of the step, in the step's direction, rises and falls within 0.1 to
+    0.7 ns after the input's crossing, as the allpass's feedthrough does. After its edge the output
+    lands tail away from its settled level, as a slow common-mode loop leaves it. drift moves the
+    output by that share of the step over the record, rest included. An output that does not follow
+    stays at its first level, with the bump. Each node is a (low, high) pair of levels.
     """
     stop = STOP if stop is None else stop
+    start = STEP_AT if start is None else start
     times = np.arange(0, stop / NS + step / 2, step) * NS
-    vin = np.interp(times, CORNERS, LEVELS)
-    shifted = list(CORNERS)
-    bumps = np.zeros_like(times)
-    for number, (start, sense) in enumerate(edges()):
-        rise, fall = delays[bench.AMPLITUDES_MV[number // 2]]
-        index = CORNERS.index(start)
-        for point in (index, index + 1):
-            shifted[point] += (rise if sense > 0 else fall) * NS
-        cross = 0.5 * (CORNERS[index] + CORNERS[index + 1])
-        height = bump * abs(LEVELS[index + 1] - LEVELS[index]) * gain * sense
-        bumps += height * np.clip(1 - np.abs(times - cross - 0.4 * NS) / (0.3 * NS), 0, None)
+    half = nominal * 1e-3 / 2
+    low, high = (-half, half) if sense > 0 else (half, -half)
+    corners = [0, start, start + RAMP]
+    vin = np.interp(times, corners, [low, low, high]) + input_drift * 2 * half * times / stop
+    shifted = np.interp(times, [t + delay * NS for t in corners], [low, low, high])
+    landed = np.clip((times - start - delay * NS) / (2 * NS), 0, 1)
     if follows:
-        vout = gain * np.interp(times, shifted, LEVELS) + bumps
+        vout = gain * shifted * (1 + tail * landed)
     else:
-        vout = gain * LEVELS[0] + bumps
-    return times.tolist(), vin.tolist(), vout.tolist()
+        vout = gain * low * np.ones_like(times)
+    cross = start + RAMP / 2
+    vout += bump * 2 * half * gain * sense * np.clip(1 - np.abs(times - cross - 0.4 * NS) / (0.3 * NS), 0, None)
+    vout += drift * 2 * half * times / stop
+    vectors = [vin, vout] + [np.interp(times, corners, list(node)[:1] * 2 + list(node)[1:]) for node in nodes]
+    return times.tolist(), [vector.tolist() for vector in vectors]
+
+
+def records(delays, **options):
+    return {(nominal, name): record(nominal, sense, delays[nominal][index], **options)
+            for nominal in bench.AMPLITUDES_MV for index, (name, sense) in enumerate(bench.SENSES)}
 
 
 UNEQUAL = {200: (2.10, 2.00), 400: (1.90, 1.96), 800: (1.80, 1.70)}
 
 
 def test_unequal_delays_with_feedthrough():
-    times, vin, vout = waveform(UNEQUAL, bump=0.8)
-    first = edges()[0][0]
-    assert [sense for _, sense in bench.crossings(times, vout, first, first + 1.5 * NS)] == [1, -1]
-    figures = bench.measure(times, vin, vout)
+    times, (vin, vout) = record(200, 1, 2.10, bump=0.8)
+    cross = STEP_AT + RAMP / 2
+    assert [sense for _, sense in bench.crossings(times, vout, cross, cross + 1.5 * NS)] == [1, -1]
+    figures = bench.measure(records(UNEQUAL, bump=0.8))
     for amplitude, (rise, fall) in UNEQUAL.items():
         assert figures[f"delay_rise_{amplitude}mv_ns"] == pytest.approx(rise, abs=0.002)
         assert figures[f"delay_fall_{amplitude}mv_ns"] == pytest.approx(fall, abs=0.002)
@@ -108,7 +84,7 @@ def test_unequal_delays_with_feedthrough():
     ({200: (2.25, 2.15), 400: (1.70, 1.80), 800: (1.90, 1.96)}, 0.45),
 ])
 def test_spread_whichever_amplitude_is_slowest(delays, spread):
-    figures = bench.measure(*waveform(delays, bump=0.8))
+    figures = bench.measure(records(delays, bump=0.8))
     assert figures["crossing_spread_ns"] == pytest.approx(spread, abs=0.003)
     slowest = max(delays, key=lambda amplitude: sum(delays[amplitude]))
     assert max(figures[f"delay_{amplitude}mv_ns"] for amplitude in delays) == pytest.approx(
@@ -116,73 +92,133 @@ def test_spread_whichever_amplitude_is_slowest(delays, spread):
 
 
 def test_equal_delays_give_no_spread():
-    figures = bench.measure(*waveform({amplitude: (2.0, 2.0) for amplitude in bench.AMPLITUDES_MV}, bump=0.8))
+    figures = bench.measure(records({amplitude: (2.0, 2.0) for amplitude in bench.AMPLITUDES_MV}, bump=0.8))
     assert figures["crossing_spread_ns"] == pytest.approx(0, abs=0.002)
     assert figures["delay_400mv_ns"] == pytest.approx(2.0, abs=0.002)
 
 
 def test_gain_to_one_percent():
     for gain in (0.85, 1.05):
-        figures = bench.measure(*waveform(UNEQUAL, gain=gain, bump=0.8))
+        figures = bench.measure(records(UNEQUAL, gain=gain, bump=0.8))
         for amplitude in bench.AMPLITUDES_MV:
             assert figures[f"gain_{amplitude}mv"] == pytest.approx(gain, rel=0.01)
 
 
+@pytest.mark.parametrize("tail", [-0.1, 0.1])
+def test_gain_is_read_at_rest_not_after_the_step(tail):
+    figures = bench.measure(records(UNEQUAL, gain=0.85, tail=tail))
+    assert figures["gain_800mv"] == pytest.approx(0.85, rel=0.002)
+
+
+@pytest.mark.parametrize("drift, input_drift", [(0.01, 0.0), (-0.01, 0.0), (0.0, 0.01)])
+def test_a_step_not_from_rest_fails(drift, input_drift):
+    steps = records(UNEQUAL)
+    steps[400, "fall"] = record(400, -1, 1.96, drift=drift, input_drift=input_drift)
+    with pytest.raises(bench.BadStep, match="400 mV fall.*not at rest"):
+        bench.measure(steps)
+
+
+def test_a_short_rest_fails():
+    steps = records(UNEQUAL)
+    steps[200, "rise"] = record(200, 1, 2.10, start=bench.GAP_NS * NS + 0.5 * NS)
+    with pytest.raises(bench.BadStep, match="200 mV rise.*rest before"):
+        bench.measure(steps)
+
+
 @pytest.mark.parametrize("bump", [0.0, 0.8])
 def test_inverted_output_fails(bump):
-    times, vin, vout = waveform(UNEQUAL, bump=bump)
+    steps = records(UNEQUAL, bump=bump)
+    steps = {key: (times, [vin, [-value for value in vout]]) for key, (times, (vin, vout)) in steps.items()}
     with pytest.raises(bench.BadStep, match="does not follow"):
-        bench.measure(times, vin, [-value for value in vout])
+        bench.measure(steps)
 
 
-def test_node_peaks():
-    times, vin, vout = waveform(UNEQUAL)
-    last = edges()[4][0] - 1 * NS
-    node = [0.15 * value / 0.1 * (1 if time < last else -1) for time, value in zip(times, vin)]
-    figures = bench.measure(times, vin, vout, (("bp", node),))
-    assert figures["bp_peak_200mv_mv"] == pytest.approx(150, abs=0.5)
-    assert figures["bp_peak_400mv_mv"] == pytest.approx(300, abs=0.5)
-    assert figures["bp_peak_800mv_mv"] == pytest.approx(600, abs=0.5)
+@pytest.mark.parametrize("peaks", [(0.15, 0.25), (0.25, 0.15)])
+def test_node_peaks_over_both_steps(peaks):
+    steps = {}
+    for nominal in bench.AMPLITUDES_MV:
+        for (name, sense), peak in zip(bench.SENSES, peaks):
+            scale = peak * nominal / 200
+            steps[nominal, name] = record(nominal, sense, 2.0, nodes=[(-scale, 0.5 * scale)])
+    figures = bench.measure(steps, ("bp",))
+    assert figures["bp_peak_200mv_mv"] == pytest.approx(250, abs=0.5)
+    assert figures["bp_peak_400mv_mv"] == pytest.approx(500, abs=0.5)
+    assert figures["bp_peak_800mv_mv"] == pytest.approx(1000, abs=0.5)
 
 
-def test_steps_that_fall_first_fail():
-    times, vin, vout = waveform(UNEQUAL)
-    with pytest.raises(bench.BadStep, match="not a rise then a fall"):
-        bench.measure(times, [-value for value in vin], [-value for value in vout])
+def test_records_swapped_fail():
+    steps = records(UNEQUAL)
+    steps[800, "rise"], steps[800, "fall"] = steps[800, "fall"], steps[800, "rise"]
+    with pytest.raises(bench.BadStep, match="800 mV rise: the input steps the other way"):
+        bench.measure(steps)
 
 
-def test_too_few_steps_fail():
-    times, vin, vout = waveform(UNEQUAL, stop=edges()[4][0])
-    with pytest.raises(bench.BadStep, match="crosses zero 4 times"):
-        bench.measure(times, vin, vout)
+def test_input_that_crosses_twice_fails():
+    steps = records(UNEQUAL)
+    times, (vin, vout) = steps[400, "rise"]
+    vin = [-value if time > STOP - 1 * NS else value for time, value in zip(times, vin)]
+    steps[400, "rise"] = (times, [vin, vout])
+    with pytest.raises(bench.BadStep, match="crosses zero 2 times"):
+        bench.measure(steps)
+
+
+def test_missing_record_fails():
+    steps = records(UNEQUAL)
+    del steps[800, "fall"]
+    with pytest.raises(bench.BadStep, match="no record of the 800 mV fall"):
+        bench.measure(steps)
 
 
 def test_wrong_amplitude_fails():
-    times, vin, vout = waveform(UNEQUAL)
-    last = edges()[4][0] - 1 * NS
-    vin = [value / 2 if time > last else value for time, value in zip(times, vin)]
-    with pytest.raises(bench.BadStep, match="800 mV"):
-        bench.measure(times, vin, vout)
+    steps = records(UNEQUAL)
+    for name, sense in bench.SENSES:
+        times, (vin, vout) = record(400, sense, 2.0)
+        steps[800, name] = (times, [vin, vout])
+    with pytest.raises(bench.BadStep, match="800 mV step is 400 mV"):
+        bench.measure(steps)
 
 
 @pytest.mark.parametrize("bump", [0.0, 0.8])
 def test_output_that_never_follows_fails(bump):
-    times, vin, vout = waveform(UNEQUAL, bump=bump, follows=False)
     with pytest.raises(bench.BadStep, match="does not follow"):
-        bench.measure(times, vin, vout)
+        bench.measure(records(UNEQUAL, bump=bump, follows=False))
 
 
 @pytest.mark.parametrize("bump", [0.0, 0.8])
 def test_output_later_than_the_search_fails(bump):
     late = {**UNEQUAL, 400: (bench.SEARCH_NS + 1, 1.96)}
     with pytest.raises(bench.BadStep, match="400 mV"):
-        bench.measure(*waveform(late, bump=bump))
+        bench.measure(records(late, bump=bump))
+
+
+def test_record_that_ends_early_fails():
+    steps = records(UNEQUAL)
+    steps[200, "fall"] = record(200, -1, 2.0, stop=STEP_AT + RAMP + 0.5 * bench.SETTLE_NS * NS)
+    with pytest.raises(bench.BadStep, match="200 mV fall: the record ends"):
+        bench.measure(steps)
+
+
+def test_deck_and_script_agree():
+    assert re.search(r"^foreach amplitude (.*)$", DECK, re.M).group(1).split() == [str(a) for a in bench.AMPLITUDES_MV]
+    line = re.search(r"^\s*wrdata (\S+) (.*)$", DECK, re.M)
+    assert line.group(1).replace("{$amplitude}", "400").replace("{$sense}", "fall") == bench.record_name(400, "fall")
+    assert line.group(2).split() == ["v(inp,inn)", "v(dlyp,dlyn)", "v(xap.bpp,xap.bpn)", "v(xap.lpp,xap.lpn)"]
+    # each side moves a quarter of the differential peak-to-peak step, upward for the rise
+    assert re.search(r"^\s*let from = -\$sign \* \$amplitude / 4000$", DECK, re.M)
+    assert re.search(r"if \$sign > 0\n\s*set sense = rise\n", DECK)
+    assert STEP_AT + RAMP / 2 - bench.GAP_NS * NS >= bench.REST_NS * NS
+    assert STOP >= STEP_AT + RAMP + bench.SETTLE_NS * NS
 
 
 def write(path, times, *vectors):
     rows = [" ".join(f"{time:.9e} {vector[index]:.9e}" for vector in vectors) for index, time in enumerate(times)]
     path.write_text("\n".join(rows) + "\n")
     return path
+
+
+def write_records(folder, steps):
+    for (nominal, name), (times, vectors) in steps.items():
+        write(folder / bench.record_name(nominal, name), times, *vectors)
 
 
 def run_script(folder):
@@ -192,15 +228,17 @@ def run_script(folder):
 
 
 def test_script_prints_every_figure(tmp_path):
-    times, vin, vout = waveform(UNEQUAL, bump=0.8, step=0.02)
-    write(tmp_path / "step.txt", times, vin, vout, vin, vin)
+    steps = {key: (times, [vin, vout, vin, [0.5 * value for value in vin]])
+             for key, (times, (vin, vout)) in records(UNEQUAL, bump=0.8, step=0.02).items()}
+    write_records(tmp_path, steps)
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
     assert float(printed["crossing_spread_ns"]) == pytest.approx(0.30, abs=0.003)
     assert float(printed["delay_fall_800mv_ns"]) == pytest.approx(1.70, abs=0.002)
     assert float(printed["gain_400mv"]) == pytest.approx(0.95, rel=0.01)
-    assert float(printed["lp_peak_800mv_mv"]) == pytest.approx(400, abs=0.5)
+    assert float(printed["bp_peak_800mv_mv"]) == pytest.approx(400, abs=0.5)
+    assert float(printed["lp_peak_800mv_mv"]) == pytest.approx(200, abs=0.5)
     assert len(printed) == 1 + 3 * (4 + 2)
 
 
@@ -219,7 +257,9 @@ def good_rows(count=4):
     good_rows()[:2],
 ])
 def test_bad_file_fails(tmp_path, rows):
-    path = tmp_path / "step.txt"
+    steps = {key: (times, [vin, vout, vin, vin]) for key, (times, (vin, vout)) in records(UNEQUAL, step=0.02).items()}
+    write_records(tmp_path, steps)
+    path = tmp_path / bench.record_name(400, "rise")
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(bench.BadStep):
         bench.read_columns(path, 4)
@@ -230,10 +270,14 @@ def test_bad_file_fails(tmp_path, rows):
 
 
 def test_missing_file_fails(tmp_path):
+    steps = {key: (times, [vin, vout, vin, vin]) for key, (times, (vin, vout)) in records(UNEQUAL, step=0.02).items()}
+    write_records(tmp_path, steps)
+    (tmp_path / bench.record_name(800, "fall")).unlink()
     with pytest.raises(bench.BadStep, match="no waveform"):
-        bench.read_columns(tmp_path / "step.txt", 4)
+        bench.read_columns(tmp_path / bench.record_name(800, "fall"), 4)
     done = run_script(tmp_path)
     assert done.returncode != 0
+    assert "step_800_fall" in done.stderr
     assert " = " not in done.stdout
 
 
