@@ -135,7 +135,7 @@ The architecture was reviewed by reading and hand calculation before any circuit
    * - 25
      - The allpass was linear only to about the nominal input. Its gain at large signal was 0.76 at 800 mV at tt and 0.82 at ss_hot with the nominal input, and at ff_cold 600 mV moved the output's zero crossing from 1.83 to 2.31 ns, so every pulse failed. The delay rows are small-signal AC figures and saw none of it.
      - serious
-     - The damping is a res_high_po resistor, G1, G21 and G12 carry more current on more degeneration, and G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input. Each integrator cell is linear within 10% of its gain to 1.25 (G1), 1.45 (G21) and 1.55 (G12) times its swing at 800 mV, not the twice that the plan asked, which would cost about 2.3 mW more and pass 10 mW at tt. The spread of the crossing is at most 0.06 ns and the gain at 800 mV at least 0.91 at the corners. At the two hot crossings with low R and C the gain at 800 mV is 0.82, listed as out of reach after three attempts. Under mismatch one of five samples at ss_hot gives 0.872; the summer's output loads, which set the gain there, trade it against the output's speed at ss_hot (Design failures, section Input window), and the row is listed as out of reach after three attempts (``doc/attempts/window_summer_loads.md``, ``window_summer_cancellation.md``, ``gain_800mv_summer.md``).
+     - The damping is a res_high_po resistor, G1, G21 and G12 carry more current on more degeneration, and G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input. Each integrator cell is linear within 10% of its gain to 1.25 (G1), 1.45 (G21) and 1.55 (G12) times its swing at 800 mV, not the twice that the plan asked, which would cost about 2.3 mW more and pass 10 mW at tt. Read from rest (case 40), the spread of the crossing and the gain at 800 mV hold at tt, ff_cold and ss_cold and miss at ss_hot and at the hot crossings with low R and C, all listed as pending; the gain at those crossings is listed as out of reach after three attempts. Under mismatch at ss_hot the summer's output loads, which set the gain there, trade it against the output's speed at ss_hot (Design failures, section Input window), and the row is listed as out of reach after three attempts (``doc/attempts/window_summer_loads.md``, ``window_summer_cancellation.md``, ``gain_800mv_summer.md``).
      - ``allpass_step`` (crossing_spread, gain_800mv) at every corner, with five mismatch samples at ss_hot and ss_cold, and at every crossing in ``signoff/crossings.toml``; ``make input-window``.
    * - 26
      - Every allpass node followed the sensed input common mode, so the channel failed at 1.3 V at ss_hot and at 1.05 V at ss_cold.
@@ -207,3 +207,8 @@ The architecture was reviewed by reading and hand calculation before any circuit
      - minor
      - Restated from the clean-clone run of this design; delay trim after calibration.
      - The documents' runs.
+   * - 40
+     - The 800 mV rows read each level 12 ns after its step, before the allpass settled, and passed.
+     - serious
+     - Steps start from the DC operating point, gain read at rest; misses at ss_hot and hot crossings pending.
+     - ``allpass_step``, both configurations.

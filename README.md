@@ -2,7 +2,7 @@
 
 A delay-matched edge-detect front end for a SKY130 burst-mode optical receiver at 250 Mb/s, or at 125 Mb/s with its pin `rate` high, where the delay doubles to 4.0 ns. It takes the differential output of the limiting amplifier and makes two CMOS decisions, `dnow` and `dlate`, whose edges are one analog delay apart. The recovery block XORs them, so every data transition gives one pulse whose width follows the delay. The delay is a fully differential gm-C second-order allpass with right-half-plane zeros mirroring its poles and Q² = 1/3, the constant-resistance alternative to a Bessel-Thomson delay (Choma, *Passive, Constant Resistance, Broadband Delay Filter*, sections 2.0 and 4.0). Its delay at DC is 2√3/ω0 = 2.0 ns with no magnitude roll-off. Both decisions come from identical continuous-time comparators whose offsets a successive-approximation search trims at power-up.
 
-The allpass takes inputs from 200 to 800 mV peak-to-peak at a common mode of 1.05 to 1.35 V. Its damping is a res_high_po resistor, which is linear at any swing, and its gm cells are degenerated and carry the current that keeps each within 10% of its gain over 1.25 to 1.55 times its largest swing at 800 mV. Every node pair of the allpass is held at its own reference `vcm_ap`, 0.74 of vdd from the bias generator (1.2 V at 1.62 V), so the input's common mode reaches only the input cells, comparator A and the calibration gates.
+The allpass takes inputs from 200 to 800 mV peak-to-peak at a common mode of 1.05 to 1.35 V. Its damping is a res_high_po resistor, which is linear at any swing, and its gm cells are degenerated and carry the current that keeps each within 10% of its gain over 1.25 to 1.55 times its largest swing at 800 mV. Every node pair of the allpass is held at its own reference `vcm_ap`, 0.74 of vdd from the bias generator (1.2 V at 1.62 V), so the input's common mode reaches only the input cells, comparator A and the calibration gates. At 800 mV its settled gain and the spread of its zero crossing miss their limits at ss_hot and at the hot crossings with low R and C (section Results).
 
 ```
                  +---------------------------- slicer_pair ---------------------------+
@@ -19,7 +19,7 @@ Every analog block is hand-written SPICE on the PDK's nfet_01v8, pfet_01v8, res_
 
 ## Results
 
-The figures below come from C1, the clean-clone run of `.ci/run` on commit 7a33b50, beside the shared documents, with HOME empty, on eight cores, which took 39 minutes 28 seconds. The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. Every bench of `signoff/frontend.toml` and `signoff/rate125.toml` that holds the comparator pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics, so signoff labels every such row "schematic". `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run. No `signoff run --release` was run on this design (section Release check).
+The figures below come from C1, the clean-clone run of `.ci/run` on commit 7a33b50, beside the shared documents, with HOME empty, on eight cores, which took 39 minutes 28 seconds. The rows are judged at the four corners of the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C, resistors and capacitors high; ff_cold: 1.98 V, -20 C, low; ss_cold: 1.62 V, -20 C, high). The worst value over the corners is given, and mismatch rows use 10 fixed-seed samples at each corner unless the row says otherwise. Every bench of `signoff/frontend.toml` and `signoff/rate125.toml` that holds the comparator pair simulates it as drawn and extracted (Magic, wiring capacitance, parallel fingers merged), while the bias generator, the allpass and the kit's logic cells stay schematics, so signoff labels every such row "schematic". `doc/datasheet.md` gives every row with its minimum, typical and maximum, its source and its run. No `signoff run --release` was run on this design (section Release check). The rows of `allpass_step` come instead from S1, `signoff sim` of that bench on `signoff/frontend.toml` and `signoff/crossings.toml` in the work tree of commit fb1ce21, the first whose steps start from rest, on the design of C1.
 
 | Row | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
@@ -29,11 +29,11 @@ The figures below come from C1, the clean-clone run of `.ci/run` on commit 7a33b
 | The three delay rows, 10 samples at tt, ss_hot and ss_cold | as above | 1.987 to 2.202 ns, 0.996 to 1.031, 1.16 dB | ss_hot | `allpass_delay` |
 | Allpass gain at DC, 10 samples at tt, ss_hot and ss_cold | 0.9 to 1.1 | 0.971 to 1.051 | ss_hot, ss_cold | `allpass_delay` |
 | Delay trim code, two codes to spare | 2 to 13 | 2 to 11 (2 at ss_hot and ss_cold) | | `allpass_delay` |
-| Spread of the zero-crossing delay over 200, 400 and 800 mV steps | at most 0.1 ns | 0.065 ns | ss_hot | `allpass_step` |
-| The same, 5 samples at ss_hot and ss_cold | at most 0.1 ns | 0.067 ns | ss_hot | `allpass_step` |
-| The same, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold | at most 0.1 ns | 0.071 ns | ss_hot, 1.05 V | `allpass_step` |
-| Allpass gain at 800 mV peak-to-peak | 0.9 to 1.1 | 0.913 (0.913 to 1.014) | ss_hot | `allpass_step` |
-| The same, 5 samples at ss_hot and ss_cold | 0.9 to 1.1 | 0.876, not met (pending) | ss_hot | `allpass_step` |
+| Spread of the zero-crossing delay over 200, 400 and 800 mV steps from rest | at most 0.1 ns | 0.136 ns, not met (pending); 0.044 (tt), 0.011 (ff_cold), 0.059 (ss_cold) | ss_hot | `allpass_step`, S1 |
+| The same, 5 samples at ss_hot and ss_cold | at most 0.1 ns | 0.211 ns, not met (pending); all five at ss_hot above 0.1 ns, at most 0.078 ns at ss_cold | ss_hot | `allpass_step`, S1 |
+| The same, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold | at most 0.1 ns | 0.151 ns, not met (pending); 0.096 ns at 1.05 V | ss_hot, 1.35 V | `allpass_step`, S1 |
+| Allpass gain at 800 mV peak-to-peak, settled levels | 0.9 to 1.1 | 0.838, not met (pending); 0.958 to 1.012 at the other corners | ss_hot | `allpass_step`, S1 |
+| The same, 5 samples at ss_hot and ss_cold | 0.9 to 1.1 | 0.808, not met (pending); all five at ss_hot below 0.9, at least 0.944 at ss_cold | ss_hot | `allpass_step`, S1 |
 | Common-mode error of every allpass node pair against `vcm_ap` | at most 30 mV | 24.5 mV | ss_cold | `op_allpass` |
 | Saturation margin of every allpass tail, pair and load | at least 0 | 91.6 mV | ss_cold | `op_allpass` |
 | The same, input at 1.05 and 1.35 V common mode, at ss_hot and ss_cold, nominal devices | at least 0 | 31.9 mV | ss_hot, 1.05 V | `op_allpass` |
@@ -68,13 +68,13 @@ The power limit applies at tt. At ff_cold the channel draws 11.31 mW.
 
 At 125 Mb/s (`signoff/rate125.toml`, the same run, SIGNOFF PASS) the delay at DC after that rate's trim is 3.751 to 3.931 ns (3.718 to 3.909 ns over the mismatch samples, limit 3.2 to 4.8 ns), the delay at 62.5 MHz over the delay at DC at most 1.111, the ripple at most 0.72 dB, the gain at DC 0.986 to 1.055, the trim codes 2 (ss_hot, ss_cold) to 10 (ff_cold), the phase margin at least 46.0 degrees (ff_cold), the power at tt 9.08 mW, and the channel clean at every corner, with 50 ps edges at ff_cold and after a change of rate.
 
-In C1 `signoff/slicer_pair.toml` and `signoff/rate125.toml` ended SIGNOFF PASS, and `signoff/frontend.toml` and `signoff/crossings.toml` SIGNOFF OPEN: the frontend on gain_800mv_mismatch (0.876 at ss_hot sample 5) and channel_window (5 pulse errors at ss_hot), the crossings on gain_800mv (0.822 at ff_hot_low). Three recorded attempts on each show them out of reach, and all three stand in `signoff/pending`. CI took longer than the 30 minutes allowed.
+In C1 `signoff/slicer_pair.toml` and `signoff/rate125.toml` ended SIGNOFF PASS, and `signoff/frontend.toml` and `signoff/crossings.toml` SIGNOFF OPEN. C1's `allpass_step` still read each level 12 ns after its step, before the allpass had settled. Read from rest (S1), the frontend misses gain_800mv, gain_800mv_mismatch, crossing_spread, crossing_spread_mismatch and crossing_spread_cm, all at ss_hot, and the crossings miss gain_800mv and crossing_spread. With channel_window (5 pulse errors at ss_hot, C1) these rows stand in `signoff/pending`. Three recorded attempts each show gain_800mv_mismatch, channel_window and the crossings' gain_800mv out of reach, though the gains at 800 mV in those attempts were read 12 ns after each step. No change to the circuit has been tried on the reading from rest. CI took longer than the 30 minutes allowed.
 
 `signoff/slicer_pair.toml` holds the comparator delay on the pair alone, with the bias generator's schematic in its deck (`benches/slicer_delay_pair.sp`), and gives 0.852 ns at tt and 1.169 ns at ss_cold in C1, on the extracted pair. signoff notes the 29 kit devices of that deck that are in no layout. At ss_cold the schematic pair gives 0.603 ns (`signoff/crossings.toml`), so the drawn pair is 94% slower than its schematic there (Design failures, section Drawn comparator pair). The series gates of both comparators are pfets of W48, so that comparator A works with a 1.05 V input at ss_cold, where the nfet half of each gate is off.
 
 Each comparator's output stage is checked at its trip point by `slicer_settle`: the input is brought by a 2 mV step to 30 uV from the static trip point and held, and the output must not cross mid-supply in the last 40 ns of 60. The first drawing of the pair toggled there (Design failures, section Drawn comparator pair), and the offset after calibration is also read from the static trip points with the found codes held (`offset_static`, 10 samples at ff_cold), where an oscillating output had left a ramp's reading in doubt. The two readings agree within 12 uV in every sample. Noise is read both at the gain stage's outputs (`gp`, `gn`) and at the output stage (`d2`), over the gain from the input to that node at low frequency. With the output stage flat, `slicer_noise` reads less at `d2` than at the gain stage at every corner, by 3% (ff_cold) to 27% (ss_cold), and `path_noise` reads path B within 2% at both nodes.
 
-The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). In C1 every row holds there except the allpass gain at 800 mV, which falls to 0.822 at ff_hot_low. Three recorded attempts show it out of reach (`doc/attempts/gain_800mv_*.md`).
+The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). Every row holds there in C1 except the allpass's rows at 800 mV. Read from rest (S1), the gain at 800 mV falls to 0.692 at ss_lowrc_hot and 0.717 at ff_hot_low, and the spread of the zero crossing is 0.161 ns at ss_lowrc_hot, 0.158 ns at ff_hot_low and 0.1002 ns at ss_lowrc_cold. Three attempts on the gain, recorded on the earlier reading 12 ns after each step, show it out of reach (`doc/attempts/gain_800mv_*.md`).
 
 | Row at the crossings | Limit | Worst figure | At |
 |---|---|---|---|
@@ -86,8 +86,8 @@ The crossings of the specification's ranges that the four corners leave out are 
 | Delay trim code, 250 and 125 Mb/s | 2 to 13 | 2 to 12, and 3 to 10 | |
 | Delay at DC at 125 Mb/s, ratio at 62.5 MHz, ripple | 3.2 to 4.8 ns, 0.85 to 1.15, 1.5 dB | 3.828 to 4.078 ns, 1.103, 0.90 dB | |
 | Allpass gain at DC | 0.9 to 1.1 | 0.904 | ss_lowrc_hot |
-| Spread of the zero-crossing delay over 200 to 800 mV | at most 0.1 ns | 0.066 ns | ss_lowrc_cold |
-| Allpass gain at 800 mV peak-to-peak | 0.9 to 1.1 | 0.822, not met | ff_hot_low |
+| Spread of the zero-crossing delay over 200 to 800 mV steps from rest (S1) | at most 0.1 ns | 0.161 ns, not met | ss_lowrc_hot |
+| Allpass gain at 800 mV peak-to-peak, settled levels (S1) | 0.9 to 1.1 | 0.692, not met | ss_lowrc_hot |
 | Common-mode error, 5 samples a crossing | at most 30 mV | 27.5 mV | ff_highrc_hot |
 | Saturation margin, 5 samples a crossing | at least 0 | 68.3 mV | ss_lowrc_hot |
 | Common mode settled after a supply ramp | at most 4 us | 2.59 us | ss_cold |
@@ -108,7 +108,7 @@ The records below were not made again on this design and describe the designs na
 
 The real-number model carries what CI cannot (`make model-records`, model figures). Its records are of the design of commit 83bfd16, with its 145 votes a bit, and were not made again. On this design the model's delay at DC agrees with the transistors within 0.77% at 250 Mb/s and 0.36% at 125 Mb/s (row model_agreement of C1).
 
-Every figure not met stands in `signoff/pending`, which CI prints. It holds three rows of this design, each shown out of reach by three recorded attempts (`doc/attempts/`): the allpass gain at 800 mV under mismatch at ss_hot, the same gain at the hot crossings with low R and C, and the channel at 800 mV and 1.35 V at ss_hot. The first and the last meet in a trade on the summer's output loads, where the loads that hold the gain slow the output's crossing and the delay trim at ss_hot has no code to spare to take it back (Design failures, section Input window). It also lists the layouts of the allpass and the bias generator, which are not built, and the floating plates of the 125 Mb/s lowpass copies, which are found and not mended.
+Every figure not met stands in `signoff/pending`, which CI prints. Three of its rows are shown out of reach by three recorded attempts each (`doc/attempts/`), made while `allpass_step` still read 12 ns after each step: the allpass gain at 800 mV under mismatch at ss_hot, the same gain at the hot crossings with low R and C, and the channel at 800 mV and 1.35 V at ss_hot. Five rows of the allpass at 800 mV read from rest are listed as missed with no attempt yet: the gain at 800 mV at ss_hot, and the spread of the zero crossing at ss_hot, under mismatch, at 1.35 V common mode and at the crossings. The gain under mismatch and the channel meet in a trade on the summer's output loads, where the loads that hold the gain slow the output's crossing and the delay trim at ss_hot has no code to spare to take it back (Design failures, section Input window). It also lists the layouts of the allpass and the bias generator, which are not built, and the floating plates of the 125 Mb/s lowpass copies, which are found and not mended.
 
 ### Release check
 

@@ -76,7 +76,7 @@ The specification's rows are judged on the typical input unless their conditions
 
 ### Input window
 
-The table below is of the design of commit bf78aea, before the second line rate, and was not made again on this design. The channel was run over the input window at the four corners, with the delay trimmed on the typical input as at production test (W1, `make input-window`, `doc/input_window.txt`, nominal devices, comparator pair extracted). Each run calibrates and then sends a 127-bit PRBS7 burst, or a burst with runs of up to 30 identical bits, and each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. Every run is clean except 800 mV at 1.35 V at ss_hot, where 8 of 64 pulses exceed 2.1 ns. That combination is the row channel_window, which CI runs on this design (5 of 64 in C1), is unmet and stands in `signoff/pending`, so the window is not yet shown clean at ss_hot for the largest input at the top of the common-mode range.
+The table below is of the design of commit bf78aea, before the second line rate, and was not made again on this design. The channel was run over the input window at the four corners, with the delay trimmed on the typical input as at production test (W1, `make input-window`, `doc/input_window.txt`, nominal devices, comparator pair extracted). Each run calibrates and then sends a 127-bit PRBS7 burst, or a burst with runs of up to 30 identical bits, and each pulse must lie within 1.4 to 2.1 ns and within 0.2 ns of the burst's median. Every run is clean except 800 mV at 1.35 V at ss_hot, where 8 of 64 pulses exceed 2.1 ns. That combination is the row channel_window, which CI runs on this design (5 of 64 in C1), is unmet and stands in `signoff/pending`, so the window is not yet shown clean at ss_hot for the largest input at the top of the common-mode range. The allpass's own rows at 800 mV are not met either at ss_hot and at the hot crossings with low R and C (sections Allpass delay and At the crossings of the specification's ranges). At ss_hot, stepped from rest, its settled gain at 800 mV is 0.838 and its zero crossing comes 0.136 ns later than at 200 mV (S1).
 
 | Condition, the others typical | Values | Runs | Mean pulse | Largest spread in a burst | Pulse errors |
 |---|---|---|---|---|---|
@@ -92,11 +92,12 @@ Over 300 to 600 mV at 1.2 V the mean pulse moves at most 31 ps from its value at
 
 Each figure below names its source and its run. Source is *schematic* where the bench holds no drawn block, *extracted pair* where the comparator pair is simulated as drawn and extracted (Magic, wiring capacitance, parallel fingers merged) beside the schematics of the bias generator and the allpass, and *model* for the real-number model. Typ is the figure at tt on nominal devices, and Min and Max are taken over the four corners and, where the conditions say so, over fixed-seed mismatch samples. Every row of the specification is judged at every corner unless its conditions name fewer.
 
-C1 is the clean-clone run of `.ci/run` on commit 7a33b50, with HOME empty, beside the shared documents, on eight cores. It runs `signoff/frontend.toml`, `signoff/slicer_pair.toml`, `signoff/rate125.toml` and `signoff/crossings.toml`. W1 is the run of `make input-window` on the design of commit bf78aea, before the second line rate, whose figures are marked as that design's where they are quoted. No `signoff run --release` was run on this design.
+C1 is the clean-clone run of `.ci/run` on commit 7a33b50, with HOME empty, beside the shared documents, on eight cores. It runs `signoff/frontend.toml`, `signoff/slicer_pair.toml`, `signoff/rate125.toml` and `signoff/crossings.toml`. S1 is `signoff sim` of `allpass_step` alone, at every corner, sample and common mode of its rows, on `signoff/frontend.toml` and `signoff/crossings.toml`, in the work tree of commit fb1ce21, whose steps start from rest; the circuit is that of C1, and S1 replaces C1's figures of that bench. W1 is the run of `make input-window` on the design of commit bf78aea, before the second line rate, whose figures are marked as that design's where they are quoted. No `signoff run --release` was run on this design.
 
 | Run | Command | Tree |
 |---|---|---|
 | C1 | `.ci/run` (`make check`, all four configurations) | clean clone of 7a33b50 |
+| S1 | `signoff sim signoff/frontend.toml allpass_step` and `signoff sim signoff/crossings.toml allpass_step` | work tree of fb1ce21, the circuit of 7a33b50 |
 | W1 | `make input-window` (`doc/input_window.txt`) | work tree of bf78aea, the design before the second line rate |
 
 ### Allpass delay
@@ -111,18 +112,18 @@ C1 is the clean-clone run of `.ci/run` on commit 7a33b50, with HOME empty, besid
 | Magnitude ripple | the same samples | 0.16 (tt) | | 1.16 (ss_hot) | at most 1.5 dB | extracted pair | C1 `allpass_delay` |
 | Gain at DC | the same samples | 0.971 (ss_hot) | | 1.051 (ss_cold) | 0.9 to 1.1 | extracted pair | C1 `allpass_delay` |
 | Delay trim code chosen at production test | | 2 (ss_hot, ss_cold) | 5 | 11 (ff_cold) | 2 to 13 | extracted pair | C1 `allpass_delay` |
-| Spread of the output's zero-crossing delay | steps of 200, 400 and 800 mV peak-to-peak at 1.2 V | 0.015 ns (ff_cold) | 0.028 ns | 0.065 ns (ss_hot) | at most 0.1 ns | extracted pair | C1 `allpass_step` |
-| Spread of the zero-crossing delay | the same steps, 5 mismatch samples each at ss_hot and ss_cold | 0.011 ns (ss_cold) | | 0.067 ns (ss_hot) | at most 0.1 ns | extracted pair | C1 `allpass_step` |
-| Spread of the zero-crossing delay | the same steps at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 0.012 ns (ss_cold, 1.35 V) | | 0.071 ns (ss_hot, 1.05 V) | at most 0.1 ns | extracted pair | C1 `allpass_step` |
-| Gain at large signal | settled output over settled input of an 800 mV step | 0.913 (ss_hot) | 0.984 | 1.014 (ff_cold) | 0.9 to 1.1 | extracted pair | C1 `allpass_step` |
-| Gain at large signal | the same, 5 mismatch samples each at ss_hot and ss_cold | 0.876 (ss_hot), not met | | 0.975 (ss_cold) | 0.9 to 1.1 | extracted pair | C1 `allpass_step` |
+| Spread of the output's zero-crossing delay | steps of 200, 400 and 800 mV peak-to-peak at 1.2 V, each from rest | 0.011 ns (ff_cold) | 0.044 ns | 0.136 ns (ss_hot), not met | at most 0.1 ns | extracted pair | S1 `allpass_step` |
+| Spread of the zero-crossing delay | the same steps, 5 mismatch samples each at ss_hot and ss_cold | 0.027 ns (ss_cold) | | 0.211 ns (ss_hot), not met in all five samples there | at most 0.1 ns | extracted pair | S1 `allpass_step` |
+| Spread of the zero-crossing delay | the same steps at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 0.025 ns (ss_cold, 1.05 V) | | 0.151 ns (ss_hot, 1.35 V), not met | at most 0.1 ns | extracted pair | S1 `allpass_step` |
+| Gain at large signal | output over input of an 800 mV step, both levels settled | 0.838 (ss_hot), not met | 0.967 | 1.012 (ff_cold) | 0.9 to 1.1 | extracted pair | S1 `allpass_step` |
+| Gain at large signal | the same, 5 mismatch samples each at ss_hot and ss_cold | 0.808 (ss_hot), not met in all five samples there | | 0.963 (ss_cold) | 0.9 to 1.1 | extracted pair | S1 `allpass_step` |
 | Common-mode error of every node pair against `vcm_ap` | 10 mismatch samples at each corner | | | 24.5 mV (ss_cold) | at most 30 mV | extracted pair | C1 `op_allpass` |
 | Saturation margin of every tail, pair and load | 10 mismatch samples at each corner | 91.6 mV (ss_cold) | | | at least 0 | extracted pair | C1 `op_allpass` |
 | Saturation margin of every tail, pair and load | input at 1.05 and 1.35 V common mode, ss_hot and ss_cold | 31.9 mV (ss_hot, 1.05 V) | | | at least 0 | extracted pair | C1 `op_allpass` |
 | Common mode settled within 30 mV after a 10 ns supply ramp | | 1.64 us (ff_cold) | 1.89 us | 2.59 us (ss_cold) | at most 4 us | schematic | C1 `allpass_startup` |
 | Model against transistors, delay at DC | | 0.45% (ff_cold) | 0.56% | 0.77% (ss_cold) | at most 5% | model and extracted pair | C1 `model` |
 
-`allpass_step` drives the allpass, loaded by the comparator pair, through 50 ohm a side with a slow ramp to each amplitude and then a step up and down from rest, and reads the zero crossing of the output against the input's and the settled levels. It runs at dtrim 8, not at a trimmed part's code, so its delays are not those of a trimmed part and only their spread and the settled gain are judged.
+`allpass_step` drives the allpass, loaded by the comparator pair, through 50 ohm a side. Each amplitude is stepped up from the DC operating point at its low level and down from the DC operating point at its high level, so every step starts from a settled state, as after an unlimited rest, and each transient holds that level for 2 ns before its 500 ps step. The gain is read from the levels before the two steps and the delay from the output's zero crossing against the input's. After a step of 800 mV the output settles over some hundreds of ns, so a level read a few ns after a step overstates the settled gain. The bench runs at dtrim 8, not at a trimmed part's code, so its delays are not those of a trimmed part and only their spread and the settled gain are judged. At 400 mV, the specification's input, the settled gain is 0.958 at ss_hot and at least 0.940 over its mismatch samples.
 
 At 125 Mb/s (`rate` high, `signoff/rate125.toml`, extracted pair, C1):
 
@@ -192,7 +193,7 @@ The channel over the whole input window was run on the design before the second 
 
 ### At the crossings of the specification's ranges
 
-`signoff/crossings.toml` runs the blocks' shortest benches at the crossings that the four corners leave out, with the comparator pair as a schematic: ss_cold, ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_lowrc_cold and ss_lowrc_hot (ss, 1.62 V, low R and C, -20 and 85 C), ff_highrc_cold and ff_highrc_hot (ff, 1.98 V, high R and C, -20 and 85 C). All figures are from C1, on schematics.
+`signoff/crossings.toml` runs the blocks' shortest benches at the crossings that the four corners leave out, with the comparator pair as a schematic: ss_cold, ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_lowrc_cold and ss_lowrc_hot (ss, 1.62 V, low R and C, -20 and 85 C), ff_highrc_cold and ff_highrc_hot (ff, 1.98 V, high R and C, -20 and 85 C). All figures are from C1, on schematics, except those of `allpass_step`, which are from S1.
 
 | Parameter | Min | Max | Limit |
 |---|---|---|---|
@@ -204,8 +205,8 @@ The channel over the whole input window was run on the design before the second 
 | Delay ratio at 62.5 MHz and ripple at 125 Mb/s | 1.050 | 1.103 and 0.90 dB (ss_lowrc_hot) | 0.85 to 1.15, at most 1.5 dB |
 | Delay trim code at 125 Mb/s | 3 (ff_highrc_cold, ff_highrc_hot, ss_cold) | 10 | 2 to 13 |
 | Allpass gain at DC | 0.904 (ss_lowrc_hot) | 1.059 (ff_highrc_cold) | 0.9 to 1.1 |
-| Spread of the zero-crossing delay, 200 to 800 mV steps | 0.004 ns | 0.066 ns (ss_lowrc_cold) | at most 0.1 ns |
-| Allpass gain at 800 mV peak-to-peak | 0.822 (ff_hot_low), not met | 1.005 (ff_highrc_cold) | 0.9 to 1.1 |
+| Spread of the zero-crossing delay, 200 to 800 mV steps from rest | 0.028 ns (ff_highrc_hot) | 0.161 ns (ss_lowrc_hot), not met; also 0.158 ns at ff_hot_low and 0.1002 ns at ss_lowrc_cold | at most 0.1 ns |
+| Allpass gain at 800 mV peak-to-peak, settled levels | 0.692 (ss_lowrc_hot), not met; also 0.717 at ff_hot_low | 1.003 (ff_highrc_cold) | 0.9 to 1.1 |
 | Common-mode error, 5 mismatch samples a crossing | | 27.5 mV (ff_highrc_hot) | at most 30 mV |
 | Saturation margin, 5 mismatch samples a crossing | 68.3 mV (ss_lowrc_hot) | | at least 0 |
 | Common mode settled after a supply ramp | 1.54 us | 2.59 us (ss_cold) | at most 4 us |
@@ -215,7 +216,7 @@ The channel over the whole input window was run on the design before the second 
 | Trim range, the smaller side | 28.2 mV (ss_cold) | | at least 20 mV |
 | Hysteresis | | 0.113 mV (ss_cold) | at most 0.5 mV |
 
-The allpass gain at 800 mV at ff_hot_low is unmet (section Open items and what was not run). The gain at DC holds at every crossing.
+The allpass gain at 800 mV at ss_lowrc_hot and ff_hot_low, and the spread of its zero crossing there and at ss_lowrc_cold, are unmet (section Open items and what was not run). The gain at DC holds at every crossing.
 
 ## Typical curves
 
@@ -308,13 +309,18 @@ The tracks of each differential pair span the same length. Each comparator's `d1
 
 ## Open items and what was not run
 
-Three rows of the specification's checks are unmet and stay in `signoff/pending`, which CI prints:
+Eight rows of the specification's checks are unmet and stay in `signoff/pending`, which CI prints. Three carry three recorded attempts each as out of reach. The gains at 800 mV in those attempts were read 12 ns after each step, before the allpass had settled, and are higher than the settled figures.
 
 | Item | Figure | Limit | Why it stands |
 |---|---|---|---|
-| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.876 in one of five samples (nominal 0.913), C1 | 0.9 to 1.1 | The summer's output loads near the edge of saturation at the top of a 0.2 V swing at 1.62 V. Wider loads lift it (0.905 in that sample) but slow the output, which drops the delay trim at ss_hot to code 1. Three attempts are recorded (the summer's input cell and G12's cancellation, the summer's output loads, short loads with cancellation), and the row carries them as out of reach. |
-| Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.822 at ff_hot_low, C1; best 0.823 in the third attempt | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
+| Allpass gain at 800 mV, 5 mismatch samples at ss_hot (`frontend:spec:gain_800mv_mismatch`) | 0.808 in the fifth sample and below 0.9 in all five (nominal 0.838), S1 | 0.9 to 1.1 | The summer's output loads near the edge of saturation at the top of a 0.2 V swing at 1.62 V. Wider loads lift the gain but slow the output, which drops the delay trim at ss_hot to code 1. Three attempts are recorded (the summer's input cell and G12's cancellation, the summer's output loads, short loads with cancellation), and the row carries them as out of reach. |
+| Allpass gain at 800 mV at the hot crossings with low R and C (`crossings:spec:gain_800mv`) | 0.692 at ss_lowrc_hot and 0.717 at ff_hot_low, S1 | 0.9 to 1.1 | The bias current follows 1/(mu R^2) and the lowpass node's loss grows with it, while its cross-coupled cancellation follows 1/R. Three attempts are recorded (the reference at 0.74 vdd, tails at half the bias density, the summer's input cell and G12's cancellation, `doc/attempts/gain_800mv_*.md`), and the row carries them as out of reach. |
 | Pulse errors at 800 mV and 1.35 V common mode at ss_hot (`frontend:spec:channel_window`) | 5 of 64 pulses above 2.1 ns, C1 (8 of 64, mean 2.088 ns, in W1 on the design before the second line rate) | 0 | The allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, and the delay after the 27 C trim is 4% longer at ss_hot, where the trim sits at code 2, the last with two codes to spare. Three attempts are recorded (a reference that does not follow the supply, the summer's output loads, short loads with cancellation, `doc/attempts/window_*.md`), and the row carries them as out of reach. |
+| Allpass gain at 800 mV at ss_hot (`frontend:spec:gain_800mv`) | 0.838, S1 | 0.9 to 1.1 | The same compression as under mismatch. No change to the circuit has been tried on the settled reading. |
+| Spread of the zero crossing over 200 to 800 mV at ss_hot (`frontend:spec:crossing_spread`) | 0.136 ns, S1 | at most 0.1 ns | The crossing at 800 mV comes late with the compressed output (2.899 against 2.763 ns at 200 mV). No change to the circuit has been tried on the reading from rest. |
+| The same, 5 mismatch samples at ss_hot (`frontend:spec:crossing_spread_mismatch`) | 0.211 ns in the fourth sample, above 0.1 ns in all five, S1 | at most 0.1 ns | As above. |
+| The same at 1.35 V common mode at ss_hot (`frontend:spec:crossing_spread_cm`) | 0.151 ns, S1 (0.096 ns at 1.05 V) | at most 0.1 ns | As above. |
+| The same at the crossings (`crossings:spec:crossing_spread`) | 0.161 ns at ss_lowrc_hot, 0.158 ns at ff_hot_low and 0.1002 ns at ss_lowrc_cold, S1 | at most 0.1 ns | It is largest where the gain at 800 mV is lowest. No change to the circuit has been tried on the reading from rest. |
 
 `signoff/pending` also lists the floating plates of the 125 Mb/s lowpass copies, which have no DC path to vss, found and not mended (Design failures, section Second line rate).
 

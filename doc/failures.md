@@ -39,16 +39,17 @@ Each entry gives what failed, its cause and the fix now in the design.
 
 ### Input window
 
-- **Integrators compressed at 800 mV.** The first allpass held its nodes' swing only to about the nominal input, and a step of 800 mV peak-to-peak gave a large-signal gain of 0.76 and a zero crossing 0.39 ns later than at 200 mV at tt (`allpass_step` on commit 83bfd16's cells). G1 and Gq were lightly degenerated (0.44 and 0.54 kOhm between the sources), so their range was set by their input devices' overdrive, 0.26 V for G1 against a swing of 0.4 V, and the lowpass node swung 2.2 times the input because G21 was a third of G1. The damping is now a res_high_po resistor, which is linear at any swing, needs no current and adds no offset at the output. G1, G21 and G12 carry more current on more degeneration, G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input, and the spread of the crossing is at most 0.06 ns over the corners.
+- **Integrators compressed at 800 mV.** The first allpass held its nodes' swing only to about the nominal input, and a step of 800 mV peak-to-peak gave a large-signal gain of 0.76 and a zero crossing 0.39 ns later than at 200 mV at tt (`allpass_step` on commit 83bfd16's cells). G1 and Gq were lightly degenerated (0.44 and 0.54 kOhm between the sources), so their range was set by their input devices' overdrive, 0.26 V for G1 against a swing of 0.4 V, and the lowpass node swung 2.2 times the input because G21 was a third of G1. The damping is now a res_high_po resistor, which is linear at any swing, needs no current and adds no offset at the output. G1, G21 and G12 carry more current on more degeneration, G21 over G12 is near 4.7 so the lowpass node swings about 1.1 times the input. Read 12 ns after each step the spread of the crossing was then at most 0.06 ns over the corners; read from rest it is 0.136 ns at ss_hot (below, Large-signal rows read before the allpass settled).
 - **Bandpass node scaled down by 1.5: offset.** Halving the bandpass swing by G1 at two thirds of the damping and a summer weight of three needs less current, but the summer then gains G12's input offset and its tails' and loads' mismatch by three. Over 30 samples at tt path B's untrimmed offset had a sigma of 20.1 mV and a sigma over range of 0.327 against 1/4.5 (`offset_trip`). Longer input pairs on G12 and the summer's bandpass cells brought it to 0.219 but added about 200 fF to each bandpass node, which pushed the delay trim to code 0 at ss_hot and ss_cold and flatness to 2.7 dB. The bandpass node stays at full scale.
-- **Twice the swing in every integrator cell is past the power budget.** With the bandpass node at full scale, a linear range of twice the 800 mV swing needs about 28 slices in G1 and 32 in G21, where the design has 16 and 20, about 1.3 mA and 2.3 mW more, which would take the channel past 10 mW at tt. The cells hold 1.25 (G1), 1.45 (G21) and 1.55 (G12) times their swing within 10% of their gain. The rows that this range serves are met at the corners: the spread of the crossing delay is at most 0.06 ns over 200 to 800 mV and the gain at 800 mV at least 0.91.
+- **Twice the swing in every integrator cell is past the power budget.** With the bandpass node at full scale, a linear range of twice the 800 mV swing needs about 28 slices in G1 and 32 in G21, where the design has 16 and 20, about 1.3 mA and 2.3 mW more, which would take the channel past 10 mW at tt. The cells hold 1.25 (G1), 1.45 (G21) and 1.55 (G12) times their swing within 10% of their gain. With steps from rest the rows that this range serves hold at tt, ff_cold and ss_cold (spread at most 0.059 ns, gain at 800 mV at least 0.958) and miss at ss_hot (0.136 ns and 0.838, S1).
 - **G1's range raised the spread.** Widening G1 to 20 slices with G21 unchanged gave a spread of 0.63 ns at ss_cold, against 0.12 ns, because the lowpass node then swung further into G21's compression. G21 is the cell that sinks G1's whole current at DC, and it got the four slices instead (spread 0.008 ns at ss_cold).
 - **Long tails carried 35% more current.** Tails of L = 2 at the W/L of the L = 1 bias diode carried 36.6 against 27.1 uA (tt, 27 C), because the longer device has the lower threshold, and power rose from 8.7 to 9.6 mW in the operating point. The tails of the cells that the summer gains (G12, the summer's three cells) are L = 2 at 0.74 of that width (`wtail`), which tracks within 1.3% over the tt, ss and ff processes.
 - **Tails out of saturation at ss_lowrc_hot.** At ss with low R and C, 85 C and 1.62 V the bias current is 1.7 times typical. With the reference at 0.7 vdd (1.13 V) the tails of G21, G12 and the summer's bandpass cells had -25 to -17 mV of margin, cmfb2 had -32 degrees of phase margin at ss_lowrc_cold, and the gain at 800 mV fell to 0.47. The reference is now 0.74 vdd (1.2 V at 1.62 V, the common mode that the first allpass was sized for), and the bias diode and every tail are twice as wide at the same current, which lowers each tail's saturation voltage by about 70 mV. The least margin over the crossings' mismatch samples is then 68 mV, and every loop keeps at least 51.6 degrees at the corners and 57.5 at the crossings.
 - **Trim span compressed by the lowpass node's own capacitance.** G21's 20 slices of input gates and G12's longer loads raised the lowpass node's fixed capacitance, so a code moved the delay by 3.9% against 5.6%, and the trim codes ran from 3 (ss) to 15 (ff_cold). G21's input pair is L = 0.15, whose offset reaches only the lowpass node's operating point, and both banks' steps are a sixth larger (18.2 and 27.3 fF). The codes are 2 to 11 over the corners and 2 to 12 over the crossings.
 - **Output pole from comparator B's wider gates.** Widening the series gates of both comparators (section Drawn comparator pair) put about 30 fF more on the allpass output and lengthened the delay by about 0.08 ns, one trim code. The transconductances were raised by about 9% to recentre the bank.
-- **Gain at 800 mV at the hot crossings with low R and C.** The lowpass node's loss grows with the bias current, which follows 1/(mu R^2), while its cross-coupled cancellation follows 1/R, so the gain at DC falls at ff_hot_low and ss_lowrc_hot, and at 800 mV the compression of the summer's input cell adds to it. The gain at 800 mV there was 0.47 with the reference at 0.7 vdd, 0.82 at 0.74 vdd, 0.79 with the tails at half density, 0.82 with the summer's input cell at ten slices and 0.83 with G12's cross-coupled pair a fifth stronger (lcross 60 against 73). It stays listed, with these attempts recorded (`doc/attempts/`).
-- **The output node between the gain at 800 mV and the crossing at 800 mV and 1.35 V.** At 800 mV the allpass output swings about 0.2 V a side around 1.2 V within 1.62 V, and at ss_hot the summer's PMOS loads near the edge of saturation at the top of the swing: the gain at 800 mV is 0.914 (0.872 in one mismatch sample), and in the channel at 800 mV and 1.35 V the allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, so 8 of 64 pulses pass 2.1 ns (mean 2.088 ns). Wider loads lift the gain (0.905 in that sample at 1.5 times the W/L) but their capacitance slows the output, and the trim at ss_hot then drops to code 1, one code short of the two to spare; short wide loads give clean pulses at code 2 (mean 2.057 ns) but a gain of 0.884 at 800 mV at ss_hot and 0.885 at DC at ff_hot_low; a cross-coupled pair on the short loads wins back part of the gain and loses the pulses (17 errors). Holding the allpass nodes at a fixed 1.2 V, to take the supply's part out of the 4% by which the delay after the 27 C, 1.8 V trim grows at ss_hot, doubles that part instead, since the delay falls with the loads' headroom. Both rows stay printed as unmet, out of reach within the 4-bit delay trim after three recorded attempts each (`doc/attempts/window_*.md`); a bank with a finer step and a code more of span would free the trade.
+- **Gain at 800 mV at the hot crossings with low R and C.** The lowpass node's loss grows with the bias current, which follows 1/(mu R^2), while its cross-coupled cancellation follows 1/R, so the gain at DC falls at ff_hot_low and ss_lowrc_hot, and at 800 mV the compression of the summer's input cell adds to it. Read 12 ns after each step, the gain at 800 mV there was 0.47 with the reference at 0.7 vdd, 0.82 at 0.74 vdd, 0.79 with the tails at half density, 0.82 with the summer's input cell at ten slices and 0.83 with G12's cross-coupled pair a fifth stronger (lcross 60 against 73). Read from rest the design gives 0.692 at ss_lowrc_hot and 0.717 at ff_hot_low, and the spread of the crossing there is 0.161 and 0.158 ns (S1). Both rows stay listed, the gain with these attempts recorded (`doc/attempts/`).
+- **The output node between the gain at 800 mV and the crossing at 800 mV and 1.35 V.** At 800 mV the allpass output swings about 0.2 V a side around 1.2 V within 1.62 V, and at ss_hot the summer's PMOS loads near the edge of saturation at the top of the swing: the gain at 800 mV is 0.838 from rest (0.808 in the worst mismatch sample, S1; 0.914 and 0.872 when read 12 ns after each step), and in the channel at 800 mV and 1.35 V the allpass's zero crossing comes 0.106 ns later than at 400 mV and 1.2 V, so 8 of 64 pulses pass 2.1 ns (mean 2.088 ns). Wider loads lift the gain (0.905 in that sample at 1.5 times the W/L, read 12 ns after each step) but their capacitance slows the output, and the trim at ss_hot then drops to code 1, one code short of the two to spare; short wide loads give clean pulses at code 2 (mean 2.057 ns) but a gain of 0.884 at 800 mV at ss_hot (12 ns reading) and 0.885 at DC at ff_hot_low; a cross-coupled pair on the short loads wins back part of the gain and loses the pulses (17 errors). Holding the allpass nodes at a fixed 1.2 V, to take the supply's part out of the 4% by which the delay after the 27 C, 1.8 V trim grows at ss_hot, doubles that part instead, since the delay falls with the loads' headroom. Both rows stay printed as unmet, out of reach within the 4-bit delay trim after three recorded attempts each (`doc/attempts/window_*.md`); a bank with a finer step and a code more of span would free the trade.
+- **Large-signal rows read before the allpass settled.** `allpass_step` ramped to each amplitude, let it rest 10 ns, stepped up and down, and read each level 12 ns after its crossing. After a step of 800 mV the allpass output goes on moving for some hundreds of ns: with that deck's last level held to 1.5 us at ss_hot, output over input was 0.906 at the bench's reading 12 ns after the step, 0.870 about 85 ns after it, 0.836 about 385 ns after it and 0.833 from about 700 ns on (a run made when the fault was found, whose log was not kept), and the lowpass pair's common mode was still 37 mV from its DC value at the reading, so one of the common-mode loops is the likely slow part; it was not traced further. Every 800 mV figure of the bench was high, and the gain at 800 mV (0.913) and the spread of the crossing (0.065 ns) were shown as met at ss_hot. Each step now starts from the DC operating point of its first level and the gain is read from the levels before the two steps. From rest the gain at 800 mV is 0.838 at ss_hot (0.808 in the worst mismatch sample), 0.692 at ss_lowrc_hot and 0.717 at ff_hot_low, and the spread is 0.136 ns at ss_hot (0.211 ns under mismatch, 0.151 ns at 1.35 V) and 0.161 ns at ss_lowrc_hot (S1). These rows are listed as missed. At 400 mV the settled gain is 0.958 at ss_hot.
 
 ### Second line rate
 

@@ -2,7 +2,7 @@
 
 Two changes aimed at the two parts of the loss. The summer's input cell went from eight to ten slices at the same transconductance, to halve its compression at 800 mV, and G12's cross-coupled pair was made a fifth stronger (lcross 60 against 73) to cancel more of the lowpass node's loss, which sets the gain at DC.
 
-It was run through `allpass_step` and `allpass_delay` of `signoff/crossings.toml` at ff_hot_low, ss_lowrc_hot, ss_lowrc_cold and ff_highrc_cold, and of `signoff/frontend.toml` at the four corners, nominal devices, comparator pair extracted, on the design of attempt 2. The figures come from those runs' logs, which were not kept.
+It was run through `allpass_step` and `allpass_delay` of `signoff/crossings.toml` at ff_hot_low, ss_lowrc_hot, ss_lowrc_cold and ff_highrc_cold, and of `signoff/frontend.toml` at the four corners, nominal devices, comparator pair extracted, on the design of attempt 2. The figures come from those runs' logs, which were not kept. `allpass_step` then read each level 12 ns after its step, before the allpass had settled, so the gains at 800 mV below are higher, and the spreads of the zero crossing lower, than the bench now reads from rest (Design failures, section Input window).
 
 | Figure | Attempt 2 | Ten slices | Ten slices and lcross 60 |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 The allpass's bias diode and every device mirrored from it (the gm cells' tails and cross-coupled tails, the CMFB amplifiers' tails and start-up devices) were made twice as wide at the same currents, which lowers each tail's saturation voltage by about 70 mV at ss_lowrc_hot.
 
-It was run through `allpass_step`, `allpass_delay`, `op_allpass` and `loop_stability` of `signoff/crossings.toml` at the five crossings other than ss_cold, nominal devices, comparator pair extracted, on the design of attempt 1. The figures come from those runs' logs, which were not kept.
+It was run through `allpass_step`, `allpass_delay`, `op_allpass` and `loop_stability` of `signoff/crossings.toml` at the five crossings other than ss_cold, nominal devices, comparator pair extracted, on the design of attempt 1. The figures come from those runs' logs, which were not kept. `allpass_step` then read each level 12 ns after its step, before the allpass had settled, so the gains at 800 mV below are higher, and the spreads of the zero crossing lower, than the bench now reads from rest (Design failures, section Input window).
 
 | Figure | Attempt 1 | Tails at half density |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 Attempt 2 found the summer's loads pulling the two rows apart: short loads keep the output fast enough for clean pulses at 800 mV and 1.35 V, and wide long ones keep the gain. This attempt took the short loads (twice the W/L at L = 0.5) and gave the summer's three cells a cross-coupled pair as strong as G12's (lcross 60 against 120), to cancel the loads' output conductance and win back the gain.
 
-It was run through `allpass_step` and `allpass_delay` at the four corners and at the six crossings, `allpass_step` with five mismatch samples at ss_hot and ss_cold, `offset_trip` over 30 samples at tt, `loop_stability` and `op_allpass` at the four corners, and the channel at ss_hot with 800 mV and 1.35 V, nominal devices unless a sample is named, comparator pair extracted, in a scratch copy of the cells, with the trim target of 1.825 ns. A stronger pair (lcross 40) was run through `allpass_step` and `allpass_delay` only. The figures come from those runs' logs, which were not kept.
+It was run through `allpass_step` and `allpass_delay` at the four corners and at the six crossings, `allpass_step` with five mismatch samples at ss_hot and ss_cold, `offset_trip` over 30 samples at tt, `loop_stability` and `op_allpass` at the four corners, and the channel at ss_hot with 800 mV and 1.35 V, nominal devices unless a sample is named, comparator pair extracted, in a scratch copy of the cells, with the trim target of 1.825 ns. A stronger pair (lcross 40) was run through `allpass_step` and `allpass_delay` only. The figures come from those runs' logs, which were not kept. `allpass_step` then read each level 12 ns after its step, before the allpass had settled, so the gains at 800 mV below are higher, and the spreads of the zero crossing lower, than the bench now reads from rest (Design failures, section Input window).
 
 | Figure | As built | Short loads, lcross 60 | Short loads, lcross 40 |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 At 800 mV the allpass output swings about 0.2 V a side around `vcm_ap`, 1.2 V at 1.62 V. At the top of the swing the PMOS loads of the summer's three cells (`xsin`, `xsbp1`, `xsbp2`, W/L 12.5 per slice at L = 1) near the edge of saturation, which compresses the output (gain at 800 mV 0.914 at ss_hot against 0.99 at small signal) and delays its zero crossing; in the channel at 800 mV and 1.35 V the allpass's crossing comes 0.106 ns later than at 400 mV and 1.2 V, while comparator A's and B's own delays move by less than 0.03 ns (read off the channel waves of the clean-clone run of 4e0b53b). The attempt lowered the loads' saturation voltage by a wider W/L, at three lengths.
 
-Each variant was run through `allpass_step` and `allpass_delay` at the four corners and at the six crossings, `allpass_step` with its five mismatch samples at ss_hot and ss_cold (the first two variants), and the channel at ss_hot with 800 mV and 1.35 V, nominal devices, comparator pair extracted, in scratch copies of the cells. The runs of the variants at 1.5 W/L and at L = 0.5 through `allpass_step` and `allpass_delay`, and every crossings run, used the trim target of 1.831 ns; the variant at L = 0.75 at the corners, with its mismatch samples, and every channel run used the target of 1.825 ns that the design now uses (the pulse of the code whose delay lies nearest 2.0 ns, section Delay trim at production test of the Calibration manual). The variant at L = 0.75 took code 1 at ss_hot with either target. The figures come from those runs' logs, which were not kept.
+Each variant was run through `allpass_step` and `allpass_delay` at the four corners and at the six crossings, `allpass_step` with its five mismatch samples at ss_hot and ss_cold (the first two variants), and the channel at ss_hot with 800 mV and 1.35 V, nominal devices, comparator pair extracted, in scratch copies of the cells. The runs of the variants at 1.5 W/L and at L = 0.5 through `allpass_step` and `allpass_delay`, and every crossings run, used the trim target of 1.831 ns; the variant at L = 0.75 at the corners, with its mismatch samples, and every channel run used the target of 1.825 ns that the design now uses (the pulse of the code whose delay lies nearest 2.0 ns, section Delay trim at production test of the Calibration manual). The variant at L = 0.75 took code 1 at ss_hot with either target. The figures come from those runs' logs, which were not kept. `allpass_step` then read each level 12 ns after its step, before the allpass had settled, so the gains at 800 mV below are higher, and the spreads of the zero crossing lower, than the bench now reads from rest (Design failures, section Input window).
 
 | Figure | As built | 1.5 W/L, L = 1 | 2 W/L, L = 0.75 | 2 W/L, L = 0.5 |
 |---|---|---|---|---|
