@@ -74,7 +74,7 @@ In C1 `signoff/slicer_pair.toml` and `signoff/rate125.toml` ended SIGNOFF PASS, 
 
 Each comparator's output stage is checked at its trip point by `slicer_settle`: the input is brought by a 2 mV step to 30 uV from the static trip point and held, and the output must not cross mid-supply in the last 40 ns of 60. The first drawing of the pair toggled there (Design failures, section Drawn comparator pair), and the offset after calibration is also read from the static trip points with the found codes held (`offset_static`, 10 samples at ff_cold), where an oscillating output had left a ramp's reading in doubt. The two readings agree within 12 uV in every sample. Noise is read both at the gain stage's outputs (`gp`, `gn`) and at the output stage (`d2`), over the gain from the input to that node at low frequency. With the output stage flat, `slicer_noise` reads less at `d2` than at the gain stage at every corner, by 3% (ff_cold) to 27% (ss_cold), and `path_noise` reads path B within 2% at both nodes.
 
-The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). Every row holds there in C1 except the allpass's rows at 800 mV. Read from rest (S1), the gain at 800 mV falls to 0.692 at ss_lowrc_hot and 0.717 at ff_hot_low, and the spread of the zero crossing is 0.161 ns at ss_lowrc_hot, 0.158 ns at ff_hot_low and 0.1002 ns at ss_lowrc_cold. Three attempts on the gain, recorded on the earlier reading 12 ns after each step, show it out of reach (`doc/attempts/gain_800mv_*.md`).
+The crossings of the specification's ranges that the four corners leave out are the corners of `signoff/crossings.toml`, where the pair is a schematic: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 85 C, low R and C), and passives against transistors at both temperature ends (ss_lowrc_cold and ss_lowrc_hot: ss, 1.62 V, low R and C; ff_highrc_cold and ff_highrc_hot: ff, 1.98 V, high R and C). In C1 every row holds there except the allpass's two rows at 800 mV, which S1 reads from rest: the gain at 800 mV falls to 0.692 at ss_lowrc_hot and 0.717 at ff_hot_low, and the spread of the zero crossing is 0.161 ns at ss_lowrc_hot, 0.158 ns at ff_hot_low and 0.1002 ns at ss_lowrc_cold. Three attempts on the gain, recorded on the earlier reading 12 ns after each step, show it out of reach (`doc/attempts/gain_800mv_*.md`).
 
 | Row at the crossings | Limit | Worst figure | At |
 |---|---|---|---|
