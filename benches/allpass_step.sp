@@ -60,8 +60,8 @@ cw_ib_cb ib_cb 0 20f
 .control
 save v(inp) v(inn) v(dlyp) v(dlyn) v(xap.bpp) v(xap.bpn) v(xap.lpp) v(xap.lpn)
 * each amplitude (differential peak-to-peak) stepped up from rest at its low level and down from
-* rest at its high level; the allpass's common-mode loops settle over hundreds of ns, so neither
-* step follows the other
+* rest at its high level; after a large step the allpass output moves for hundreds of ns, so
+* neither step follows the other
 foreach amplitude 200 400 800
   foreach sign 1 -1
     let from = -$sign * $amplitude / 4000
@@ -75,8 +75,9 @@ foreach amplitude 200 400 800
     alterparam v_from = $from
     alterparam v_to = $to
     reset
-    * a 50 ps step reads every crossing of a 20 ps one within 0.5 ps and their spread within 0.1 ps
-    * at tt and ss_hot; 12 ns after the input's crossing the output has made its edge
+    * against a 20 ps step at tt and ss_hot, at 1.05, 1.2 and 1.35 v, a 50 ps step moves each
+    * crossing by at most 0.6 ps and the spread by at most 0.13 ps; 12 ns after the input's crossing
+    * the output has made its edge
     tran 50p 15n
     wrdata step_{$amplitude}_{$sense}.txt v(inp,inn) v(dlyp,dlyn) v(xap.bpp,xap.bpn) v(xap.lpp,xap.lpn)
   end
